@@ -1,0 +1,44 @@
+# twisq: benches, logic build and tests
+CORNER ?= tt
+CONFIG := signoff/twisq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power
+VVP := build/rtl/twisq_logic.vvp
+
+.PHONY: all rtl lint cases channel offset test signoff $(BENCHES)
+
+all: channel
+
+# logic for the d_cosim co-simulation
+rtl: $(VVP)
+
+$(VVP): rtl/twisq_logic.sv rtl/twisq_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s twisq_logic -o $@ $^
+
+lint:
+	yosys -q -p "read_verilog -sv rtl/twisq_ctrl.sv; synth -top twisq_ctrl; check -assert"
+
+# test inputs of the measurement tests
+cases:
+	python3 tests/cases/make_cases.py
+
+# the main job: the whole channel at typical
+channel: rtl
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+# one bench at one corner, e.g. make sqlaw CORNER=ss_cold
+$(BENCHES): rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# mismatch run of the offset bench
+offset: rtl
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
+
+# the tests CI runs: measurement tests, then the sign-off of every configuration
+test: rtl
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+signoff: rtl
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,0 +1,24 @@
+* channel drive: supplies, 32 MHz clock, reset, range and a differential source of 1 kOhm
+* the including deck sets sig_amp (peak, V each leg is half), sig_freq, sig_dc (differential), range_level
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+VOV vov 0 0.15
+
+* clock and controls, 200 ps edges through 50 Ohm
+VCLK clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 15.425n 31.25n)
+RCLK clk_src clk 50
+VRST rst_src 0 pwl(0 0 100n 0 100.2n {vdd})
+RRST rst_src rst_n 50
+VRANGE range_src 0 {range_level}
+RRANGE range_src range 50
+
+* source: common mode from VCMX, 500 Ohm a leg
+ECM cm 0 vcmx 0 1
+VSIGP sigp cm dc {sig_dc/2} sin(0 {sig_amp/2} {sig_freq} 0 0 0)
+VSIGN sign cm dc {-sig_dc/2} sin(0 {-sig_amp/2} {sig_freq} 0 0 0)
+RSP sigp inp 500
+RSN sign inn 500
+
+XCH vdda vddd 0 inp inn vov vcmx clk rst_n range
++ code0 code1 code2 code3 code4 code5 code6 valid code_range twisq_channel

@@ -1,0 +1,109 @@
+twisq comparator: trip point of RAMP-VREF against INP-INN, saturation and tail margins
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies and bias stand-in
+VDD vdd 0 {vdd}
+IBP vbp 0 10u
+XPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* filtered squarer outputs about VC through R_L
+VINP inp_s 0 0.55
+VINN inn_s 0 0.55
+RLP inp_s inp 6k
+RLN inn_s inn 6k
+
+* ramp and reference
+VREF vref_s 0 0.55
+VRAMP ramp_s 0 0.55
+RREF vref_s vref 1k
+RRAMP ramp_s ramp 1k
+
+XDUT vdd 0 inp inn ramp vref vbp cmp twisq_comparator
+XLOAD cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1
+CW_CMP cmp 0 5f
+
+.control
+alter vinp dc = 0.58
+alter vinn dc = 0.52
+op
+let idd_ua = abs(i(vdd)) * 1e6 - 10
+set idd_ua = $&idd_ua
+let half = v(vdd) / 2
+set half = $&half
+set errmax = 0
+set satmin = 1
+set trip1 = 0
+set trip3 = 0
+set n = 0
+
+* three input levels, each a fine sweep of RAMP about the ideal trip
+foreach va 0.01 0.06 0.11
+  let vp = 0.55 + $va / 2
+  let vn = 0.55 - $va / 2
+  let lo = 0.55 + $va - 0.03
+  let hi = 0.55 + $va + 0.03
+  set vp = $&vp
+  set vn = $&vn
+  set lo = $&lo
+  set hi = $&hi
+  alter vinp dc = $vp
+  alter vinn dc = $vn
+  dc vramp $lo $hi 10u
+  let vtrip = 0
+  meas dc vtrip when v(cmp)=$half fall=1
+  if vtrip > 0
+    let err = (vtrip - 0.55 - $va) * 1000
+    set err = $&err
+    echo "trip level $va V: RAMP-VREF = $&vtrip - 0.55, error $err mV"
+    let aerr = abs(err)
+    if aerr > $errmax
+      set errmax = $&aerr
+    end
+    if $n = 0
+      set trip1 = $&vtrip
+    end
+    set trip3 = $&vtrip
+    let nn = $n + 1
+    set n = $&nn
+    * pair B at the trip point
+    set vt = $&vtrip
+    alter vramp dc = $vt
+    op
+    let m1 = abs(@m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let m2 = abs(@m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let mm = m1
+    if m2 < m1
+      let mm = m2
+    end
+    if mm < $satmin
+      set satmin = $&mm
+    end
+  end
+end
+
+* tail margin with pair A's common mode at VC + 0.18 V (VC at its upper target, 0.60 V)
+alter vinp dc = 0.78
+alter vinn dc = 0.78
+alter vramp dc = 0.55
+op
+let t1 = abs(@m.xdut.xpta1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpta1.msky130_fd_pr__pfet_01v8[vdsat])
+let t2 = abs(@m.xdut.xpta2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpta2.msky130_fd_pr__pfet_01v8[vdsat])
+let tm = t1
+if t2 < t1
+  let tm = t2
+end
+let tail_mv = tm * 1000
+
+* figures only when all three trips were found
+if $n = 3
+  let slope = ($trip3 - $trip1) / 0.1
+  let sat_mv = $satmin * 1000
+  echo "trip_err_mv = $errmax"
+  echo "trip_slope = $&slope"
+  echo "sat_margin_b_mv = $&sat_mv"
+end
+echo "tail_margin_mv = $&tail_mv"
+echo "idd_ua = $idd_ua"
+.endc
+.end

@@ -1,0 +1,44 @@
+offset: squarer output at zero and at full-scale input, one mismatch sample a run
+
+VDD vdd 0 {vdd}
+
+* x common mode: a unit of M1 at its design current density (Vov 0.15 V)
+IX 0 vcmx 11.25u
+XMX vcmx vcmx 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* y common mode and load node
+XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
+
+* differential source, 500 Ohm a leg on both inputs
+VIN vin 0 0
+BXP xps 0 V = v(vcmx) + v(vin)/2
+BXN xns 0 V = v(vcmx) - v(vin)/2
+BYP yps 0 V = v(vcmy) + v(vin)/2
+BYN yns 0 V = v(vcmy) - v(vin)/2
+RXP xps xp 500
+RXN xns xn 500
+RYP yps yp 500
+RYN yns yn 500
+
+XSQ vdd 0 xp xn yp yn vc outp outn twisq_squarer
+XFILT outp outn filtp filtn 0 twisq_filter
+
+* wire loads as in the channel
+CWXP xp 0 40f
+CWXN xn 0 40f
+CWYP yp 0 40f
+CWYN yn 0 40f
+CWOP outp 0 30f
+CWON outn 0 30f
+
+.control
+save outp outn vin
+dc VIN 0 0.1 0.1
+let vod = v(outp) - v(outn)
+let fs = vod[1] - vod[0]
+let offset_pct = 100*vod[0]/fs
+let fs_mv = 1000*fs
+echo "offset_pct = $&offset_pct"
+echo "fs_mv = $&fs_mv"
+.endc
+.end

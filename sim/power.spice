@@ -1,0 +1,17 @@
+twisq power: analog supply current while converting, 1 MHz sine, wide range
+.include spice/twisq_channel.spice
+.param sig_amp=0.1 sig_freq=1meg sig_dc=0 range_level=0
+.include sim/channel_drive.spice
+.save i(vdda) v(vdda)
+
+.control
+tran 1n 10.5u
+* one whole frame after the input has settled
+meas tran idda avg i(vdda) from=6.2u to=10.45u
+meas tran vsupply avg v(vdda) from=6.2u to=10.45u
+if idda < 0
+  let analog_mw = -idda * vsupply * 1e3
+  echo "analog_mw = $&analog_mw"
+end
+.endc
+.end

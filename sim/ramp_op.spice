@@ -1,0 +1,77 @@
+twisq ramp: replica operating point, I_rep ratio and RAMP error current
+
+* supplies and bias stand-in
+VDD vdd 0 {vdd}
+VOV vov 0 0.15
+IBP vbp 0 10u
+XPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ramp on the narrow range, reset released, RAMP held by the bench
+VSEL rsel 0 {vdd}
+VRST rrst 0 0
+VRAMP ramp 0 0.55
+XDUT vdd 0 vov vbp rsel rrst vcmx vref ramp twisq_ramp
+CW_RAMP ramp 0 20f
+CW_VREF vref 0 20f
+CW_VCMX vcmx 0 40f
+
+* K of MA's twin, taken at MA's own bias
+VGK gk 0 0.8
+VDK dk 0 0.6
+XMK dk gk 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+op
+let irep = abs(i(vov))
+let idd = abs(i(vdd)) - 10u
+let vlo = v(xdut.nb) - 0.025
+let vhi = v(xdut.nb) + 0.025
+let vstart = v(vref) + 0.001
+let vend = v(vref) + 0.13
+set irep = $&irep
+set idd = $&idd
+set vref0 = $&v(vref)
+set vcmx0 = $&v(vcmx)
+set vna = $&v(xdut.na)
+set vnb = $&v(xdut.nb)
+set vlo = $&vlo
+set vhi = $&vhi
+set vstart = $&vstart
+set vend = $&vend
+
+* K from the slope of sqrt(I) at +-25 mV about MA's gate voltage
+alter vdk dc = $vna
+alter vgk dc = $vlo
+op
+set ilo = $&i(vdk)
+alter vgk dc = $vhi
+op
+set ihi = $&i(vdk)
+
+* narrow unit current with RAMP at VREF + 1 mV and at the end of a full ramp (VREF + 130 mV)
+alter vramp dc = $vstart
+op
+set istart = $&i(vramp)
+alter vramp dc = $vend
+op
+set iend = $&i(vramp)
+
+let ka = ((sqrt(abs($ihi)) - sqrt(abs($ilo))) / 0.05)^2
+let ratio = $irep / (ka * 0.15 * 0.15)
+let errpct = ($istart - $iend) / $istart * 100
+let irep_ua = $irep * 1e6
+let ka_uav2 = ka * 1e6
+let inarrow_na = abs($istart) * 1e9
+let idd_ua = $idd * 1e6
+echo "irep_ua = $&irep_ua"
+echo "ka_uav2 = $&ka_uav2"
+echo "irep_ratio = $&ratio"
+echo "vref_v = $vref0"
+echo "vcmx_v = $vcmx0"
+echo "vna_v = $vna"
+echo "vnb_v = $vnb"
+echo "inarrow_na = $&inarrow_na"
+echo "ramp_err_pct = $&errpct"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,126 @@
+twisq converter: narrow-to-wide conversion-gain ratio from two DC levels per range
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies, bias stand-in, overdrive and VC
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+VOV vov 0 0.15
+IBP vbp 0 10u
+XPBP vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VC vc 0 0.55
+
+* squarer outputs as a DC level through R_L = 6 kOhm a leg about VC
+VLP lp vc 0.015
+VLN vc ln 0.015
+RLP lp outp 6k
+RLN ln outn 6k
+XFILT outp outn filtp filtn 0 twisq_filter
+
+* frame from the logic: long first reset, a ramp, an 8-clock reset, the measured ramp
+VRST rst_d 0 PWL(0 {vdd} 0.5u {vdd} 0.5002u 0 4.5u 0 4.5002u {vdd} 4.75u {vdd} 4.7502u 0)
+VSEL sel_d 0 PULSE(0 0 0.1u 200p 200p 1 2)
+XRSTBUF rst_d 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+XSELBUF sel_d 0 0 vddd vddd sel sky130_fd_sc_hd__buf_2
+
+* converter
+XRAMP vdda 0 vov vbp sel rst vcmx vref ramp twisq_ramp
+XCMP vdda 0 filtp filtn ramp vref vbp cmp twisq_comparator
+XCMPINV cmp 0 0 vddd vddd cmpd sky130_fd_sc_hd__inv_1
+
+* wire loads, estimates
+CW_FILTP filtp 0 20f
+CW_FILTN filtn 0 20f
+CW_RAMP ramp 0 20f
+CW_VREF vref 0 20f
+CW_VCMX vcmx 0 40f
+CW_CMP cmp 0 5f
+CW_RST rst 0 10f
+CW_SEL sel 0 10f
+
+.control
+op
+let half = v(vdda) / 2
+set half = $&half
+set vddv = $&v(vdda)
+set tclk = 31.25e-9
+set found = 0
+
+* wide range, then narrow, two levels each (differential, V)
+foreach run 1 2 3 4
+  if $run = 1
+    set level = 0.030
+    set selv = 0
+  end
+  if $run = 2
+    set level = 0.090
+    set selv = 0
+  end
+  if $run = 3
+    set level = 0.0075
+    set selv = $vddv
+  end
+  if $run = 4
+    set level = 0.0225
+    set selv = $vddv
+  end
+  let hl = $level / 2
+  set hl = $&hl
+  alter vlp dc = $hl
+  alter vln dc = $hl
+  alter @vsel[pulse] = [ 0 $selv 0.1u 200p 200p 1 2 ]
+  tran 0.5n 8.75u 0 1n
+  let tstart = 0
+  let ttrip = 0
+  meas tran tstart when v(rst)=$half fall=2
+  meas tran ttrip when v(cmpd)=$half rise=1 td=4.76u
+  let dr = v(ramp) - v(vref)
+  let df = v(filtp) - v(filtn)
+  meas tran resid find dr at=4.749u
+  meas tran resid0 find dr at=0.499u
+  let rse = (resid - resid0) * 1000
+  set settle$run = $&rse
+  meas tran va find df at=4.749u
+  if ttrip > tstart
+    if tstart > 4.7u
+      let tr = ttrip - tstart
+      set tr$run = $&tr
+      set va$run = $&va
+      let rmv = resid * 1000
+      set resid$run = $&rmv
+      let vcross = va
+      meas tran tcross when dr=vcross rise=1 td=4.76u
+      let dl = (ttrip - tcross) * 1e9
+      set delay$run = $&dl
+      let nf = $found + 1
+      set found = $&nf
+    end
+  end
+  * ramp slope over the middle of the measured ramp
+  meas tran r1 find dr at=5.25u
+  meas tran r2 find dr at=8.25u
+  let sl = (r2 - r1) / 3
+  set slope$run = $&sl
+end
+
+* gains in codes per mV; the reset pedestal and the comparator delay cancel in each slope
+if $found = 4
+  let gw = ($tr2 - $tr1) / $tclk / (($va2 - $va1) * 1000)
+  let gn = ($tr4 - $tr3) / $tclk / (($va4 - $va3) * 1000)
+  let ratio = gn / gw
+  let code30 = $tr1 / $tclk
+  echo "gain_wide_code_per_mv = $&gw"
+  echo "gain_narrow_code_per_mv = $&gn"
+  echo "gain_ratio = $&ratio"
+  echo "slope_wide_v_per_us = $slope1"
+  echo "slope_narrow_v_per_us = $slope3"
+  echo "reset_residual_wide_mv = $resid2"
+  echo "reset_residual_narrow_mv = $resid4"
+  echo "reset_settle_err_wide_mv = $settle2"
+  echo "reset_settle_err_narrow_mv = $settle4"
+  echo "trip_wide_30mv_clocks = $&code30"
+  echo "delay_wide_ns = $delay1"
+  echo "delay_narrow_ns = $delay3"
+end
+.endc
+.end

@@ -1,0 +1,57 @@
+startup: supply ramps of 1 us and 100 us from all nodes at zero
+* Two copies of the analog channel, one for each ramp. Each figure is read 20 us after its ramp
+* ends, from bench copies of the reference diodes: a W=2 L=2 pfet on VBP gives I_ref, and four
+* W=1 L=12 nfets on VCMX give I_rep.
+
+.subckt analog VDD VOV IREF_OUT IREP_OUT
+XBIAS VDD 0 VCMY VC VBP VBN twisq_bias
+XRAMP VDD 0 VOV VBP 0 0 VCMX VREF RAMP twisq_ramp
+XCMP VDD 0 FILTP FILTN RAMP VREF VBP CMP twisq_comparator
+XIN VCMX VCMX YP YN VCMY 0 twisq_input
+XSQ VDD 0 VCMX VCMX YP YN VC OUTP OUTN twisq_squarer
+XFILT OUTP OUTN FILTP FILTN 0 twisq_filter
+XINV CMP 0 0 VDD VDD CMPD sky130_fd_sc_hd__inv_1
+
+* reference copies into the probe pins
+XPREF IREF_OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNREP1 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNREP2 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNREP3 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNREP4 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends analog
+
+* fast ramp
+VDDF vddf 0 pwl(0 0 1u {vdd})
+VOVF vovf 0 pwl(0 0 1u 0.15)
+XFAST vddf vovf reff repf analog
+VREFF reff 0 pwl(0 0 1u {vdd/2})
+VREPF vddf repp 0
+RREPF repp repf 1
+
+* slow ramp
+VDDS vdds 0 pwl(0 0 100u {vdd})
+VOVS vovs 0 pwl(0 0 100u 0.15)
+XSLOW vdds vovs refs reps analog
+VREFS refs 0 pwl(0 0 100u {vdd/2})
+VREPS vdds repq 0
+RREPS repq reps 1
+
+.control
+save i(vreff) i(vrefs) i(vrepf) i(vreps)
+tran 20n 120u uic
+meas tran iref_fast find i(vreff) at=21u
+meas tran iref_slow find i(vrefs) at=120u
+meas tran irep_fast find i(vrepf) at=21u
+meas tran irep_slow find i(vreps) at=120u
+let iref_ua = abs(iref_fast) * 1e6
+if abs(iref_slow) < abs(iref_fast)
+  let iref_ua = abs(iref_slow) * 1e6
+end
+let irep_ua = abs(irep_fast) * 1e6
+if abs(irep_slow) < abs(irep_fast)
+  let irep_ua = abs(irep_slow) * 1e6
+end
+echo "iref_ua = $&iref_ua"
+echo "irep_ua = $&irep_ua"
+.endc
+.end

@@ -1,0 +1,53 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def post(name, folder, vdd="1.8"):
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": vdd}
+    done = subprocess.run([sys.executable, "-m", f"twisq.post.{name}"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return done.returncode, figures, done.stderr
+
+
+def test_sqlaw(tmp_path):
+    shutil.copy(CASES / "sweep_binary.raw", tmp_path / "sqlaw.raw")
+    code, figures, _ = post("sqlaw", tmp_path)
+    assert code == 0
+    assert float(figures["error_pct"]) == pytest.approx(0, abs=1e-4)
+    assert float(figures["fs_mv"]) == pytest.approx(125.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", [None, "ngspice_dc_binary.raw", "truncated.raw"])
+def test_sqlaw_fails_loudly(tmp_path, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "sqlaw.raw")
+    code, figures, message = post("sqlaw", tmp_path)
+    assert code != 0 and not figures and message.startswith("error:")
+
+
+def test_channel(tmp_path):
+    shutil.copy(CASES / "counter.raw", tmp_path / "channel.raw")
+    code, figures, _ = post("channel", tmp_path)
+    assert code == 0
+    assert figures == {"code": "58", "code_min": "58", "code_max": "66"}
+
+
+def test_channel_needs_four_frames(tmp_path):
+    shutil.copy(CASES / "counter_short.raw", tmp_path / "channel.raw")
+    code, figures, message = post("channel", tmp_path)
+    assert code != 0 and not figures and "frames" in message
+
+
+def test_channel_needs_the_supply(tmp_path):
+    shutil.copy(CASES / "counter.raw", tmp_path / "channel.raw")
+    code, figures, _ = post("channel", tmp_path, vdd="")
+    assert code != 0 and not figures

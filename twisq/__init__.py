@@ -1,0 +1,1 @@
+"""twisq measurement package: raw-file reader, figures and the benches' post scripts."""
