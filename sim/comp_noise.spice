@@ -5,12 +5,10 @@ twisq comparator: input-referred noise at the trip point, an estimate from .nois
 * its gain from RAMP at 1 kHz. Source resistors are included. ngspice has no periodic noise
 * analysis, so this is an estimate and is printed as one.
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* supplies and bias stand-in
+* supplies, the bias on its own supply
 VDD vdd 0 {vdd}
-IBP vbp 0 10u
-XPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VDDB vddb 0 {vdd}
+XBIAS vddb 0 vcmy vc vbp vbn twisq_bias
 
 * filtered squarer outputs about VC through R_L
 VINP inp_s 0 0.58
@@ -44,12 +42,12 @@ if vtrip > 0
   * first stage gain from RAMP and its bandwidth
   ac dec 20 1k 10g
   let gmag = mag(v(xdut.d2))
+  let a0 = 0
+  let f3 = 0
   meas ac a0 find gmag at=1k
   let g3 = a0 / sqrt(2)
   meas ac f3 when gmag=g3 fall=1
-  let a0 = 0
-  meas ac a0 find gmag at=1k
-  if a0 > 1
+  if f3 > 0
     set a0 = $&a0
     set f3 = $&f3
     noise v(xdut.d2) vramp dec 20 1k 10g

@@ -1,11 +1,9 @@
 twisq comparator: trip point of RAMP-VREF against INP-INN, saturation and tail margins
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* supplies and bias stand-in
+* supplies, the bias on its own supply
 VDD vdd 0 {vdd}
-IBP vbp 0 10u
-XPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VDDB vddb 0 {vdd}
+XBIAS vddb 0 vcmy vc vbp vbn twisq_bias
 
 * filtered squarer outputs about VC through R_L
 VINP inp_s 0 0.55
@@ -27,7 +25,7 @@ CW_CMP cmp 0 5f
 alter vinp dc = 0.58
 alter vinn dc = 0.52
 op
-let idd_ua = abs(i(vdd)) * 1e6 - 10
+let idd_ua = abs(i(vdd)) * 1e6
 set idd_ua = $&idd_ua
 let half = v(vdd) / 2
 set half = $&half
@@ -94,6 +92,19 @@ if t2 < t1
   let tm = t2
 end
 let tail_mv = tm * 1000
+set tail_mv = $&tail_mv
+
+* pair A's saturation margin with its common mode at VC - 0.18 V (VC at its lower target, 0.50 V)
+alter vinp dc = 0.32
+alter vinn dc = 0.32
+op
+let a1 = abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let a2 = abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let am = a1
+if a2 < a1
+  let am = a2
+end
+let sat_a_mv = am * 1000
 
 * figures only when all three trips were found
 if $n = 3
@@ -103,7 +114,8 @@ if $n = 3
   echo "trip_slope = $&slope"
   echo "sat_margin_b_mv = $&sat_mv"
 end
-echo "tail_margin_mv = $&tail_mv"
+echo "tail_margin_mv = $tail_mv"
+echo "sat_margin_a_low_mv = $&sat_a_mv"
 echo "idd_ua = $idd_ua"
 .endc
 .end

@@ -1,10 +1,10 @@
 twisq ramp: replica operating point, I_rep ratio and RAMP error current
 
-* supplies and bias stand-in
+* supplies, the bias on its own supply
 VDD vdd 0 {vdd}
 VOV vov 0 0.15
-IBP vbp 0 10u
-XPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VDDB vddb 0 {vdd}
+XBIAS vddb 0 vcmy vc vbp vbn twisq_bias
 
 * ramp on the narrow range, reset released, RAMP held by the bench
 VSEL rsel 0 {vdd}
@@ -14,6 +14,7 @@ XDUT vdd 0 vov vbp rsel rrst vcmx vref ramp twisq_ramp
 CW_RAMP ramp 0 20f
 CW_VREF vref 0 20f
 CW_VCMX vcmx 0 40f
+IZX 0 vcmx dc 0 ac 1
 
 * K of MA's twin, taken at MA's own bias
 VGK gk 0 0.8
@@ -23,7 +24,7 @@ XMK dk gk 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2
 .control
 op
 let irep = abs(i(vov))
-let idd = abs(i(vdd)) - 10u
+let idd = abs(i(vdd))
 let vlo = v(xdut.nb) - 0.025
 let vhi = v(xdut.nb) + 0.025
 let vstart = v(vref) + 0.001
@@ -56,6 +57,14 @@ alter vramp dc = $vend
 op
 set iend = $&i(vramp)
 
+* VCMX output impedance
+alter vramp dc = $vref0
+ac dec 10 1k 10meg
+meas ac zx1k find vm(vcmx) at=1k
+meas ac zx1meg find vm(vcmx) at=1meg
+set zx1k = $&zx1k
+set zx1meg = $&zx1meg
+
 let ka = ((sqrt(abs($ihi)) - sqrt(abs($ilo))) / 0.05)^2
 let ratio = $irep / (ka * 0.15 * 0.15)
 let errpct = ($istart - $iend) / $istart * 100
@@ -73,5 +82,9 @@ echo "vnb_v = $vnb"
 echo "inarrow_na = $&inarrow_na"
 echo "ramp_err_pct = $&errpct"
 echo "idd_ua = $&idd_ua"
+let zk = $zx1k / 1000
+let zm = $zx1meg / 1000
+echo "zcmx_1khz_kohm = $&zk"
+echo "zcmx_1mhz_kohm = $&zm"
 .endc
 .end

@@ -1,14 +1,11 @@
 twisq converter: narrow-to-wide conversion-gain ratio from two DC levels per range
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* supplies, bias stand-in, overdrive and VC
+* supplies, overdrive, the bias on its own supply
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 VOV vov 0 0.15
-IBP vbp 0 10u
-XPBP vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VC vc 0 0.55
+VDDB vddb 0 {vdd}
+XBIAS vddb 0 vcmy vc vbp vbn twisq_bias
 
 * squarer outputs as a DC level through R_L = 6 kOhm a leg about VC
 VLP lp vc 0.015
@@ -120,7 +117,9 @@ if $found = 4
   echo "reset_settle_err_narrow_mv = $settle4"
   echo "trip_wide_30mv_clocks = $&code30"
   echo "delay_wide_ns = $delay1"
+  echo "delay_wide_90_ns = $delay2"
   echo "delay_narrow_ns = $delay3"
+  echo "delay_narrow_22_ns = $delay4"
 end
 .endc
 .end

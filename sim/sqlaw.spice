@@ -2,8 +2,18 @@ sqlaw: squarer DC transfer over the wide range, filter as load
 
 VDD vdd 0 {vdd}
 
-* x common mode: a unit of M1 at its design current density (Vov 0.15 V)
-IX 0 vcmx 11.25u
+* x common mode, stand-in for the ramp's overdrive replica: the gates of M_a (source at
+* VSS) and M_b (4 W_a, source and body at VOV) are driven until their currents match, so
+* Vov_a = 2 VOV, and the VCMX diode (M1's L) runs at a quarter of M_a's current density
+* VOV is 0.2 V, not 0.15 V: it opens the FVF y window at ss_cold
+.param vov_set=0.2
+VOV vov 0 {vov_set}
+VSA vdd sa 0
+VSB vdd sb 0
+XMA sa ra 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMB sb ra vov vov sky130_fd_pr__nfet_01v8 L=12 W=192 nf=1 ad=55.68 as=55.68 pd=384.6 ps=384.6
+BRA ra 0 V = 0.7 - 1e6*(i(VSB) - i(VSA))
+FX vdd vcmx VSA 0.25
 XMX vcmx vcmx 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * y common mode and load node
@@ -47,28 +57,7 @@ dc VIN -0.1 0.1 0.005
 let vod = v(outp) - v(outn)
 write sqlaw.raw vod
 
-* parabola fit by normal equations
-let n = length(vin)
-let s1 = mean(vin)*n
-let s2 = mean(vin^2)*n
-let s3 = mean(vin^3)*n
-let s4 = mean(vin^4)*n
-let t0 = mean(vod)*n
-let t1 = mean(vin*vod)*n
-let t2 = mean(vin^2*vod)*n
-let det = s4*(s2*n-s1*s1) - s3*(s3*n-s1*s2) + s2*(s3*s1-s2*s2)
-let deta = t2*(s2*n-s1*s1) - s3*(t1*n-s1*t0) + s2*(t1*s1-s2*t0)
-let detb = s4*(t1*n-t0*s1) - t2*(s3*n-s1*s2) + s2*(s3*t0-t1*s2)
-let detc = s4*(s2*t0-s1*t1) - s3*(s3*t0-s1*t2) + t2*(s3*s1-s2*s2)
-let fa = deta/det
-let fb = detb/det
-let fc = detc/det
-let resid = vod - (fa*vin^2 + fb*vin + fc)
-let fs = vod[40] - vod[20]
-let err = 100*vecmax(abs(resid))/fs
-let fs_mv = 1000*fs
-echo "error_pct_deck = $&err"
-echo "fs_mv_deck = $&fs_mv"
+* the parabola fit and error_pct come from the post script (twisq.post.sqlaw)
 
 * overdrive and saturation margin over the sweep, in mV (unit A of each device)
 let vov_m1 = 1000*vecmin(@m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vgs] - @m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vth])

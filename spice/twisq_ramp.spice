@@ -1,10 +1,11 @@
 * twisq_ramp: overdrive replica, x common mode, ramp current and reset
 .subckt twisq_ramp VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP
+* VBP is not connected inside. The replica sets every current of this block.
 
 * overdrive replica
-* MB is the diode and MA the copy. With MA as the diode the loop gain at the operating point is
-* gm_b/gm_a = 2, so the point is unstable and the loop latches off or rails; this way round it is 1/2.
-* MB's body is tied to its own source: it sits in deep n-well, so it sees no body effect at VOV.
+* MB is the diode and MA the copy. With MA as the diode the loop gain at the operating point
+* would be gm_b/gm_a = 2 and the loop would run to the rail. This way round it is 1/2.
+* MB's body is tied to its own source because it sits in deep n-well, so VOV adds no body effect.
 XMA NA NB VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,21 +41,21 @@ XCX VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * MU copies MA (I_rep) into ten unit-sized pfets in parallel, so one unit is I_rep/10.
 * The units run at a higher overdrive than the replica mirror, for matching.
 XMU NU NB VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPU0A XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0B XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0C XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0D XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0E XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0F XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0G XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0H XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0I XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0J XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPU0C NU NU XU0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPD1 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD2 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD3 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD4 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD5 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD6 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD7 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD8 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD9 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD10 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDC NU NU XU0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ramp units
 * Unit 1 always feeds RAMP, units 2-4 feed RAMP on the wide range and are steered into VREF on
-* the narrow one. VREF is the dump so the off switch keeps V_GS near -VREF and leaks nothing.
+* the narrow one. VREF is the dump, so an off switch sits at V_GS near -VREF.
 XPU1 XU1 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPU1C YU1 NU XU1 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSON1 YU1 VDD RAMP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -76,7 +77,7 @@ XSOFF4 YU4 RANGE_SEL VREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.121
 XIWN WIDE RANGE_SEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWP WIDE RANGE_SEL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ramp capacitor
+* ramp capacitor, 9.8 pF
 * C_r sits between RAMP and VREF, so the reset shorts its charge locally and VREF only ever
 * carries the constant unit current. Bottom plate on VREF.
 XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -87,7 +88,7 @@ XMRD RAMP RSTB RAMP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 XIRN RSTB RAMP_RST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIRP RSTB RAMP_RST VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* reference divider, about 0.27 VDD plus the unit current times 230 kOhm
+* reference divider, 0.275 VDD plus the unit current times 240 kOhm
 XRV1 VDD VREF VSS sky130_fd_pr__res_high_po_0p35 l=937
 XRV2 VREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=355
 XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

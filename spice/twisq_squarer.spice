@@ -1,42 +1,50 @@
 * twisq_squarer: four-quadrant FVF multiplier core, both inputs on the signal
 
-* One DFVF with its two input nfets and its load. The M7 gate (G7) is a port of its own
-* so that the fvf bench can break the loop at node Y; the core ties G7 to Y.
+* One DFVF with its two input nfets and its load. The M7 gate (G7) is a port so that
+* the fvf testbench can open the loop at node Y; the core ties G7 to Y. In the second
+* instance M1, M2, M5, M6, M7 stand for M4, M3, M8, M9, M10.
 .subckt twisq_squarer_half VDD VSS XG YA YB VC OUT Y G7
 
 * input pair, four units a device for the common-centroid quad
-XM1A Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM1B Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM1C Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM1D Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM2A OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM2B OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM2C OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM2D OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* L=12 W=4x27: Vov 0.2 V at about 41 uA (VOV = 0.2 V), 1300 um2 a device for offset
+XM1A Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM1B Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM1C Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM1D Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2A OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2B OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2C OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2D OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
-* FVF pair, wells on X to keep the body effect out of the y window
-XM5A Y YA X X sky130_fd_pr__pfet_01v8 L=8 W=45 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XM5B Y YA X X sky130_fd_pr__pfet_01v8 L=8 W=45 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XM6A OUT YB X X sky130_fd_pr__pfet_01v8 L=8 W=45 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XM6B OUT YB X X sky130_fd_pr__pfet_01v8 L=8 W=45 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* FVF pair, Vov about 0.23 V at I_q, 1090 um2 a device for offset
+* wells on X to keep the body effect out of the y window
+XM5A Y YA X X sky130_fd_pr__pfet_01v8 L=8 W=68 nf=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
+XM5B Y YA X X sky130_fd_pr__pfet_01v8 L=8 W=68 nf=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
+XM6A OUT YB X X sky130_fd_pr__pfet_01v8 L=8 W=68 nf=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
+XM6B OUT YB X X sky130_fd_pr__pfet_01v8 L=8 W=68 nf=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
 
 * shunt device
-XM7A X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM7B X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM7C X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM7D X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* The y inputs of both DFVFs must move the same way for the product to be V^2, so in the
+* DFVF whose y follows its x the M7 current spans about 0.75 to 4.2 I_q and X moves by
+* 0.24 V over the sweep. M7 is wide to keep the y window open at ss_cold, and it runs in
+* weak inversion at its low end, which the square law does not need.
+XM7A X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XM7B X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XM7C X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XM7D X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
-* loop compensation
-XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+* loop compensation, 29 pF, sized for PM >= 50 degrees at ff and -20 C
+XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 
-* load to the shared node
-XRL OUT VC VSS sky130_fd_pr__res_high_po_1p41 l=35
+* load to the shared node, 7.0 kOhm at tt, FS about 0.1 V
+XRL OUT VC VSS sky130_fd_pr__res_high_po_1p41 l=29
 
 * wire and well loads, estimates until the core is drawn
 CWX X VSS 400f
 CWY Y VSS 30f
 .ends twisq_squarer_half
 
+* Both halves take YP on M5 and YN on M6, so OUTP - OUTN = 2 R_L sqrt(Kn Kp) V^2.
 .subckt twisq_squarer VDD VSS XP XN YP YN VC OUTP OUTN
 XD1 VDD VSS XP YP YN VC OUTP Y1 Y1 twisq_squarer_half
 XD2 VDD VSS XN YP YN VC OUTN Y2 Y2 twisq_squarer_half
