@@ -3,7 +3,7 @@
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
-VOV vov 0 0.15
+VOV vov 0 0.2
 
 * clock and controls, 200 ps edges through 50 Ohm
 VCLK clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 15.425n 31.25n)

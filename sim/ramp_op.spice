@@ -2,7 +2,7 @@ twisq ramp: replica operating point, I_rep ratio and RAMP error current
 
 * supplies, the bias on its own supply
 VDD vdd 0 {vdd}
-VOV vov 0 0.15
+VOV vov 0 0.2
 VDDB vddb 0 {vdd}
 XBIAS vddb 0 vcmy vc vbp vbn twisq_bias
 
@@ -66,7 +66,7 @@ set zx1k = $&zx1k
 set zx1meg = $&zx1meg
 
 let ka = ((sqrt(abs($ihi)) - sqrt(abs($ilo))) / 0.05)^2
-let ratio = $irep / (ka * 0.15 * 0.15)
+let ratio = $irep / (ka * 0.2 * 0.2)
 let errpct = ($istart - $iend) / $istart * 100
 let irep_ua = $irep * 1e6
 let ka_uav2 = ka * 1e6

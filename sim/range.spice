@@ -3,7 +3,7 @@ twisq converter: narrow-to-wide conversion-gain ratio from two DC levels per ran
 * supplies, overdrive, the bias on its own supply
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
-VOV vov 0 0.15
+VOV vov 0 0.2
 VDDB vddb 0 {vdd}
 XBIAS vddb 0 vcmy vc vbp vbn twisq_bias
 

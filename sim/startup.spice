@@ -7,8 +7,13 @@ startup: supply ramps of 1 us and 100 us from all nodes at zero
 XBIAS VDD 0 VCMY VC VBP VBN twisq_bias
 XRAMP VDD 0 VOV VBP 0 0 VCMX VREF RAMP twisq_ramp
 XCMP VDD 0 FILTP FILTN RAMP VREF VBP CMP twisq_comparator
-XIN VCMX VCMX YP YN VCMY 0 twisq_input
-XSQ VDD 0 VCMX VCMX YP YN VC OUTP OUTN twisq_squarer
+XIN XP XN YP YN VCMY 0 twisq_input
+XSQ VDD 0 XP XN YP YN VC OUTP OUTN twisq_squarer
+
+* source at rest: its common mode follows VCMX, 500 Ohm a leg, as in the channel bench
+ECM CM 0 VCMX 0 1
+RXP CM XP 500
+RXN CM XN 500
 XFILT OUTP OUTN FILTP FILTN 0 twisq_filter
 XINV CMP 0 0 VDD VDD CMPD sky130_fd_sc_hd__inv_1
 
@@ -22,7 +27,7 @@ XNREP4 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 p
 
 * fast ramp
 VDDF vddf 0 pwl(0 0 1u {vdd})
-VOVF vovf 0 pwl(0 0 1u 0.15)
+VOVF vovf 0 pwl(0 0 1u 0.2)
 XFAST vddf vovf reff repf analog
 VREFF reff 0 pwl(0 0 1u {vdd/2})
 VREPF vddf repp 0
@@ -30,7 +35,7 @@ RREPF repp repf 1
 
 * slow ramp
 VDDS vdds 0 pwl(0 0 100u {vdd})
-VOVS vovs 0 pwl(0 0 100u 0.15)
+VOVS vovs 0 pwl(0 0 100u 0.2)
 XSLOW vdds vovs refs reps analog
 VREFS refs 0 pwl(0 0 100u {vdd/2})
 VREPS vdds repq 0

@@ -38,7 +38,7 @@ XMX4 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=
 XCX VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * unit bias
-* MU copies MA (I_rep) into ten unit-sized pfets in parallel, so one unit is I_rep/10.
+* MU copies MA (I_rep) into sixteen unit-sized pfets in parallel, so one unit is I_rep/16.
 * The units run at a higher overdrive than the replica mirror, for matching.
 XMU NU NB VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD1 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,6 +51,12 @@ XPD7 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XPD8 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD9 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD10 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD11 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD12 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD13 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD14 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD15 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD16 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPDC NU NU XU0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ramp units
@@ -77,10 +83,10 @@ XSOFF4 YU4 RANGE_SEL VREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.121
 XIWN WIDE RANGE_SEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWP WIDE RANGE_SEL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ramp capacitor, 9.8 pF
+* ramp capacitor, 17 pF, sets the sine's code near 65 at tt
 * C_r sits between RAMP and VREF, so the reset shorts its charge locally and VREF only ever
 * carries the constant unit current. Bottom plate on VREF.
-XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=92 l=92
 
 * reset switch and half-size dummy
 XMRS RAMP RAMP_RST VREF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,85 @@
+xpath: 1 MHz and 2 MHz content of the squarer output, 1 MHz 100 mV-peak sine on x and y, filter as load
+
+VDD vdd 0 {vdd}
+
+* x common mode, stand-in for the ramp's overdrive replica: the gates of M_a (source at
+* VSS) and M_b (4 W_a, source and body at VOV) are driven until their currents match, so
+* Vov_a = 2 VOV, and the VCMX diode (M1's L) runs at a quarter of M_a's current density
+.param vov_set=0.2
+VOV vov 0 {vov_set}
+VSA vdd sa 0
+VSB vdd sb 0
+XMA sa ra 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMB sb ra vov vov sky130_fd_pr__nfet_01v8 L=12 W=192 nf=1 ad=55.68 as=55.68 pd=384.6 ps=384.6
+* The loop is given a 1 us pole at RA because without one the transient stalls on it.
+BRA ra0 0 V = 0.7 - 1e6*(i(VSB) - i(VSA))
+RRA ra0 ra 100k
+CRA ra 0 10p
+FX vdd vcmx VSA 0.25
+XMX vcmx vcmx 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* y common mode and load node
+XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
+
+* differential source, 500 Ohm a leg on both inputs
+* The DC value sets full scale and the sine drives the transient.
+VIN vin 0 dc 0 sin(0 0.1 1meg)
+BXP xps 0 V = v(vcmx) + v(vin)/2
+BXN xns 0 V = v(vcmx) - v(vin)/2
+BYP yps 0 V = v(vcmy) + v(vin)/2
+BYN yns 0 V = v(vcmy) - v(vin)/2
+RXP xps xp 500
+RXN xns xn 500
+RYP yps yp 500
+RYN yns yn 500
+
+XSQ vdd 0 xp xn yp yn vc outp outn twisq_squarer
+XFILT outp outn filtp filtn 0 twisq_filter
+
+* wire loads as in the channel
+CWXP xp 0 40f
+CWXN xn 0 40f
+CWYP yp 0 40f
+CWYN yn 0 40f
+CWOP outp 0 30f
+CWON outn 0 30f
+
+.control
+save outp outn
+
+* full scale from two DC points
+dc VIN 0 0.1 0.1
+let vdc = v(outp) - v(outn)
+let fs = vdc[1] - vdc[0]
+let fs_mv = 1000*fs
+echo "fs_mv = $&fs_mv"
+
+* five periods after 10 us, on a 1 ns grid
+* The filter settles within a few us, so by 10 us the output is periodic.
+tran 1n 15u 10u 2n
+linearize v(outp) v(outn)
+let vod = v(outp) - v(outn)
+let npts = length(vod)
+let last = npts - 2
+let t = time[0,last]
+let w = vod[0,last]
+let c1 = mean(w*cos(2*pi*1e6*t))
+let s1 = mean(w*sin(2*pi*1e6*t))
+let c2 = mean(w*cos(4*pi*1e6*t))
+let s2 = mean(w*sin(4*pi*1e6*t))
+let a1 = 2*sqrt(c1*c1 + s1*s1)
+let a2 = 2*sqrt(c2*c2 + s2*s2)
+
+* no figure unless the core squares and the grid holds exactly five periods
+if fs > 0.02
+  if npts = 5001
+    let ripple_1mhz_pct = 100*a1/fs
+    let ripple_2mhz_pct = 100*a2/fs
+    let mean_pct = 100*(mean(w) - vdc[0])/fs
+    echo "ripple_1mhz_pct = $&ripple_1mhz_pct"
+    echo "ripple_2mhz_pct = $&ripple_2mhz_pct"
+    echo "mean_pct = $&mean_pct"
+  end
+end
+.endc
+.end
