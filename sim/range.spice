@@ -46,19 +46,19 @@ set found = 0
 * wide range, then narrow, two levels each (differential, V)
 foreach run 1 2 3 4
   if $run = 1
-    set level = 0.030
+    set level = 0.015
     set selv = 0
   end
   if $run = 2
-    set level = 0.090
+    set level = 0.050
     set selv = 0
   end
   if $run = 3
-    set level = 0.0075
+    set level = 0.00375
     set selv = $vddv
   end
   if $run = 4
-    set level = 0.0225
+    set level = 0.0125
     set selv = $vddv
   end
   let hl = $level / 2
@@ -105,7 +105,7 @@ if $found = 4
   let gw = ($tr2 - $tr1) / $tclk / (($va2 - $va1) * 1000)
   let gn = ($tr4 - $tr3) / $tclk / (($va4 - $va3) * 1000)
   let ratio = gn / gw
-  let code30 = $tr1 / $tclk
+  let code_low = $tr1 / $tclk
   echo "gain_wide_code_per_mv = $&gw"
   echo "gain_narrow_code_per_mv = $&gn"
   echo "gain_ratio = $&ratio"
@@ -115,11 +115,11 @@ if $found = 4
   echo "reset_residual_narrow_mv = $resid4"
   echo "reset_settle_err_wide_mv = $settle2"
   echo "reset_settle_err_narrow_mv = $settle4"
-  echo "trip_wide_30mv_clocks = $&code30"
+  echo "trip_wide_low_clocks = $&code_low"
   echo "delay_wide_ns = $delay1"
-  echo "delay_wide_90_ns = $delay2"
+  echo "delay_wide_high_ns = $delay2"
   echo "delay_narrow_ns = $delay3"
-  echo "delay_narrow_22_ns = $delay4"
+  echo "delay_narrow_high_ns = $delay4"
 end
 .endc
 .end

@@ -1,0 +1,35 @@
+twisq channel_lf: 50 kHz sine, 100 mV peak, wide range, comparator common-mode headroom
+.include spice/twisq_channel.spice
+.param sig_amp=0.1 sig_freq=50k sig_dc=0 range_level=0
+.include sim/channel_drive.spice
+.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xch.filtp) v(xch.filtn)
+.save v(vdda) v(xch.xcmp.sa1) v(xch.xcmp.sa2)
+.save @m.xch.xcmp.xpta1.msky130_fd_pr__pfet_01v8[vdsat] @m.xch.xcmp.xpta2.msky130_fd_pr__pfet_01v8[vdsat]
+
+.control
+tran 2n 46u
+let cm = (v(xch.filtp) + v(xch.filtn)) / 2
+meas tran cm_max_v max cm from=6u to=46u
+meas tran cm_min_v min cm from=6u to=46u
+
+* pair A's tail devices, V_SD less V_dsat, over the whole tone
+let margin1 = v(vdda) - v(xch.xcmp.sa1) - abs(@m.xch.xcmp.xpta1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin2 = v(vdda) - v(xch.xcmp.sa2) - abs(@m.xch.xcmp.xpta2.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran m1 min margin1 from=6u to=46u
+meas tran m2 min margin2 from=6u to=46u
+let tail_margin_mv = m1 * 1000
+if m2 < m1
+  let tail_margin_mv = m2 * 1000
+end
+echo "tail_margin_mv = $&tail_margin_mv"
+let valid = v(valid)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+let code3 = v(code3)
+let code4 = v(code4)
+let code5 = v(code5)
+let code6 = v(code6)
+write channel.raw time valid code0 code1 code2 code3 code4 code5 code6
+.endc
+.end
