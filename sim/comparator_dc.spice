@@ -33,10 +33,11 @@ set errmax = 0
 set satmin = 1
 set trip1 = 0
 set trip3 = 0
+set errmid = 0
 set n = 0
 
-* three input levels, each a fine sweep of RAMP about the ideal trip
-foreach va 0.01 0.06 0.11
+* four input levels, each a fine sweep of RAMP about the ideal trip
+foreach va 0.01 0.03 0.06 0.11
   let vp = 0.55 + $va / 2
   let vn = 0.55 - $va / 2
   let lo = 0.55 + $va - 0.03
@@ -47,7 +48,7 @@ foreach va 0.01 0.06 0.11
   set hi = $&hi
   alter vinp dc = $vp
   alter vinn dc = $vn
-  dc vramp $lo $hi 10u
+  dc vramp $lo $hi 20u
   let vtrip = 0
   meas dc vtrip when v(cmp)=$half fall=1
   if vtrip > 0
@@ -60,6 +61,9 @@ foreach va 0.01 0.06 0.11
     end
     if $n = 0
       set trip1 = $&vtrip
+    end
+    if $n = 1
+      set errmid = $err
     end
     set trip3 = $&vtrip
     let nn = $n + 1
@@ -80,9 +84,9 @@ foreach va 0.01 0.06 0.11
   end
 end
 
-* tail margin with pair A's common mode at VC + 0.18 V (VC at its upper target, 0.60 V)
-alter vinp dc = 0.78
-alter vinn dc = 0.78
+* tail margin with pair A's common mode at VC + 0.20 V (VC at its upper target, 0.60 V)
+alter vinp dc = 0.80
+alter vinn dc = 0.80
 alter vramp dc = 0.55
 op
 let t1 = abs(@m.xdut.xpta1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpta1.msky130_fd_pr__pfet_01v8[vdsat])
@@ -105,17 +109,33 @@ if a2 < a1
   let am = a2
 end
 let sat_a_mv = am * 1000
+set sat_a_mv = $&sat_a_mv
 
-* figures only when all three trips were found
-if $n = 3
+* the same at 0.35 V
+alter vinp dc = 0.35
+alter vinn dc = 0.35
+op
+let a1 = abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let a2 = abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let am = a1
+if a2 < a1
+  let am = a2
+end
+let sat_a035_mv = am * 1000
+set sat_a035_mv = $&sat_a035_mv
+
+* figures only when all four trips were found; the signed error is taken at 30 mV
+if $n = 4
   let slope = ($trip3 - $trip1) / 0.1
   let sat_mv = $satmin * 1000
-  echo "trip_err_mv = $errmax"
+  echo "trip_err_mv = $errmid"
+  echo "trip_err_max_mv = $errmax"
   echo "trip_slope = $&slope"
   echo "sat_margin_b_mv = $&sat_mv"
 end
 echo "tail_margin_mv = $tail_mv"
-echo "sat_margin_a_low_mv = $&sat_a_mv"
+echo "sat_margin_a_low_mv = $sat_a_mv"
+echo "sat_margin_a_035_mv = $sat_a035_mv"
 echo "idd_ua = $idd_ua"
 .endc
 .end

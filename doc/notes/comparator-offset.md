@@ -1,16 +1,52 @@
 # Comparator offset under mismatch (open)
 
-A 10-sample mismatch run of comparator_dc at tt (twisq_bias, trip at INP-INN = 10 mV) gave trip
-errors from -14.3 to +19.3 mV, so a sigma near 9 mV, while the nominal error is 0.02 mV. The
-degenerated pairs have a small transconductance (about 35 uS), and the weak-inversion mirror load
-(about 150 uS) refers its own mismatch to the input about four times larger. The lvt input
-devices (W = 20, L = 0.5) add their threshold mismatch directly. On the narrow range one mV is
-about 4.4 codes, and in a 10-sample range run at tt two samples found no narrow-range trip
-inside the ramp (one at 7.5 mV, one at 22.5 mV). The other eight gave a gain_ratio from 3.917
-to 4.134.
+The comparator's trip offset is far above the squarer's own (about 2 mV at the comparator
+input on the wide range). comparator_dc with 30 mismatch samples at tt (twisq_bias, signed trip
+error at INP-INN = 30 mV) gave a sigma of 7.46 mV, from -14.2 to +19.4 mV, with a nominal error
+of -0.02 mV.
 
-We tried input devices of W = 40, L = 1, strong-inversion loads (two W = 2, L = 12 fingers a side)
-and 700 kOhm from D2 to D1. The sigma fell to about 4 mV at tt, but at ff_hot the loads lifted
-the pair drains until pair B was 104 mV into triode and the trip slope fell to 0.71 (range read
-4.42). That variant is not kept. A cure needs either much larger input and load devices or an
-offset-cancelling scheme, and it is not in this cut.
+## Cause
+
+The kit's mismatch models vary only the threshold, with 10.9 mV um for pfet_01v8_lvt, 5.5 mV um
+for nfet_01v8_lvt and 3.4 mV um for nfet_01v8 (per device, sigma = A/sqrt(WL)). The four lvt input
+devices (W = 20, L = 0.5) have 3.4 mV each, and the offsets of both pairs add, so the inputs alone
+give 6.9 mV. The weak-inversion mirror carries the current of both pairs, while each degenerated
+pair has a transconductance near 35 uS, so the mirror's 1.3 mV is referred to the input about four
+times larger. The split tails with 30 kOhm between them add their current mismatch times 30 kOhm.
+The kit's continuous models also stop at L = 20 and W = 1000 um.
+
+## Candidate
+
+A candidate (not in the block yet) reached a sigma of 0.45 mV at tt (30 samples):
+
+| change | reason |
+|---|---|
+| inputs lvt W = 600, L = 4 | 0.22 mV a device, source as low as the old L = 0.5 device |
+| one tail a pair, no degeneration | tail mismatch becomes a small gain error, full weak-inversion gm |
+| nfet_01v8 sinks take 8.75 of 10 uA a side | the lvt mirror carries 1.25 uA, so its mismatch counts 0.44 times |
+| 120 kOhm from D2 to D1 | first-stage gain near 10, so D2 does not rail during the reset |
+| tails pfet_01v8 W = 256, L = 4 (a later step) | weak inversion, so the tail current does not follow its Vds at ss_cold |
+
+With long tails (W = 80, L = 16), comparator_dc at tt read a trip error of -0.61 to -2.45 mV (mean -1.47 mV, a systematic
+part from the second stage's trip level divided by a gain of 10), a trip slope of 0.978 to 0.996,
+a tail margin of 424 mV and 27.2 uA. range at tt read a gain_ratio of 3.767, below its limit of
+3.84, and a delay of 296 and 306 ns on the wide range and 195 and 118 ns on the narrow one, against
+144 to 183 ns before. The wide ramp slope fell from 18.9 to 15.6 mV/us because the input devices'
+gate capacitance loads RAMP (about 3.6 pF next to C_r = 17 pF).
+
+Those long tails sat near their knee at ss_cold, where the source of pair B rises with the
+ramp level, so pair B lost current and, with no degeneration, gain: the trip error at 30 mV was
+-4.4 mV and the trip slope 0.945. With the weak-inversion tails, the nominal trip error at 30 mV
+is -0.23, -1.49 and +0.67 mV and the trip slope 0.999, 0.981 and 1.006 at tt, ss_cold and ff_hot,
+and pair A keeps 87 mV of saturation margin at a common mode of 0.32 V at ff_hot (it was 42 mV
+into triode). The mismatch run was not repeated with these tails. The range delay grew to 400 to
+500 ns and gain_ratio stayed at 3.766, so the candidate does not replace the block.
+
+The remaining nominal error comes from the mirror carrying only an eighth of the pair current:
+a 2 % tracking error between the pfet tails and the nfet sinks moves the mirror current by 16 %,
+and the second stage's trip level moves with it.
+
+The next step is a faster first stage with the same input area: a lower-capacitance drain node
+(the 600 um drains dominate it), a second stage that compares D2 with D1 rather than with a fixed
+trip level, and a matched dummy on VREF only if the ramp's slope loss is to be trimmed in
+twisq_ramp.
