@@ -11,12 +11,14 @@ VSA vdd sa 0
 VSB vdd sb 0
 XMA sa ra 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMB sb ra vov vov sky130_fd_pr__nfet_01v8 L=12 W=192 nf=1 ad=55.68 as=55.68 pd=384.6 ps=384.6
-* The loop is given a 1 us pole at RA because without one the transient stalls on it.
-BRA ra0 0 V = 0.7 - 1e6*(i(VSB) - i(VSA))
-RRA ra0 ra 100k
-CRA ra 0 10p
+BRA ra 0 V = 0.7 - v(loop)*1e6*(i(VSB) - i(VSA))
 FX vdd vcmx VSA 0.25
 XMX vcmx vcmx 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* The stand-in loop stalls a transient, so the sources take VCMX from VCMS, which is set
+* to the loop's operating point, and the loop is held open (LOOP at 0) for the transient.
+VLOOP loop 0 1
+VCMS vcms 0 0.7
 
 * y common mode and load node
 XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
@@ -24,8 +26,8 @@ XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
 * differential source, 500 Ohm a leg on both inputs
 * The DC value sets full scale and the sine drives the transient.
 VIN vin 0 dc 0 sin(0 0.1 1meg)
-BXP xps 0 V = v(vcmx) + v(vin)/2
-BXN xns 0 V = v(vcmx) - v(vin)/2
+BXP xps 0 V = v(vcms) + v(vin)/2
+BXN xns 0 V = v(vcms) - v(vin)/2
 BYP yps 0 V = v(vcmy) + v(vin)/2
 BYN yns 0 V = v(vcmy) - v(vin)/2
 RXP xps xp 500
@@ -45,7 +47,13 @@ CWOP outp 0 30f
 CWON outn 0 30f
 
 .control
-save outp outn
+save outp outn vcmx
+
+* x common mode from the stand-in
+op
+let vcmx_op = v(vcmx)
+alter VCMS dc = $&vcmx_op
+echo "vcmx = $&vcmx_op"
 
 * full scale from two DC points
 dc VIN 0 0.1 0.1
@@ -56,6 +64,7 @@ echo "fs_mv = $&fs_mv"
 
 * five periods after 10 us, on a 1 ns grid
 * The filter settles within a few us, so by 10 us the output is periodic.
+alter VLOOP dc = 0
 tran 1n 15u 10u 2n
 linearize v(outp) v(outn)
 let vod = v(outp) - v(outn)
@@ -71,11 +80,11 @@ let a1 = 2*sqrt(c1*c1 + s1*s1)
 let a2 = 2*sqrt(c2*c2 + s2*s2)
 
 * no figure unless the core squares and the grid holds exactly five periods
-if fs > 0.02
+if dc1.fs > 0.02
   if npts = 5001
-    let ripple_1mhz_pct = 100*a1/fs
-    let ripple_2mhz_pct = 100*a2/fs
-    let mean_pct = 100*(mean(w) - vdc[0])/fs
+    let ripple_1mhz_pct = 100*a1/dc1.fs
+    let ripple_2mhz_pct = 100*a2/dc1.fs
+    let mean_pct = 100*(mean(w) - dc1.vdc[0])/dc1.fs
     echo "ripple_1mhz_pct = $&ripple_1mhz_pct"
     echo "ripple_2mhz_pct = $&ripple_2mhz_pct"
     echo "mean_pct = $&mean_pct"

@@ -11,10 +11,14 @@ XM1A Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.5
 XM1B Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XM1C Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XM1D Y XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XM2A OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XM2B OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XM2C OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XM2D OUT XG VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2A OUT XD VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2B OUT XD VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2C OUT XD VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2D OUT XD VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+
+* x-path lag, 6.7 kOhm into the M2 gates (about 8 pF), so the direct path lags like the
+* FVF path through M1 and M6 at tt. No DC flows here, so its mismatch adds no offset.
+XRX XG XD VSS sky130_fd_pr__res_high_po_0p69 l=12
 
 * FVF pair, Vov about 0.23 V at I_q, 1090 um2 a device for offset
 * wells on X to keep the body effect out of the y window
