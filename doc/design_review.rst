@@ -4,8 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it, working by hand from the requirements and the
 plan. Each fault below has the case that breaks the first plan, its severity, the fix we took (or why
 there is none), and the run that covers it. Results are from the schematic at the typical corner
-(tt, 1.8 V, 27 C) unless a corner is named, and each names its bench. The corner runs (ss_cold,
-ff_hot) are owed to the next step, and the rows say so where they are not run yet.
+(tt, 1.8 V, 27 C) unless a corner is named, and each names its bench. Every figure comes from the
+schematic with estimated wire loads, through the sign-off command (signoff run on
+signoff/twisq.toml for the rows, signoff sim for the other benches). The crossings of the
+specification's ranges and the extracted core are owed to the next step.
 
 .. list-table::
    :header-rows: 1
@@ -21,28 +23,28 @@ ff_hot) are owed to the next step, and the rows say so where they are not run ye
        pair A has almost no gain against pair B and the code reads about 3.
      - breaks channel_code
      - Both pairs of the difference stage are pfet_01v8_lvt, with their common mode near VC.
-     - RESULT_R1
+     - Held. comparator_dc: trip slope 1.000 (tt), 0.999 (ss_cold), 0.995 (ff_hot), tail margin at a pair A common mode of 0.80 V 0.52, 0.21 and 0.85 V. The channel reads 88 at ss_cold (channel).
    * - R2
      - A squarer biased from the constant-gm reference loses overdrive at ss_cold (about 0.11 V),
        the copy pfet drops into weak inversion and the parabola residual reaches about 4 % FS.
      - breaks square_law_error
      - The x common mode (VCMX) comes from the overdrive replica, so M1 to M4 keep VOV at every
        corner. The reference only biases VCMY, VC and the comparator.
-     - RESULT_R2
+     - Held. sqlaw at ss_cold: error 1.10 % of FS, least overdrive of M1 to M6, M8 and M9 89 mV. The x overdrive moved to 0.2 V (see R3).
    * - R3
      - At ss_cold and +100 mV there is no room for a fixed y bias: the upper edge of M5's gate
        window falls below VSS.
      - breaks square_law_error, fvf_phase_margin
      - y is AC-coupled and biased at VCMY, a pfet_01v8 replica of the window's upper edge less 0.1 V.
        M7 and M10 are wide.
-     - RESULT_R3
+     - Held, and the window was tighter than the plan's: at VOV = 0.15 V the y gate would have to sit near -0.1 V at ss_cold. VOV is now 0.2 V. squarer_op: least V_DS - V_dsat of M1 to M6, M8 and M9 over +-100 mV is 115 mV (tt), 57 mV (ss_cold) and 46 mV (ff_hot). M7 reaches -42 mV (triode) at ss_cold, +100 mV, with sqlaw at 1.10 %.
    * - R4
      - The replica with M_b = 4 W and a 1:1 mirror gives I_rep = 4 K_a VOV^2, not 2.25, and M_b's
        source at VOV adds body effect, so the tt code falls to 23 to 34.
      - breaks channel_code_typical
      - M_b = 4 W_a with its body on its source (deep n-well), Vov_a = 2 VOV, and the ramp units and
        C_r are sized from I_rep = 4 K_a VOV^2.
-     - RESULT_R4
+     - Held. ramp_op: I_rep / (K_a VOV^2) = 4.15 (tt), 4.18 (ss_cold), 4.28 (ff_hot), I_rep 1.29 uA at tt. The ramp units and C_r were then sized so the tt sine reads 65 to 69 (channel).
    * - R5
      - With M5's gate rising with M1's current, node X moves by 1.17 V per volt of input and M7's
        current swings 11 to 1, so M5 or M7 leaves saturation at one end of the sweep.
@@ -51,68 +53,68 @@ ff_hot) are owed to the next step, and the rows say so where they are not run ye
        y difference, so the opposite phase can hold for one DFVF alone. In the other, node X moves
        about V/2 (1 + Vov_p/Vov_n) and its M10 current spans about 0.6 to 4.6 I_q, so M7 and M10
        are sized for the larger current.
-     - RESULT_R5
+     - Held, with the correction in the fix column. squarer_op at tt: X1 moves from 1.36 to 1.60 V and M7 from 31 to 170 uA, while X2 moves by 40 mV and M10 stays between 73 and 97 uA.
    * - R6
      - A resistor divider on each output puts the ratio mismatch straight into the offset (5.6 % FS
        at 3 sigma).
      - breaks output_offset
      - One R_L from each output to a shared node VC held by a follower, so resistor mismatch changes
        only the gain.
-     - RESULT_R6
+     - Held. offset, 30 seeds at tt: mean +- 3 sigma from -2.42 to +2.65 % FS, inside +-3 %.
    * - R7
      - Offset with pfet-sized matching area makes node X slow, so bandwidth and phase margin fail
        together.
      - breaks bandwidth, fvf_phase_margin
      - The matching area goes into the nfets (their gates load only the x source), the pfets stay
        near 700 um2 and I_q is about 45 uA.
-     - RESULT_R7
+     - Held. Same sizes, schematic with estimated wire loads: offset as R6, bw f3db_mhz 10.4 MHz at ss_cold, fvf 60.5 degrees at ss_cold.
    * - R8
      - The direct x path is faster than the FVF path, so a 1 MHz residual reaches the filter and a
        single pole leaves up to 9 codes of phase-dependent error.
      - breaks model_agreement
      - Two RC sections in the filter. The channel reads four consecutive frames (see C3 below).
-     - RESULT_R8
+     - Held. The filter has two sections, and the direct x path now has a gate resistor on M2 and M3 that matches the loop's lag: xpath 1 MHz residual 7.8 % of FS at tt (66.8 % without it). channel at tt over four frames: 65 to 69. The comparison with the model is owed to the model.
    * - R9
      - From the x input with y at 50 mV DC the response rises before it falls, so a -3 dB search
        from x passes while the product is wrong.
      - risk to bandwidth
      - The row drives y with x at 50 mV DC. The x response is printed as f3db_x_mhz.
-     - RESULT_R9
+     - Held. bw: f3db_mhz 8.7 / 10.4 / 7.1 MHz and f3db_x_mhz 2.1 / 1.3 / 2.0 MHz (tt / ss_cold / ff_hot), x response peaking 8 to 9 dB before it falls.
    * - R10
      - The fixes of R6 and R7 raise the supply current.
      - risk to analog_power
      - Budget of 320 uA (0.58 mW at 1.8 V).
-     - RESULT_R10
+     - Held. power at tt: 0.62 mW.
    * - R11
      - The copy pfet at -100 mV with Vov_p = 0.2 V sits at about 33 mV of overdrive.
      - breaks square_law_error
      - Vov_p about 0.3 V, least overdrive of every core device at least 80 mV over the sweep.
-     - RESULT_R11
+     - Open by a little. sqlaw least overdrive of M1 to M6, M8 and M9: 77 mV (tt), 89 mV (ss_cold), 67 mV (ff_hot), against 80 mV. The square-law error is 0.97, 1.10 and 0.77 % of FS. M7 and M10 reach weak inversion at their low-current end, which the square law does not need.
    * - R12
      - Comparator pair B with its gates near VSS leaves its load in triode, so its gain rises along
        the ramp and the two ranges see different gains.
      - breaks channel_code, range_ratio
      - RAMP resets to VREF and pair B compares RAMP with VREF, at pair A's common mode.
-     - RESULT_R12
+     - Held. comparator_dc: pair B saturation margin 352 mV (tt), 508 mV (ss_cold), 170 mV (ff_hot). range: gain ratio 3.99 at all three corners.
    * - R13
      - A replica with M_b = 9 W runs in weak inversion, so its current drifts with temperature
        while the squarer's does not.
      - risk to channel_code
      - M_b = 4 W (R4).
-     - RESULT_R13
+     - Held. ramp_op at ff_hot: I_rep / (K_a VOV^2) = 4.28.
    * - R14
      - At zero or negative input CMP is high through reset, and a count that stops on an edge reads
        127 (or 126 after the synchroniser), so an idle channel reports full power.
      - risk to the AGC, no locked row
      - Code 0 when the synchronised CMP is high on the last reset clock, count clamped, window
        lengthened by the synchroniser latency.
-     - RESULT_R14
+     - Held for the logic: ctrl_tb passes every case (CMP high through reset, rising at ramp clocks 0, 1, 2, 125, 126, 127, never rising), 0 failures and no unknown output. channel_zero at tt with four mismatch seeds reads 0, 0, 24 and 24. The two 24s are the comparator's own mismatch offset (comparator_offset, 7.5 mV sigma, still open).
    * - R15
      - A long-L reset switch injects a pedestal of about 5 mV (5 codes wide, 21 narrow).
      - breaks range_ratio if not cancelled
      - Short-L reset switch with a half-size dummy, and the range bench takes slopes between two
        levels so the pedestal cancels.
-     - RESULT_R15
+     - Held. range: RAMP - VREF left after reset 0.26 mV (tt) and 0.17 mV (ff_hot) on the wide range, and the gain ratio from two-level slopes is 3.99. ramp_op: the narrow unit current changes by 0.003 % between RAMP at VREF + 1 mV and VREF + 130 mV at ff_hot, which bounds the voltage-dependent leakage.
 
 Second review of the plan
 -------------------------
@@ -133,15 +135,15 @@ A second reading found three more cases. Each held for the plan.
        coupling (R_b C_c = 20 us) blocks DC. Low tones are lost too (a 2 kHz tone keeps about 6 %
        of its in-phase product).
      - breaks the definition of full scale; no locked row sees it
-     - RESULT_C1_FIX
-     - RESULT_C1
+     - None yet. A DC path for y (for example a flying capacitor charged to VCMX - VCMY and switched across each C_c) is not built. The case is the project's own row dc_full_scale, listed as open.
+     - Still open and listed. channel_dc reads 0 at tt, ss_cold and ff_hot. input_hp at tt: coupling ratio 0.83 at 1 MHz, high-pass corner 6.3 kHz, ratio 0.25 at 2 kHz.
    * - C2
      - At ss_cold with VC at 0.4 VDD, a 50 kHz full-scale tone moves the filtered outputs by
        +-0.18 V of common mode, which the filter passes, so pair A leaves its common-mode range.
      - breaks channel_code at ss_cold
      - VC is a fixed level near 0.55 V, not 0.4 VDD, so pair A keeps its tail margin with the full
        common-mode swing.
-     - RESULT_C2
+     - Already handled by the fixed VC (0.54 V at tt, 0.56 V at ss_cold, bias_op). channel_lf, 50 kHz at 100 mV peak: pair A's common mode runs from 0.36 to 0.79 V at ss_cold and its least tail margin is 199 mV (580 mV at tt, 950 mV at ff_hot). It is kept as the row comparator_cm_headroom at every corner.
    * - C3
      - The channel bench read one frame, so it saw one input phase. The 4.25 us frame moves a 1 MHz
        input by 90 degrees, and at ff_hot the code can fall below 40 at some phases. The code budget
@@ -149,4 +151,4 @@ A second reading found three more cases. Each held for the plan.
      - breaks channel_code at ff_hot
      - The channel bench reads four consecutive frames and reports the code furthest from 65. The
        ramp is set with the coupling ratio included.
-     - RESULT_C3
+     - Fixed. The channel bench reads four consecutive frames after 6 us and reports the code furthest from 65. The ramp includes the coupling ratio, and the x-path compensation (R8) cut the spread with phase: channel reads 65 to 69 (tt), 83 to 88 (ss_cold) and 45 to 54 (ff_hot).

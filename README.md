@@ -8,8 +8,8 @@ A passive two-section RC low-pass averages the square, and a single-slope conver
 into a code. The ramp current comes from a square-law replica held at a set overdrive, so the
 conversion gain tracks the squarer's transconductance over process and temperature.
 
-Full scale (code 127) is the filtered output for a 100 mV differential DC input on the wide range.
-A 100 mV-peak sine averages half of that and reads about 64 times the y coupling ratio.
+A 100 mV-peak sine at 1 MHz reads about 65 on the wide range at the typical corner, and the
+narrow range has four times the conversion gain.
 
 ## Block diagram
 
@@ -92,7 +92,55 @@ replica sets every current of the block.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/twisq.toml` on the schematic with junction
+areas and estimated wire loads (no block is drawn yet), at the corners of the locked limits: tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C,
+low). The bench named in each row made the figure. Rows marked open are in `signoff/pending`.
+
+| row | bench | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| square-law error, % FS | sqlaw | <= 3 | 0.97 | 1.10 | 0.77 | met on the schematic |
+| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.42 ... +2.65 | | | met |
+| bandwidth from y, MHz | bw | >= 5 at ss_cold | | 10.4 | | met on the schematic |
+| FVF phase margin, worst of six, deg | fvf | >= 50 | 60.0 | 60.5 | 60.3 | met on the schematic |
+| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 69 (65 ... 69) | 88 (83 ... 88) | 45 (45 ... 54) | met |
+| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 3.99 | 3.99 | 4.00 | met |
+| analog power, mW | power | <= 0.8 at tt | 0.62 | | | met |
+| reference current after start-up, uA | startup | >= 2 | 9.8 | 6.6 | 14.3 | met |
+| replica current after start-up, uA | startup | >= 0.2 | 1.32 | 1.51 | 1.15 | met |
+| logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met |
+| model agreement, codes | model | <= 2 | | | | open: no model yet |
+| OpenROAD flow: violations and slacks | flow | 0, >= 0 | | | | open: not run yet |
+| feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.51 | 1.18 | 3.40 | missed (stretch, gates nothing) |
+| comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 223 | 188 | 282 | met |
+
+The project adds three rows of its own, from the design review:
+
+| row | bench | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| code for 100 mV differential DC | channel_dc | >= 120 | 0 | 0 | 0 | open: y is AC-coupled |
+| comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 581 | 199 | 950 | met |
+| comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -21.2 ... +23.6 | | | open |
+
+The rows that the specification judges on the extracted core (square law, bandwidth, phase
+margin, feedthrough) are held to the schematic until the core is drawn; the layout stands in
+`signoff/pending`.
+
+Other figures at tt, each from `signoff sim signoff/twisq.toml BENCH --corner tt`: the x-path
+residual at 1 MHz is 7.8 % of FS at the squarer output (xpath), the x-input response falls 3 dB
+at 2.1 MHz (bw), and the idle channel reads 0 on two of four mismatch seeds and 24 on the other two
+(channel_zero), which is the comparator's offset.
+
+## What is open
+
+- A 100 mV DC input reads 0, because y is AC-coupled (R_b C_c = 20 us). Low tones
+  (a few kHz) lose much of their product the same way. A DC path for y is not built yet.
+- The comparator's mismatch offset is 7.5 mV sigma, about 13 codes on the wide range and 50 on
+  the narrow one. A larger first stage cut it to 0.45 mV but slowed the comparator and broke the
+  range ratio, so it is not in.
+- The code moves with R_L C_r over corners (88 at ss_cold, 45 at ff_hot against 69 at tt).
+- The Python model, the OpenROAD flow of the logic, the drawn core, the datasheet and the runs at
+  the crossings of the specification's ranges are not built yet.
 
 ## Use
 
@@ -103,8 +151,10 @@ make channel     # the main job: the whole channel at the typical corner
 make test        # the measurement tests, then the sign-off of every configuration in signoff/
 ```
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (benches: sqlaw, offset, bw, fvf,
-feedthrough, range, comp_noise, startup, power, channel).
+`make BENCH CORNER=ss_cold` runs one bench at one corner. The benches of the rows are sqlaw,
+offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, power, channel,
+channel_dc, channel_lf and comparator_dc. The others record the design: squarer_op, ramp_op,
+bias_op, input_hp, xpath and channel_zero.
 
 The project needs `signoff`, the sign-off command installed on the design machine. It runs every
 bench at the typical, slow and fast corners, holds each figure to the specification and prints what
