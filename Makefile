@@ -2,7 +2,7 @@
 CORNER ?= tt
 CONFIG := signoff/twisq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_lf channel_zero \
+BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_lf channel_zero channel_narrow \
 	comparator_dc ramp_op squarer_op input_hp bias_op xpath
 VVP := build/rtl/twisq_logic.vvp
 

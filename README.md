@@ -129,7 +129,9 @@ margin, feedthrough) are held to the schematic until the core is drawn; the layo
 Other figures at tt, each from `signoff sim signoff/twisq.toml BENCH --corner tt`: the x-path
 residual at 1 MHz is 7.8 % of FS at the squarer output (xpath), the x-input response falls 3 dB
 at 2.1 MHz (bw), and the idle channel reads 0 on two of four mismatch seeds and 24 on the other two
-(channel_zero), which is the comparator's offset.
+(channel_zero), which is the comparator's offset. On the narrow range a 50 mV-peak sine at 1 MHz
+reads 65 to 72 over four frames at tt, 80 to 93 at ss_cold and 45 to 60 at ff_hot (channel_narrow,
+`signoff sim` at each corner).
 
 ## What is open
 
@@ -154,7 +156,7 @@ make test        # the measurement tests, then the sign-off of every configurati
 `make BENCH CORNER=ss_cold` runs one bench at one corner. The benches of the rows are sqlaw,
 offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, power, channel,
 channel_dc, channel_lf and comparator_dc. The others record the design: squarer_op, ramp_op,
-bias_op, input_hp, xpath and channel_zero.
+bias_op, input_hp, xpath, channel_zero and channel_narrow.
 
 The project needs `signoff`, the sign-off command installed on the design machine. It runs every
 bench at the typical, slow and fast corners, holds each figure to the specification and prints what
