@@ -114,6 +114,10 @@ low). The bench named in each row made the figure. Rows marked open are in `sign
 | feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.51 | 1.18 | 3.40 | missed (stretch, gates nothing) |
 | comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 223 | 188 | 282 | met |
 
+![Squarer DC transfer and residual from the best-fit parabola at three corners](doc/plots/sqlaw_transfer.png)
+
+The plot is the sqlaw bench of the same run (schematic), drawn by `doc/plots/sqlaw_transfer.py`.
+
 The project adds three rows of its own, from the design review:
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
