@@ -142,8 +142,9 @@ reads 65 to 72 over four frames at tt, 80 to 93 at ss_cold and 45 to 60 at ff_ho
 - A 100 mV DC input reads 0, because y is AC-coupled (R_b C_c = 20 us). Low tones
   (a few kHz) lose much of their product the same way. A DC path for y is not built yet.
 - The comparator's mismatch offset is 7.5 mV sigma, about 13 codes on the wide range and 50 on
-  the narrow one. A larger first stage cut it to 0.45 mV but slowed the comparator and broke the
-  range ratio, so it is not in.
+  the narrow one. Two designs that cut it below 1 mV were tried and left out: one slowed the
+  comparator and broke the range ratio, the other's delay moved with the input level and its noise
+  estimate was about 1 mV (comparator offset note).
 - The code moves with R_L C_r over corners (88 at ss_cold, 45 at ff_hot against 69 at tt).
 - The Python model, the OpenROAD flow of the logic, the drawn core, the datasheet and the runs at
   the crossings of the specification's ranges are not built yet.

@@ -50,3 +50,38 @@ The next step is a faster first stage with the same input area: a lower-capacita
 (the 600 um drains dominate it), a second stage that compares D2 with D1 rather than with a fixed
 trip level, and a matched dummy on VREF only if the ramp's slope loss is to be trimmed in
 twisq_ramp.
+
+## Second candidate: resistor loads and a second differential stage
+
+The second candidate (a scratch netlist, not in the block) keeps one tail a pair and no degeneration, with pair A at lvt W = 300, L = 6 and pair B at W = 200, L = 4
+(the same W/L, so both pairs have the same gm and the same large-signal curve). The first stage is
+loaded by two 0p69 resistors of l = 200 to VSS, so no threshold mismatch sits in its load, its gain
+is about 5 and its drains stay near 0.40 V. A pfet lvt pair (W = 40, L = 2) with an nfet mirror
+compares D2 with D1, and an nfet common-source stage at the mirror's current density drives the
+output inverter.
+
+On the schematic with twisq_bias, comparator_dc at tt with 30 mismatch samples gave a trip error
+sigma of 0.88 mV (-1.45 to +1.51 mV), against 7.46 mV for the block. Nominal comparator_dc figures
+for the faster variant described below:
+
+| corner | trip_err_mv | trip_slope | sat_margin_b_mv | tail_margin_mv | sat_margin_a_low_mv | idd_ua |
+|---|---|---|---|---|---|---|
+| tt | 0.07 | 1.003 | 521 | 504 | 297 | 21.9 |
+| ss_cold | 0.17 | 1.006 | 799 | 183 | 574 | 14.6 |
+| ff_hot | -0.03 | 0.999 | 201 | 833 | -15 | 32.6 |
+
+The block reads 130, 286 and -42 mV of pair A saturation margin at the same three corners. RAMP
+sees 1.16 pF (an AC probe at the trip point), and the wide ramp slope fell from 18.9 to 17.7 mV/us.
+
+The candidate was not adopted because the range delays are still too long and depend on the level.
+The first version read 201/223 ns (wide) and 276/296 ns (narrow) at tt. Stronger second and third
+stages with L = 1 nfets (the faster variant: second stage 5 uA, third stage 2.5 uA) brought this to 132/155 and 166/190 ns at tt, 154/170 and 194/215 ns
+at ss_cold, and 126/162 and 160/186 ns at ff_hot, with gain_ratio 3.958, 4.071 and 3.875. The
+difference between the two levels of a range (about 23 ns at tt, 36 ns at ff_hot) comes from the
+undegenerated weak-inversion pairs, whose gm at the trip point falls by about a third at the high
+level, so the second stage integrates a slower ramp there. comp_noise read 1048 uV (a0 = 1.35
+from RAMP to D2 alone, f3 = 6.1 MHz), far above the block's 223 uV. The channel bench at tt read
+code 72 (frames 69 to 72) against 69, since the added RAMP load slows the ramp. The mismatch run
+was made on the first version only and was not repeated for the faster variant, whose smaller L = 1 mirror adds
+some offset. The next step is to linearize the pairs without adding tail mismatch (for example a
+higher inversion level for both pairs), and to find the noise source at D2.
