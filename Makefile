@@ -6,7 +6,7 @@ BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc ch
 	comparator_dc ramp_op squarer_op input_hp bias_op xpath
 VVP := build/rtl/twisq_logic.vvp
 
-.PHONY: all rtl lint cases channel offset test signoff $(BENCHES)
+.PHONY: all rtl lint channel offset test signoff $(BENCHES)
 
 all: channel
 
@@ -20,9 +20,6 @@ $(VVP): rtl/twisq_logic.sv rtl/twisq_ctrl.sv
 lint:
 	yosys -q -p "read_verilog -sv rtl/twisq_ctrl.sv; synth -top twisq_ctrl; check -assert"
 
-# test inputs of the measurement tests
-cases:
-	python3 tests/cases/make_cases.py
 
 # the main job: the whole channel at typical
 channel: rtl

@@ -6,8 +6,8 @@ import pytest
 from twisq.measure import (MeasureError, codes_at_valid, consecutive_frames, furthest_from,
                            square_law_error, square_law_fit)
 from twisq.rawfile import read_raw
+from tests.casefiles import CASES
 
-CASES = Path(__file__).parent / "cases"
 SWEEP = np.linspace(-0.1, 0.1, 41)
 
 

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from tests.casefiles import CASES
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 
 
 def post(name, folder, vdd="1.8"):

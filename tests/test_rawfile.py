@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from twisq.rawfile import MissingVector, RawFileError, read_raw
+from tests.casefiles import CASES
 
-CASES = Path(__file__).parent / "cases"
 
 SWEEP_V = np.linspace(-0.1, 0.1, 41)
 SWEEP_VOD = 12.0 * SWEEP_V**2 + 0.05 * SWEEP_V + 0.004

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
-"""Writes the generated raw files of tests/cases (run from anywhere; the files land beside this script).
+"""Writes the raw files that the measurement tests read, into the folder given.
 
 The writer below follows ngspice's own layout and shares no code with twisq.rawfile, so the tests
-read these files as a stranger would. ngspice_*.raw are not made here: ngspice wrote them from
-ngspice_cases.spice.
+read these files as a stranger would. ngspice_*.raw are not made here: ngspice writes them from
+ngspice_cases.spice (tests/casefiles.py runs both).
 """
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
 
 # sqlaw-like sweep: an exact parabola with an offset and a linear term, FS = 0.12 V
 SWEEP_V = np.linspace(-0.1, 0.1, 41)
@@ -78,32 +78,33 @@ def counter_waveforms(codes_at_rise, edge=0.2e-9):
     return time, waves
 
 
-def main():
+def main(folder):
+    folder = Path(folder)
     sweep = [("v-sweep", "voltage"), ("vod", "voltage")]
-    write_raw(HERE / "sweep_binary.raw", "DC transfer characteristic", sweep, [SWEEP_V, SWEEP_VOD])
-    write_raw(HERE / "sweep_ascii.raw", "DC transfer characteristic", sweep, [SWEEP_V, SWEEP_VOD], binary=False)
+    write_raw(folder / "sweep_binary.raw", "DC transfer characteristic", sweep, [SWEEP_V, SWEEP_VOD])
+    write_raw(folder / "sweep_ascii.raw", "DC transfer characteristic", sweep, [SWEEP_V, SWEEP_VOD], binary=False)
 
     frequency = np.array([1e3, 1e4, 1e5, 1e6])
     response = 1 / (1 + 1j * frequency / 1e5)
     ac = [("frequency", "frequency"), ("v(out)", "voltage")]
-    write_raw(HERE / "ac_complex_binary.raw", "AC Analysis", ac, [frequency, response], flags="complex")
-    write_raw(HERE / "ac_complex_ascii.raw", "AC Analysis", ac, [frequency, response], binary=False, flags="complex")
+    write_raw(folder / "ac_complex_binary.raw", "AC Analysis", ac, [frequency, response], flags="complex")
+    write_raw(folder / "ac_complex_ascii.raw", "AC Analysis", ac, [frequency, response], binary=False, flags="complex")
 
     time, waves = counter_waveforms(CODES_AT_RISE)
     names = ["valid"] + [f"code{bit}" for bit in range(7)]
     variables = [("time", "time")] + [(f"v({name})", "voltage") for name in names]
-    write_raw(HERE / "counter.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
+    write_raw(folder / "counter.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
     time, waves = counter_waveforms(CODES_AT_RISE[:5])
-    write_raw(HERE / "counter_short.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
+    write_raw(folder / "counter_short.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
 
     # damaged files
-    whole = (HERE / "sweep_binary.raw").read_bytes()
-    (HERE / "truncated.raw").write_bytes(whole[:-20])
-    (HERE / "garbled.raw").write_bytes(whole[:40] + bytes(range(256)) * 2)
-    text = (HERE / "sweep_ascii.raw").read_text()
-    (HERE / "unknown_header.raw").write_text(text.replace("Flags: real\n", "Flags: real\nSpeed: fast\n"))
-    (HERE / "few_values.raw").write_text(text.rsplit("\n 40\t", 1)[0] + "\n\n")
+    whole = (folder / "sweep_binary.raw").read_bytes()
+    (folder / "truncated.raw").write_bytes(whole[:-20])
+    (folder / "garbled.raw").write_bytes(whole[:40] + bytes(range(256)) * 2)
+    text = (folder / "sweep_ascii.raw").read_text()
+    (folder / "unknown_header.raw").write_text(text.replace("Flags: real\n", "Flags: real\nSpeed: fast\n"))
+    (folder / "few_values.raw").write_text(text.rsplit("\n 40\t", 1)[0] + "\n\n")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1])

@@ -1,7 +1,5 @@
 ngspice_cases: resistor divider and RC, written by ngspice as raw files for the reader's tests
-* ngspice_*.raw in this folder were made by this deck through the sign-off tool
-* (a scratch configuration with this file as the deck of a bench, then
-* `signoff sim CONFIG BENCH --corner tt`) and copied from its run folder.
+* tests/casefiles.py runs this deck with plain ngspice in a temporary folder each test session.
 * v(out) = 0.75 * vin in DC, and its AC corner is 1 / (2 pi * 750 Ohm * 1 nF), about 212 kHz.
 
 Vin in 0 DC 0 AC 1

@@ -177,6 +177,6 @@ scipy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 | `rtl/` | conversion control in SystemVerilog, and its co-simulation top |
 | `sim/` | ngspice benches, one a figure |
 | `twisq/` | Python measurement package, run as post scripts of the benches |
-| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurements (their inputs are written by the generators in `tests/cases/` at the start of each run), the logic testbench and the planted faults |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review and notes on design failures |
+| `doc/` | design review, notes on design failures, and plots with the scripts that draw them |
