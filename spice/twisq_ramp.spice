@@ -35,6 +35,7 @@ XMX1 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=
 XMX2 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX3 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX4 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 pF decoupling only: VCMX is still about 28 kOhm at 1 MHz (ramp_op), so the source buffers it
 XCX VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * unit bias
@@ -61,7 +62,9 @@ XPDC NU NU XU0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40
 
 * ramp units
 * Unit 1 always feeds RAMP, units 2-4 feed RAMP on the wide range and are steered into VREF on
-* the narrow one. VREF is the dump, so an off switch sits at V_GS near -VREF.
+* the narrow one. VREF is the dump, so an off switch sits at V_GS near -VREF. The steering
+* switches are near-minimum (W=0.42, L=0.5) because they carry under 0.1 uA and a longer L
+* keeps their off leakage low at 85 C.
 XPU1 XU1 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPU1C YU1 NU XU1 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSON1 YU1 VDD RAMP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,6 +92,7 @@ XIWP WIDE RANGE_SEL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436
 XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=92 l=92
 
 * reset switch and half-size dummy
+* L=0.15 keeps the channel charge small, W=2 settles 17 pF to VREF within the 250 ns reset at ss_cold
 XMRS RAMP RAMP_RST VREF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRD RAMP RSTB RAMP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIRN RSTB RAMP_RST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -97,5 +101,6 @@ XIRP RSTB RAMP_RST VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 
 * reference divider, 0.275 VDD plus the unit current times 240 kOhm
 XRV1 VDD VREF VSS sky130_fd_pr__res_high_po_0p35 l=937
 XRV2 VREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=355
+* 1.8 pF decoupling on the divider output, which the reset switch and the steered units draw from
 XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends twisq_ramp

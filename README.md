@@ -145,6 +145,9 @@ reads 65 to 72 over four frames at tt, 80 to 93 at ss_cold and 45 to 60 at ff_ho
   the narrow one. Two designs that cut it below 1 mV were tried and left out: one slowed the
   comparator and broke the range ratio, the other's delay moved with the input level and its noise
   estimate was about 1 mV (comparator offset note).
+- The squarer's block benches (sqlaw, offset, bw, fvf, feedthrough, squarer_op) take VCMX from a
+  behavioural stand-in of the replica in the bench (`sim/squarer_xbias.spice`), not from
+  twisq_ramp, whose replica uses narrower devices. The whole-channel benches use twisq_ramp.
 - The code moves with R_L C_r over corners (88 at ss_cold, 45 at ff_hot against 69 at tt).
 - The Python model, the OpenROAD flow of the logic, the drawn core, the datasheet and the runs at
   the crossings of the specification's ranges are not built yet.
