@@ -2,11 +2,11 @@
 CORNER ?= tt
 CONFIG := signoff/twisq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_lf channel_zero channel_narrow \
+BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_ms channel_lf channel_zero channel_narrow \
 	comparator_dc ramp_op squarer_op input_hp bias_op xpath
 VVP := build/rtl/twisq_logic.vvp
 
-.PHONY: all rtl lint channel offset test signoff $(BENCHES)
+.PHONY: all rtl lint channel offset test signoff crossings $(BENCHES)
 
 all: channel
 
@@ -40,3 +40,7 @@ test: rtl
 
 signoff: rtl
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges (outside CI)
+crossings: rtl
+	python3 crossings/run.py

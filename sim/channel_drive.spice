@@ -1,5 +1,5 @@
 * channel drive: supplies, 32 MHz clock, reset, range and a differential source of 1 kOhm
-* the including deck sets sig_amp (peak, V each leg is half), sig_freq, sig_dc (differential), range_level
+* the including deck sets range_level and drives the source legs sigp and sign against cm
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -13,10 +13,8 @@ RRST rst_src rst_n 50
 VRANGE range_src 0 {range_level}
 RRANGE range_src range 50
 
-* source: common mode from VCMX, 500 Ohm a leg
+* source: common mode from VCMX, 500 Ohm a leg; the deck sets the legs sigp and sign about cm
 ECM cm 0 vcmx 0 1
-VSIGP sigp cm dc {sig_dc/2} sin(0 {sig_amp/2} {sig_freq} 0 0 0)
-VSIGN sign cm dc {-sig_dc/2} sin(0 {-sig_amp/2} {sig_freq} 0 0 0)
 RSP sigp inp 500
 RSN sign inn 500
 

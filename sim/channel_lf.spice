@@ -2,6 +2,7 @@ twisq channel_lf: 50 kHz sine, 100 mV peak, wide range, comparator common-mode h
 .include spice/twisq_channel.spice
 .param sig_amp=0.1 sig_freq=50k sig_dc=0 range_level=0
 .include sim/channel_drive.spice
+.include sim/channel_source.spice
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xch.filtp) v(xch.filtn)
 .save v(vdda) v(xch.xcmp.sa1) v(xch.xcmp.sa2)
 .save @m.xch.xcmp.xpta1.msky130_fd_pr__pfet_01v8[vdsat] @m.xch.xcmp.xpta2.msky130_fd_pr__pfet_01v8[vdsat]

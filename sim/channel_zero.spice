@@ -1,19 +1,7 @@
 twisq channel_zero: no input, source at rest, wide range
 .include spice/twisq_channel.spice
-.param sig_amp=0 sig_freq=1meg sig_dc=0 range_level=0
+.param sig_amp=0 sig_freq=1meg sig_dc=0 range_level=0 record_stop=24.5u
 .include sim/channel_drive.spice
-.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-
-.control
-tran 1n 24.5u
-let valid = v(valid)
-let code0 = v(code0)
-let code1 = v(code1)
-let code2 = v(code2)
-let code3 = v(code3)
-let code4 = v(code4)
-let code5 = v(code5)
-let code6 = v(code6)
-write channel.raw time valid code0 code1 code2 code3 code4 code5 code6
-.endc
+.include sim/channel_source.spice
+.include sim/channel_record.spice
 .end

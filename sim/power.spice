@@ -2,6 +2,7 @@ twisq power: analog supply current while converting, 1 MHz sine, wide range
 .include spice/twisq_channel.spice
 .param sig_amp=0.1 sig_freq=1meg sig_dc=0 range_level=0
 .include sim/channel_drive.spice
+.include sim/channel_source.spice
 .save i(vdda) v(vdda)
 
 .control

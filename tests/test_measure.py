@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from twisq.measure import (MeasureError, codes_at_valid, consecutive_frames, furthest_from,
-                           square_law_error, square_law_fit)
+                           mean_square_error_pct, square_law_error, square_law_fit)
 from twisq.rawfile import read_raw
 from tests.casefiles import CASES
 
@@ -142,3 +142,30 @@ def test_consecutive_frames():
     consecutive_frames(6e-6 + np.arange(4) * period, period)
     with pytest.raises(MeasureError):
         consecutive_frames(6e-6 + np.array([0, 1, 3, 4]) * period, period)
+
+
+# DC against sine of the same mean square
+
+def test_dc_inside_the_sine_span_has_no_error():
+    assert mean_square_error_pct([90, 91], [88, 92, 90, 89]) == 0
+
+
+def test_dc_above_the_span():
+    # 100 is 8 codes over the sine's highest code of 92
+    assert mean_square_error_pct([100], [88, 92]) == pytest.approx(8.0)
+
+
+def test_dc_below_the_span_takes_the_worst_frame():
+    # 80 is 8 under 88 (10 %), 86 only 2 under (2.3 %), in either order
+    assert mean_square_error_pct([86, 80], [88, 92]) == pytest.approx(10.0)
+    assert mean_square_error_pct([80, 86], [92, 88]) == pytest.approx(10.0)
+
+
+def test_dc_code_of_zero_raises():
+    with pytest.raises(MeasureError):
+        mean_square_error_pct([0, 0], [60, 64])
+
+
+def test_no_codes_raise():
+    with pytest.raises(MeasureError):
+        mean_square_error_pct([], [60])

@@ -11,9 +11,9 @@ from tests.casefiles import CASES
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def post(name, folder, vdd="1.8"):
+def post(name, folder, vdd="1.8", arguments=()):
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": vdd}
-    done = subprocess.run([sys.executable, "-m", f"twisq.post.{name}"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", f"twisq.post.{name}", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     return done.returncode, figures, done.stderr
@@ -40,6 +40,19 @@ def test_channel(tmp_path):
     code, figures, _ = post("channel", tmp_path)
     assert code == 0
     assert figures == {"code": "58", "code_min": "58", "code_max": "66"}
+
+
+def test_idle_channel_takes_the_highest_code(tmp_path):
+    shutil.copy(CASES / "counter.raw", tmp_path / "channel.raw")
+    code, figures, _ = post("channel", tmp_path, arguments=["0"])
+    assert code == 0
+    assert figures["code"] == "66"
+
+
+def test_channel_refuses_a_target_that_is_no_number(tmp_path):
+    shutil.copy(CASES / "counter.raw", tmp_path / "channel.raw")
+    code, figures, _ = post("channel", tmp_path, arguments=["zero"])
+    assert code != 0 and not figures
 
 
 def test_channel_needs_four_frames(tmp_path):

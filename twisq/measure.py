@@ -110,3 +110,18 @@ def consecutive_frames(times, period, tolerance=0.05):
     wrong = np.flatnonzero(np.abs(gaps - period) > tolerance * period)
     if wrong.size:
         raise MeasureError(f"frames {wrong[0]} and {wrong[0] + 1} are {gaps[wrong[0]]:.4g} s apart, not {period:.4g} s")
+
+
+def mean_square_error_pct(dc_codes, sine_codes):
+    """How far the DC codes fall outside the sine's span of codes, in % of the DC code.
+
+    The sine's codes spread with its phase against the frame, so a DC code anywhere inside
+    [min, max] of the sine counts as no error. Of the DC codes, the one furthest out is taken.
+    """
+    dc = _vector(dc_codes, "DC codes")
+    sine = _vector(sine_codes, "sine codes")
+    if np.any(dc <= 0):
+        raise MeasureError("a DC code is 0 or less, so the error has no scale")
+    below = np.clip(sine.min() - dc, 0, None)
+    above = np.clip(dc - sine.max(), 0, None)
+    return float(np.max((below + above) / dc) * 100)

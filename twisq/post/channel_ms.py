@@ -1,0 +1,24 @@
+"""DC against sine of the same mean square, read from the one channel.raw of the channel_ms bench."""
+
+from twisq.measure import mean_square_error_pct
+from twisq.post import main
+from twisq.post.channel import SETTLED_S, settled_codes
+
+# the deck switches from DC to the sine here; the sine's frames are read once the filter has settled
+SWITCH_S = 23.2e-6
+
+
+def figures():
+    dc = settled_codes(SETTLED_S, SWITCH_S)
+    sine = settled_codes(SWITCH_S + SETTLED_S)
+    return {
+        "ms_err_pct": f"{mean_square_error_pct(dc, sine):.3f}",
+        "code_dc_min": int(dc.min()),
+        "code_dc_max": int(dc.max()),
+        "code_sine_min": int(sine.min()),
+        "code_sine_max": int(sine.max()),
+    }
+
+
+if __name__ == "__main__":
+    main(figures)
