@@ -2,17 +2,23 @@ bw: squarer bandwidth from each input, the other held at 50 mV DC, filter as loa
 
 VDD vdd 0 {vdd}
 
-.include sim/squarer_xbias.spice
-
 * y common mode and load node
 XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
 
+* x common mode from the overdrive replica, ramp in reset on the wide range
+VOV vov 0 0.2
+VSEL rsel 0 0
+VRST rrst 0 {vdd}
+XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp twisq_ramp
+
 * differential source, 500 Ohm a leg on both inputs
+* x common mode follows VCMX through a bench buffer, so no current is drawn from VCMX
 * DC level on each input, AC probes in series with each leg
 VINX vinx 0 0
 VINY viny 0 0
-BXP xps 0 V = v(vcmx) + v(vinx)/2
-BXN xns 0 V = v(vcmx) - v(vinx)/2
+ECM cm 0 vcmx 0 1
+BXP xps 0 V = v(cm) + v(vinx)/2
+BXN xns 0 V = v(cm) - v(vinx)/2
 BYP yps 0 V = v(vcmy) + v(viny)/2
 BYN yns 0 V = v(vcmy) - v(viny)/2
 VAXP xps xpa dc 0 ac 0

@@ -2,15 +2,21 @@ offset: squarer output at zero and at full-scale input, one mismatch sample a ru
 
 VDD vdd 0 {vdd}
 
-.include sim/squarer_xbias.spice
-
 * y common mode and load node
 XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
 
+* x common mode from the overdrive replica, ramp in reset on the wide range
+VOV vov 0 0.2
+VSEL rsel 0 0
+VRST rrst 0 {vdd}
+XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp twisq_ramp
+
 * differential source, 500 Ohm a leg on both inputs
+* x common mode follows VCMX through a bench buffer, so no current is drawn from VCMX
 VIN vin 0 0
-BXP xps 0 V = v(vcmx) + v(vin)/2
-BXN xns 0 V = v(vcmx) - v(vin)/2
+ECM cm 0 vcmx 0 1
+BXP xps 0 V = v(cm) + v(vin)/2
+BXN xns 0 V = v(cm) - v(vin)/2
 BYP yps 0 V = v(vcmy) + v(vin)/2
 BYN yns 0 V = v(vcmy) - v(vin)/2
 RXP xps xp 500

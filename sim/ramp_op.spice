@@ -19,7 +19,11 @@ IZX 0 vcmx dc 0 ac 1
 * K of MA's twin, taken at MA's own bias
 VGK gk 0 0.8
 VDK dk 0 0.6
-XMK dk gk 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK dk gk 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* the squarer's 27 um input unit at MB's current density (I_rep over 4 x 7 um)
+FQ 0 q VOV {27/28}
+XMQ q q 0 0 sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 .control
 op
@@ -33,7 +37,9 @@ set irep = $&irep
 set idd = $&idd
 set vref0 = $&v(vref)
 set vcmx0 = $&v(vcmx)
-set vna = $&v(xdut.na)
+let vcmx_err_mv = 1000*(v(vcmx) - v(q))
+set vcmx_err = $&vcmx_err_mv
+set vna = $&v(xdut.xcore.na)
 set vnb = $&v(xdut.nb)
 set vlo = $&vlo
 set vhi = $&vhi
@@ -57,6 +63,16 @@ alter vramp dc = $vend
 op
 set iend = $&i(vramp)
 
+* wide unit current, RAMP at the wide range's VREF + 1 mV
+alter vsel dc = 0
+op
+let vstartw = v(vref) + 0.001
+set vstartw = $&vstartw
+alter vramp dc = $vstartw
+op
+set iwide = $&i(vramp)
+alter vsel dc = $&v(vdd)
+
 * VCMX output impedance
 alter vramp dc = $vref0
 ac dec 10 1k 10meg
@@ -71,15 +87,18 @@ let errpct = ($istart - $iend) / $istart * 100
 let irep_ua = $irep * 1e6
 let ka_uav2 = ka * 1e6
 let inarrow_na = abs($istart) * 1e9
+let iwide_na = abs($iwide) * 1e9
 let idd_ua = $idd * 1e6
 echo "irep_ua = $&irep_ua"
 echo "ka_uav2 = $&ka_uav2"
 echo "irep_ratio = $&ratio"
 echo "vref_v = $vref0"
 echo "vcmx_v = $vcmx0"
+echo "vcmx_err_mv = $vcmx_err"
 echo "vna_v = $vna"
 echo "vnb_v = $vnb"
 echo "inarrow_na = $&inarrow_na"
+echo "iwide_na = $&iwide_na"
 echo "ramp_err_pct = $&errpct"
 echo "idd_ua = $&idd_ua"
 let zk = $zx1k / 1000

@@ -1,13 +1,14 @@
 startup: supply ramps of 1 us and 100 us from all nodes at zero
 * Two copies of the analog channel, one for each ramp. Each figure is read 20 us after its ramp
 * ends, from bench copies of the reference diodes: a W=2 L=2 pfet on VBP gives I_ref, and four
-* W=1 L=12 nfets on VCMX give I_rep.
+* copies of the VCMX diode (nfet W=7 L=12) give I_rep.
 
 .subckt analog VDD VOV IREF_OUT IREP_OUT
 XBIAS VDD 0 VCMY VC VBP VBN twisq_bias
 XRAMP VDD 0 VOV VBP 0 0 VCMX VREF RAMP twisq_ramp
 XCMP VDD 0 FILTP FILTN RAMP VREF VBP CMP twisq_comparator
-XIN XP XN YP YN VCMY 0 twisq_input
+XIN XP XN YP YN YDCP YDCN 0 twisq_input
+XYSH VDD 0 XP XN YDCP YDCN VCMY VBN twisq_yshift
 XSQ VDD 0 XP XN YP YN VC OUTP OUTN twisq_squarer
 
 * source at rest: its common mode follows VCMX, 500 Ohm a leg, as in the channel bench
@@ -19,10 +20,10 @@ XINV CMP 0 0 VDD VDD CMPD sky130_fd_sc_hd__inv_1
 
 * reference copies into the probe pins
 XPREF IREF_OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNREP1 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNREP2 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNREP3 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNREP4 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNREP1 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XNREP2 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XNREP3 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XNREP4 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends analog
 
 * fast ramp
@@ -43,6 +44,7 @@ RREPS repq reps 1
 
 .control
 save i(vreff) i(vrefs) i(vrepf) i(vreps)
+save v(xfast.ydcp) v(xfast.ydcn) v(xfast.vcmy) v(xslow.ydcp) v(xslow.ydcn) v(xslow.vcmy)
 tran 20n 120u uic
 meas tran iref_fast find i(vreff) at=21u
 meas tran iref_slow find i(vrefs) at=120u
@@ -58,5 +60,16 @@ if abs(irep_slow) < abs(irep_fast)
 end
 echo "iref_ua = $&iref_ua"
 echo "irep_ua = $&irep_ua"
+
+* level shifter output common mode against VCMY, the larger error of the two ramps
+let cm_fast = (v(xfast.ydcp) + v(xfast.ydcn))/2 - v(xfast.vcmy)
+let cm_slow = (v(xslow.ydcp) + v(xslow.ydcn))/2 - v(xslow.vcmy)
+meas tran shift_fast find cm_fast at=21u
+meas tran shift_slow find cm_slow at=120u
+let shift_cm_err_mv = shift_fast * 1e3
+if abs(shift_slow) > abs(shift_fast)
+  let shift_cm_err_mv = shift_slow * 1e3
+end
+echo "shift_cm_err_mv = $&shift_cm_err_mv"
 .endc
 .end

@@ -2,32 +2,22 @@ xpath: 1 MHz and 2 MHz content of the squarer output, 1 MHz 100 mV-peak sine on 
 
 VDD vdd 0 {vdd}
 
-* x common mode, stand-in for the ramp's overdrive replica: the gates of M_a (source at
-* VSS) and M_b (4 W_a, source and body at VOV) are driven until their currents match, so
-* Vov_a = 2 VOV, and the VCMX diode (M1's L) runs at a quarter of M_a's current density
-.param vov_set=0.2
-VOV vov 0 {vov_set}
-VSA vdd sa 0
-VSB vdd sb 0
-XMA sa ra 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMB sb ra vov vov sky130_fd_pr__nfet_01v8 L=12 W=192 nf=1 ad=55.68 as=55.68 pd=384.6 ps=384.6
-BRA ra 0 V = 0.7 - v(loop)*1e6*(i(VSB) - i(VSA))
-FX vdd vcmx VSA 0.25
-XMX vcmx vcmx 0 0 sky130_fd_pr__nfet_01v8 L=12 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-
-* The stand-in loop stalls a transient, so the sources take VCMX from VCMS, which is set
-* to the loop's operating point, and the loop is held open (LOOP at 0) for the transient.
-VLOOP loop 0 1
-VCMS vcms 0 0.7
-
 * y common mode and load node
 XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
 
+* x common mode from the overdrive replica, ramp in reset on the wide range
+VOV vov 0 0.2
+VSEL rsel 0 0
+VRST rrst 0 {vdd}
+XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp twisq_ramp
+
 * differential source, 500 Ohm a leg on both inputs
+* x common mode follows VCMX through a bench buffer, so no current is drawn from VCMX
 * The DC value sets full scale and the sine drives the transient.
 VIN vin 0 dc 0 sin(0 0.1 1meg)
-BXP xps 0 V = v(vcms) + v(vin)/2
-BXN xns 0 V = v(vcms) - v(vin)/2
+ECM cm 0 vcmx 0 1
+BXP xps 0 V = v(cm) + v(vin)/2
+BXN xns 0 V = v(cm) - v(vin)/2
 BYP yps 0 V = v(vcmy) + v(vin)/2
 BYN yns 0 V = v(vcmy) - v(vin)/2
 RXP xps xp 500
@@ -49,10 +39,9 @@ CWON outn 0 30f
 .control
 save outp outn vcmx
 
-* x common mode from the stand-in
+* x common mode
 op
 let vcmx_op = v(vcmx)
-alter VCMS dc = $&vcmx_op
 echo "vcmx = $&vcmx_op"
 
 * full scale from two DC points
@@ -64,7 +53,6 @@ echo "fs_mv = $&fs_mv"
 
 * five periods after 10 us, on a 1 ns grid
 * The filter settles within a few us, so by 10 us the output is periodic.
-alter VLOOP dc = 0
 tran 1n 15u 10u 2n
 linearize v(outp) v(outn)
 let vod = v(outp) - v(outn)

@@ -1,5 +1,8 @@
 * twisq_bias: beta-multiplier reference, VC driver and the y window tracker (VCMY)
-.subckt twisq_bias VDD VSS VCMY VC VBP VBN
+
+* The block with the VC sink's gate (GCS) as a port of its own, so that the loops testbench
+* can open the VC driver's loop there. twisq_bias ties GCS to VCD.
+.subckt twisq_bias_core VDD VSS VCMY VC VBP VBN VCD GCS
 
 * beta multiplier, I_ref about 10 uA a branch (XMN2 carries it)
 * The resistor sits on the pfet side so that each branch stacks one diode and one drain,
@@ -42,7 +45,7 @@ XMCD VCREF VCREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9
 XMCF VDD VCG VC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMCB VCD NBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCT VCD VCG VC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMCS VC VCD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCS VC GCS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCD VCD VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCV VC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -59,4 +62,8 @@ XMYN YN1 YN1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80
 XMY1 YA YA VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XRY YA VCMY VSS sky130_fd_pr__res_high_po_0p35 l=45
 XMY2 VCMY YN1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+.ends twisq_bias_core
+
+.subckt twisq_bias VDD VSS VCMY VC VBP VBN
+XCORE VDD VSS VCMY VC VBP VBN VCD VCD twisq_bias_core
 .ends twisq_bias

@@ -1,25 +1,46 @@
 * twisq_ramp: overdrive replica, x common mode, ramp current and reset
-.subckt twisq_ramp VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP
+
+* The block with MA's gate (GA) as a port of its own, so that the loops testbench can open
+* the replica loop there. twisq_ramp ties GA to NB.
+.subckt twisq_ramp_core VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP NB GA
 * VBP is not connected inside. The replica sets every current of this block.
 
 * overdrive replica
 * MB is the diode and MA the copy. With MA as the diode the loop gain at the operating point
 * would be gm_b/gm_a = 2 and the loop would run to the rail. This way round it is 1/2.
 * MB's body is tied to its own source because it sits in deep n-well, so VOV adds no body effect.
-XMA NA NB VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB3 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB4 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=7 keeps VCMX within 3 mV of the squarer's 27 um unit at MB's current density at every
+* corner (ramp_op, 1.2 mV at tt and 2.1 mV at ss_cold). W=1 read 22 to 37 mV high from
+* narrow-width V_t. W=6.5 read 2.7 mV at ss_cold, too close to the limit to keep.
+XMA NA GA VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMB1 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMB2 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMB3 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMB4 NB NB VOV VOV sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * 1:1 pfet mirror, lvt cascodes biased from the mirror gate
 * The lvt cascode shares the main device's gate, so the main device keeps about
 * V_SG - V_SG,lvt (0.5 V or more) across it. A pfet_01v8 cascode would need its own
 * bias and more headroom than 1.62 V leaves at the slow corner.
-XPA XA NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPAC NA NA XA VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB XB NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPBC NB NA XB VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Four W=16 units a side hold the first cut's current density at about 10 uA (at W=8 the
+* mirror ran out of headroom at ss_cold and I_rep fell by a third). The VCMX branch is one
+* unit of the same size, so its quarter ratio is exact.
+XPA1 XA NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPA2 XA NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPA3 XA NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPA4 XA NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPAC1 NA NA XA VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPAC2 NA NA XA VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPAC3 NA NA XA VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPAC4 NA NA XA VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPB1 XB NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPB2 XB NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPB3 XB NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPB4 XB NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPBC1 NB NA XB VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPBC2 NB NA XB VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPBC3 NB NA XB VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPBC4 NB NA XB VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * start-up
 * PS keeps ST high until NB rises, and MS1 then pulls the mirror gate down.
@@ -28,20 +49,22 @@ XMS2 ST NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 p
 XMS1 NA ST VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * x common mode
-* Four diodes of M1's L carry I_rep, the current density of MB, so their overdrive is VOV.
-XPX XX NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPXC VCMX NA XX VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMX1 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMX2 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMX3 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMX4 VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 5 pF decoupling only: VCMX is still about 28 kOhm at 1 MHz (ramp_op), so the source buffers it
+* One diode of MB's size on one mirror unit, a quarter of I_rep, runs at MB's current
+* density, so its overdrive is VOV. Four diodes at I_rep would draw 3/4 I_rep more.
+XPX XX NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPXC VCMX NA XX VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMX VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* 5 pF decoupling only: VCMX is still about 23 kOhm at 1 MHz (ramp_op), so the source buffers it
 XCX VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * unit bias
-* MU copies MA (I_rep) into sixteen unit-sized pfets in parallel, so one unit is I_rep/16.
+* MU copies MA into fifteen unit-sized pfets in parallel, so one unit is I_MU/15.
+* MU stays at W=1 with MA at W=7. It carries about I_rep/8.7, and its narrow-width V_t
+* moves the ramp over the corners as the first cut's W=1 replica did. L=11.95 centres the
+* unit current on the first cut's within 1 % at three corners (ramp_op). A W=7 copy divided
+* by ten in series read I_rep/10.4 to I_rep/11.5 over the corners.
 * The units run at a higher overdrive than the replica mirror, for matching.
-XMU NU NB VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU NU NB VSS VSS sky130_fd_pr__nfet_01v8 L=11.95 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD1 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD2 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD3 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,7 +80,6 @@ XPD12 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 XPD13 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD14 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD15 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD16 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPDC NU NU XU0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ramp units
@@ -103,4 +125,8 @@ XRV1 VDD VREF VSS sky130_fd_pr__res_high_po_0p35 l=937
 XRV2 VREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=355
 * 1.8 pF decoupling on the divider output, which the reset switch and the steered units draw from
 XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends twisq_ramp_core
+
+.subckt twisq_ramp VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP
+XCORE VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP NB NB twisq_ramp_core
 .ends twisq_ramp
