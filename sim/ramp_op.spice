@@ -6,11 +6,14 @@ VOV vov 0 0.2
 VDDB vddb 0 {vdd}
 XBIAS vddb 0 vcmy vc vbp vbn twisq_bias
 
-* ramp on the narrow range, reset released, RAMP held by the bench
-VSEL rsel 0 {vdd}
+* ramp on the wide range, reset released, RAMP held by the bench
+VSEL rsel 0 0
 VRST rrst 0 0
 VRAMP ramp 0 0.55
-XDUT vdd 0 vov vbp rsel rrst vcmx vref ramp twisq_ramp
+* 32 MHz clock for the switched-capacitor reference, 200 ps edges through 50 Ohm
+VCK ck_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 15.425n 31.25n)
+RCK ck_src ck 50
+XDUT vdd 0 vov vbp rsel rrst vcmx vref ramp ck twisq_ramp
 CW_RAMP ramp 0 20f
 CW_VREF vref 0 20f
 CW_VCMX vcmx 0 40f
@@ -55,23 +58,18 @@ alter vgk dc = $vhi
 op
 set ihi = $&i(vdk)
 
-* narrow unit current with RAMP at VREF + 1 mV and at the end of a full ramp (VREF + 130 mV)
+* wide current (four units) with RAMP at VREF + 1 mV and at the end of a full ramp (VREF + 130 mV),
+* each averaged over the 2 us after the reference has settled
+* The narrow range is left out here because the three steered units then move VREF, whose
+* 5 us settling would show up as C_r current. The range bench measures that ratio.
 alter vramp dc = $vstart
-op
-set istart = $&i(vramp)
+tran 2n 8u
+meas tran istart_t avg i(vramp) from=6u to=8u
+set istart = $&istart_t
 alter vramp dc = $vend
-op
-set iend = $&i(vramp)
-
-* wide unit current, RAMP at the wide range's VREF + 1 mV
-alter vsel dc = 0
-op
-let vstartw = v(vref) + 0.001
-set vstartw = $&vstartw
-alter vramp dc = $vstartw
-op
-set iwide = $&i(vramp)
-alter vsel dc = $&v(vdd)
+tran 2n 8u
+meas tran iend_t avg i(vramp) from=6u to=8u
+set iend = $&iend_t
 
 * VCMX output impedance
 alter vramp dc = $vref0
@@ -86,8 +84,8 @@ let ratio = $irep / (ka * 0.2 * 0.2)
 let errpct = ($istart - $iend) / $istart * 100
 let irep_ua = $irep * 1e6
 let ka_uav2 = ka * 1e6
-let inarrow_na = abs($istart) * 1e9
-let iwide_na = abs($iwide) * 1e9
+let iwide_na = abs($istart) * 1e9
+let unit_na = iwide_na / 4
 let idd_ua = $idd * 1e6
 echo "irep_ua = $&irep_ua"
 echo "ka_uav2 = $&ka_uav2"
@@ -97,8 +95,8 @@ echo "vcmx_v = $vcmx0"
 echo "vcmx_err_mv = $vcmx_err"
 echo "vna_v = $vna"
 echo "vnb_v = $vnb"
-echo "inarrow_na = $&inarrow_na"
 echo "iwide_na = $&iwide_na"
+echo "unit_na = $&unit_na"
 echo "ramp_err_pct = $&errpct"
 echo "idd_ua = $&idd_ua"
 let zk = $zx1k / 1000

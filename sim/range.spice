@@ -14,14 +14,20 @@ RLP lp outp 6k
 RLN ln outn 6k
 XFILT outp outn filtp filtn 0 twisq_filter
 
-* frame from the logic: long first reset, a ramp, an 8-clock reset, the measured ramp
-VRST rst_d 0 PWL(0 {vdd} 0.5u {vdd} 0.5002u 0 4.5u 0 4.5002u {vdd} 4.75u {vdd} 4.7502u 0)
+* frame from the logic: a 4.5 us reset while the ramp's reference settles, a ramp, an 8-clock
+* reset, the measured ramp
+VRST rst_d 0 PWL(0 {vdd} 4.5u {vdd} 4.5002u 0 8.5u 0 8.5002u {vdd} 8.75u {vdd} 8.7502u 0)
 VSEL sel_d 0 PULSE(0 0 0.1u 200p 200p 1 2)
 XRSTBUF rst_d 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 XSELBUF sel_d 0 0 vddd vddd sel sky130_fd_sc_hd__buf_2
 
+* 32 MHz clock for the ramp's switched-capacitor reference, 200 ps edges through 50 Ohm
+VCK ck_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 15.425n 31.25n)
+RCK ck_src clk 50
+CW_CLK clk 0 10f
+
 * converter
-XRAMP vdda 0 vov vbp sel rst vcmx vref ramp twisq_ramp
+XRAMP vdda 0 vov vbp sel rst vcmx vref ramp clk twisq_ramp
 XCMP vdda 0 filtp filtn ramp vref vbp cmp twisq_comparator
 XCMPINV cmp 0 0 vddd vddd cmpd sky130_fd_sc_hd__inv_1
 
@@ -66,27 +72,27 @@ foreach run 1 2 3 4
   alter vlp dc = $hl
   alter vln dc = $hl
   alter @vsel[pulse] = [ 0 $selv 0.1u 200p 200p 1 2 ]
-  tran 0.5n 8.75u 0 1n
+  tran 0.5n 12.75u 0 1n
   let tstart = 0
   let ttrip = 0
   meas tran tstart when v(rst)=$half fall=2
-  meas tran ttrip when v(cmpd)=$half rise=1 td=4.76u
+  meas tran ttrip when v(cmpd)=$half rise=1 td=8.76u
   let dr = v(ramp) - v(vref)
   let df = v(filtp) - v(filtn)
-  meas tran resid find dr at=4.749u
-  meas tran resid0 find dr at=0.499u
+  meas tran resid find dr at=8.749u
+  meas tran resid0 find dr at=4.499u
   let rse = (resid - resid0) * 1000
   set settle$run = $&rse
-  meas tran va find df at=4.749u
+  meas tran va find df at=8.749u
   if ttrip > tstart
-    if tstart > 4.7u
+    if tstart > 8.7u
       let tr = ttrip - tstart
       set tr$run = $&tr
       set va$run = $&va
       let rmv = resid * 1000
       set resid$run = $&rmv
       let vcross = va
-      meas tran tcross when dr=vcross rise=1 td=4.76u
+      meas tran tcross when dr=vcross rise=1 td=8.76u
       let dl = (ttrip - tcross) * 1e9
       set delay$run = $&dl
       let nf = $found + 1
@@ -94,8 +100,8 @@ foreach run 1 2 3 4
     end
   end
   * ramp slope over the middle of the measured ramp
-  meas tran r1 find dr at=5.25u
-  meas tran r2 find dr at=8.25u
+  meas tran r1 find dr at=9.25u
+  meas tran r2 find dr at=12.25u
   let sl = (r2 - r1) / 3
   set slope$run = $&sl
 end

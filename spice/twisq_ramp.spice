@@ -2,7 +2,7 @@
 
 * The block with MA's gate (GA) as a port of its own, so that the loops testbench can open
 * the replica loop there. twisq_ramp ties GA to NB.
-.subckt twisq_ramp_core VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP NB GA
+.subckt twisq_ramp_core VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP CLK NB GA
 * VBP is not connected inside. The replica sets every current of this block.
 
 * overdrive replica
@@ -57,14 +57,95 @@ XMX VCMX VCMX VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=1
 * 5 pF decoupling only: VCMX is still about 23 kOhm at 1 MHz (ramp_op), so the source buffers it
 XCX VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* unit bias
-* MU copies MA into fifteen unit-sized pfets in parallel, so one unit is I_MU/15.
-* MU stays at W=1 with MA at W=7. It carries about I_rep/8.7, and its narrow-width V_t
-* moves the ramp over the corners as the first cut's W=1 replica did. L=11.95 centres the
-* unit current on the first cut's within 1 % at three corners (ramp_op). A W=7 copy divided
-* by ten in series read I_rep/10.4 to I_rep/11.5 over the corners.
-* The units run at a higher overdrive than the replica mirror, for matching.
-XMU NU NB VSS VSS sky130_fd_pr__nfet_01v8 L=11.95 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit bias, referenced to a switched capacitor
+* The ramp current must follow K VOV^2 R C, so that the code depends on ratios alone (R_L over
+* R_REF, C_r over C_S) and on the replica, whose K VOV^2 tracks the squarer. VH is an eighth of
+* I_rep across R_REF. C_S, switched at CLK, draws C_S f VH from node N, and the error amplifier
+* sets NU so that 32 unit pfets (PS) feed N that current and R_N's. Each ramp unit is one more
+* such pfet.
+
+* VH, an eighth of I_rep across R_REF (the midpoint of a quarter across 2 R_REF)
+* VH runs from 0.29 V (ff_hot) to 0.52 V (ss_cold). At the full VX the PS cascodes left the
+* loop no headroom at ss_cold, and at VX/2 an nfet pair has none at ff_hot, so the pair is pfet.
+XPR XR NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPRC VX NA XR VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRREF1 VX VH VSS sky130_fd_pr__res_high_po_0p35 l=150
+XRREF2 VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=150
+
+* non-overlapping phases from CLK
+XIC1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIC1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPH1 CLKB PH2D VSS VSS VDD VDD PH1 sky130_fd_sc_hd__nor2_1
+XPH2 CLK PH1D VSS VSS VDD VDD PH2 sky130_fd_sc_hd__nor2_1
+XPD1B PH1 VSS VSS VDD VDD PH1D sky130_fd_sc_hd__buf_1
+XPD2B PH2 VSS VSS VDD VDD PH2D sky130_fd_sc_hd__buf_1
+
+* switched capacitor, about 0.13 pF, sized with R_N for a sine code near 77 at tt (channel)
+XS1 N PH1 SC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 SC PH2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCS SC VSS sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+
+* R_N carries about 30 % of N's current and holds N at VH while CLK stands still, so the loop
+* starts near its operating point and settles within 2 % in 2.5 to 5 us (ramp_ref). Without it
+* G started at the rail and slewed CG for 15 us. R_N's share does not follow C, which leaves
+* about a third of the R C spread in the code.
+XRN N VSS VSS sky130_fd_pr__res_high_po_0p35 l=515
+* C_N with R_N and C_S puts the pole of N near the zero of RZ and CG
+XCN N VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+* 32 source units into N
+XPS1 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS2 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS3 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS4 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS5 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS6 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS7 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS8 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS9 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS10 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS11 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS12 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS13 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS14 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS15 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS16 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS17 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS18 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS19 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS20 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS21 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS22 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS23 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS24 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS25 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS26 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS27 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS28 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS29 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS30 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS31 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS32 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPSC N NU XS0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* error amplifier, degenerated pfet pair on VH and N, nfet mirror
+* The 200 kOhm source resistors cut the pair's gm by about four, so CG can be small enough
+* to slew in under a microsecond on the 1.3 uA tail. RZ's zero sits on the pole of N, which
+* leaves 61 to 65 degrees at 170 to 230 kHz with C_S taken as its average resistor.
+XET TAIL NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRDA TAIL SA VSS sky130_fd_pr__res_high_po_0p35 l=200
+XRDB TAIL SB VSS sky130_fd_pr__res_high_po_0p35 l=200
+XEA EA VH SA TAIL sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XEB G N SB TAIL sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XENA EA EA VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENB G EA VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRZ G GZ VSS sky130_fd_pr__res_high_po_0p35 l=73
+XCG GZ VSS sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+
+* NU from G: MN sinks the current of 32 diode units
+* RS is small because G must stay below N plus the pair's |V_t| (about 0.6 V at ff_hot).
+XMN NU G SN VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRS SN VSS VSS sky130_fd_pr__res_high_po_0p35 l=10
 XPD1 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD2 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD3 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,7 +161,24 @@ XPD12 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 XPD13 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD14 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD15 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPDC NU NU XU0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPD16 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD17 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD18 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD19 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD20 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD21 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD22 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD23 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD24 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD25 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD26 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD27 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD28 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD29 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD30 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD31 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD32 XU0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDC NU NU XU0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ramp units
 * Unit 1 always feeds RAMP, units 2-4 feed RAMP on the wide range and are steered into VREF on
@@ -108,7 +206,7 @@ XSOFF4 YU4 RANGE_SEL VREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.121
 XIWN WIDE RANGE_SEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWP WIDE RANGE_SEL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ramp capacitor, 17 pF, sets the sine's code near 65 at tt
+* ramp capacitor, 17 pF, the code follows C_r over C_S
 * C_r sits between RAMP and VREF, so the reset shorts its charge locally and VREF only ever
 * carries the constant unit current. Bottom plate on VREF.
 XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=92 l=92
@@ -127,6 +225,6 @@ XRV2 VREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=355
 XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends twisq_ramp_core
 
-.subckt twisq_ramp VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP
-XCORE VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP NB NB twisq_ramp_core
+.subckt twisq_ramp VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP CLK
+XCORE VDD VSS VOV VBP RANGE_SEL RAMP_RST VCMX VREF RAMP CLK NB NB twisq_ramp_core
 .ends twisq_ramp

@@ -1,0 +1,49 @@
+# Ramp current referenced to a switched capacitor
+
+With the ramp current copied straight from the overdrive replica, the code goes as R_L C_r / VOV^2.
+The replica cancels K but nothing cancelled R_L (res_high_po) or C_r (MIM), and the corners move
+both the same way. For 100 mV DC the unclamped code was about 128 at ss_cold, 102 at tt and 79 at
+ff_hot (channel_dc, before the y path carried DC). The row dc_full_scale asks for at least 120 at
+ff_hot while the 1 MHz sine must stay at or under 90 at ss_cold, which needs a full-scale spread
+under 1.5 to 1. The R C product alone gave 1.6.
+
+## Fix
+
+The unit pfets are now set by a loop. A quarter of I_rep flows in 2 R_REF, and its midpoint VH
+(an eighth of I_rep in R_REF) is the reference. C_S, switched at the 32 MHz bench clock through
+non-overlapping phases, draws C_S f VH from node N. A degenerated pfet pair compares N with VH and
+drives MN, which sets the diode of the units (NU), so that 32 units feed N exactly what C_S and
+R_N take. The ramp current then goes as K VOV^2 R_REF C_S f, and the code as (R_L / R_REF) times
+(C_r / C_S), which are ratios of like devices. R_N takes about 30 % of N's current, and that part
+follows R but not C.
+
+Channel at the 1 MHz sine, 100 mV peak, four frames (channel bench, schematic, lead runs): 75 to 79
+at tt, 76 to 81 at ss_cold, 62 to 78 at ff_hot, where the ff_hot codes fell from frame to frame for
+a reason outside the ramp (the ramp's own current moved by under 1 % over the same time in
+ramp_ref at ff_hot).
+
+## Failures on the way
+
+- The first cut compared N with the whole of VX (0.58 to 1.04 V) on an nfet pair with a 0.3 uA
+  tail and a 10 pF C_G. The operating point has no clock, so C_S draws nothing, N floats up and G
+  sits at the rail. From there G slewed for about 15 us before any unit current flowed (settle
+  bench, tt). The fix is R_N, which holds N at the reference while CLK stands still, so G starts
+  near its working level.
+- At ss_cold, VX = 1.04 V left the source cascodes no room: the loop drove NU down to 0.37 V,
+  which pushed the cascode's drain limit (NU plus its |V_t|) below VX, and the loop latched with N
+  at 0.80 V. Taking the reference at VX/2 fixes that, but an nfet pair has no headroom at 0.29 V
+  (ff_hot), so the pair became pfet_01v8_lvt with 200 kOhm source resistors.
+- A compact short-L diode for NU (to lower the gate load on NU) does not share the long units'
+  V_GS, so MN had to sink several times the unit bank's current and G ran out of range. The diode
+  went back to 32 long units.
+- A 2.6 uA tail (W=16) sped the start at tt but raised the overshoot at ff_hot from 9 % to 16 %
+  and lengthened its settling, so the tail stayed at W=8.
+
+## Stability and start-up
+
+ngspice has no periodic analysis, so the loop gain was taken with C_S replaced by its average
+resistor 1/(C_S f) in a scratch copy of the block (not a committed bench): 61 degrees at 200 kHz
+(tt), 65 at 230 kHz (ss_cold), 62 at 145 kHz (ff_hot). The committed row is ramp_ref, a transient
+from the first clock edge of the real block: the unit current, in 8-clock averages, stays within
+2 % of its final value after 3.5 us (tt), 2.5 us (ss_cold) and 5 us (ff_hot), with overshoots of
+11 %, 6 % and 9 %.
