@@ -21,19 +21,31 @@ IZ_VC 0 d_vc dc 0 ac 0
 * ramp in reset on the wide range, replica opened at MA's gate
 VSEL rsel 0 0
 VRST rrst 0 {vdd}
-XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp d_replica g_replica twisq_ramp_core
+XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp 0 d_replica g_replica twisq_ramp_core
 VZ_REPLICA g_replica d_replica dc 0 ac 0
 IZ_REPLICA 0 d_replica dc 0 ac 0
 
-* y level shifter on its own 500 Ohm legs, R_b and the y capacitors of twisq_input as load,
-* differential loop opened at the pair gates and common-mode loop at the sense gate
+* y level shifter on its own 500 Ohm legs, loaded as in the channel: twisq_input, and a squarer
+* whose x inputs share the shifter's inputs and whose y gates sit at the far end of R_b
+* The shifter and its squarer take their levels from a bias block of their own, so the VC
+* driver above keeps its single squarer.
+* The differential loop is opened at the pair gates and the common-mode loop at the sense gate.
 * The differential loop is probed on the P side, and the N side takes the same injection in
 * antiphase through ES_SHIFT and FS_SHIFT, so only the differential loop is excited.
+XBIASY vdd 0 vcmys vcs vbps vbns twisq_bias
 RSXP xps sxp 500
 RSXN xns sxn 500
 XIN sxp sxn ysp ysn ydcp ydcn 0 twisq_input
-XYSH vdd 0 sxp sxn ydcp ydcn vcmy vbn d_shift_dm dn_shift g_shift_dm gn_shift d_shift_cm g_shift_cm
+XYSH vdd 0 sxp sxn ydcp ydcn vcmys vbns d_shift_dm dn_shift g_shift_dm gn_shift d_shift_cm g_shift_cm
 + twisq_yshift_core
+XSQY vdd 0 sxp sxn ysp ysn vcs souts soutn twisq_squarer
+XFILTY souts soutn sfiltp sfiltn 0 twisq_filter
+CWSXP sxp 0 40f
+CWSXN sxn 0 40f
+CWSYP ysp 0 40f
+CWSYN ysn 0 40f
+CWSDP ydcp 0 20f
+CWSDN ydcn 0 20f
 VZ_SHIFT_DM g_shift_dm d_shift_dm dc 0 ac 0
 IZ_SHIFT_DM 0 iz_shift dc 0 ac 0
 VS_SHIFT iz_shift d_shift_dm 0

@@ -3,8 +3,10 @@ VDD vdd 0 {vdd}
 VOV vov 0 0.2
 
 * bias levels: VCMY and VC from the bias block, VCMX from the replica
+* The ramp is held in reset, so RAMP has a DC level and the operating point converges at ss_cold.
 XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
-XRAMP vdd 0 vov vbp 0 0 vcmx vref ramp twisq_ramp
+VRST rrst 0 {vdd}
+XRAMP vdd 0 vov vbp 0 rrst vcmx vref ramp 0 twisq_ramp
 
 * differential source, 500 Ohm a leg, common mode from VCMX
 ECM cm 0 vcmx 0 1
@@ -46,5 +48,9 @@ let ky = mag(v(yp) - v(yn)) / mag(v(inp) - v(inn))
 meas ac k_1mhz find ky at=1e6
 let dev = 100 * abs(ky / k_1mhz - 1)
 meas ac flat_err_pct max dev from=100 to=1e6
+
+* DC against 1 MHz, which the sweep from 100 Hz sees only in part
+let dc_err_pct = 100 * (op2.k_dc / k_1mhz - 1)
+echo "dc_err_pct = $&dc_err_pct"
 .endc
 .end

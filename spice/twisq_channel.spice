@@ -5,18 +5,20 @@
 
 * bias and signal path
 XBIAS VDDA VSS VCMY VC VBP VBN twisq_bias
-XIN INP INN YP YN VCMY VSS twisq_input
+XIN INP INN YP YN YDCP YDCN VSS twisq_input
+XYSH VDDA VSS INP INN YDCP YDCN VCMY VBN twisq_yshift
 XSQ VDDA VSS INP INN YP YN VC OUTP OUTN twisq_squarer
 XFILT OUTP OUTN FILTP FILTN VSS twisq_filter
 
 * converter
-XRAMP VDDA VSS VOV VBP RANGE_SEL_A RAMP_RST_A VCMX VREF RAMP twisq_ramp
+XRAMP VDDA VSS VOV VBP RANGE_SEL_A RAMP_RST_A VCMX VREF RAMP CLK_A twisq_ramp
 XCMP VDDA VSS FILTP FILTN RAMP VREF VBP CMP_A twisq_comparator
 
 * digital interface, kit cells on the logic supply
 XCMPINV CMP_A VSS VSS VDDD VDDD CMP_D sky130_fd_sc_hd__inv_1
 XRSTBUF RAMP_RST_D VSS VSS VDDD VDDD RAMP_RST_A sky130_fd_sc_hd__buf_2
 XSELBUF RANGE_SEL_D VSS VSS VDDD VDDD RANGE_SEL_A sky130_fd_sc_hd__buf_2
+XCLKBUF CLK VSS VSS VDDD VDDD CLK_A sky130_fd_sc_hd__buf_2
 
 * conversion control
 XCTRL VDDD VSS CLK RST_N CMP_D RANGE RAMP_RST_D RANGE_SEL_D
@@ -27,6 +29,8 @@ CW_XP INP VSS 40f
 CW_XN INN VSS 40f
 CW_YP YP VSS 40f
 CW_YN YN VSS 40f
+CW_YDCP YDCP VSS 20f
+CW_YDCN YDCN VSS 20f
 CW_OUTP OUTP VSS 30f
 CW_OUTN OUTN VSS 30f
 CW_FILTP FILTP VSS 20f
@@ -38,4 +42,5 @@ CW_VREF VREF VSS 20f
 CW_CMP CMP_A VSS 5f
 CW_RST RAMP_RST_A VSS 10f
 CW_SEL RANGE_SEL_A VSS 10f
+CW_CLK CLK_A VSS 10f
 .ends twisq_channel

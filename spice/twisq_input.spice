@@ -1,11 +1,24 @@
-* twisq_input: y-side AC coupling, biased at VCMY
-.subckt twisq_input INP INN YP YN VCMY VSS
+* twisq_input: y-side coupling, C_c in band and R_b from the level shifter below it
+.subckt twisq_input INP INN YP YN DCP DCN VSS
 
-* coupling caps, bottom plate on the driven side to keep the y gates light
-XCCP YP INP sky130_fd_pr__cap_mim_m3_1 w=140 l=140
-XCCN YN INN sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+* The two legs are sized apart because the squarer loads them apart. Node X of each FVF
+* follows YP, so the M5 gates on YP are bootstrapped (about 0.5 pF), while the M6 gates on YN
+* see X move against them (about 46 pF at 1 MHz with x driven, tt). Each leg's divider is set
+* to k_DC = 7/9 of the level shifter, so y has no in-band common mode.
 
-* bias resistors, about 500 kOhm: with 40 pF the high-pass sits near 8 kHz
-XRBP YP VCMY VSS sky130_fd_pr__res_high_po_0p35 l=538
-XRBN YN VCMY VSS sky130_fd_pr__res_high_po_0p35 l=538
+* YP: MIM only, so k holds over the corners
+* 100 pF and 28.4 pF keep this leg's crossover near 200 Hz, well below the shifter's bandwidth.
+XCCP YP INP sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+XCXP YP VSS sky130_fd_pr__cap_mim_m3_1 w=119 l=119
+
+* YN: 200 pF, so the gate share of the total is about 18 %
+* MIM moves by 11 % at ss_cold and ff_hot, the gate load by a few percent, so a smaller C_c
+* moves k further. A larger one takes more of the 1 MHz input from the 500 Ohm source leg.
+XCCN YN INN sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+XCXN YN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* bias resistors to the shifter outputs, about 6 MOhm
+* The crossovers sit near 100 and 200 Hz, well below the shifter's bandwidth, so y stays flat there.
+XRBP YP DCP VSS sky130_fd_pr__res_high_po_0p35 l=5400
+XRBN YN DCN VSS sky130_fd_pr__res_high_po_0p35 l=5400
 .ends twisq_input
