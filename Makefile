@@ -3,10 +3,10 @@ CORNER ?= tt
 CONFIG := signoff/twisq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_ms channel_lf channel_zero channel_narrow \
-	comparator_dc ramp_op squarer_op yflat bias_op xpath loops
+	comparator_dc ramp_op ramp_ref squarer_op yflat bias_op xpath loops
 VVP := build/rtl/twisq_logic.vvp
 
-.PHONY: all rtl lint channel offset test signoff crossings $(BENCHES)
+.PHONY: all rtl lint channel offset test signoff crossings layout $(BENCHES)
 
 all: channel
 
@@ -21,6 +21,12 @@ lint:
 	yosys -q -p "read_verilog -sv rtl/twisq_ctrl.sv; synth -top twisq_ctrl; check -assert"
 
 
+# the drawn squarer core, build/layout/twisq_squarer.gds and .mag
+layout:
+	rm -f build/layout/twisq_squarer.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/twisq_squarer.tcl
+	test -s build/layout/twisq_squarer.gds
+
 # the main job: the whole channel at typical
 channel: rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER)
@@ -34,11 +40,12 @@ offset: rtl
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
 
 # the tests CI runs: measurement tests, then the sign-off of every configuration
-test: rtl
+# Both configurations simulate the drawn squarer, so the layout is built first.
+test: rtl layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-signoff: rtl
+signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges (outside CI)

@@ -1,4 +1,4 @@
-squarer_op: core operating points at both ends of the wide range
+squarer_op: core operating points over the wide range
 
 VDD vdd 0 {vdd}
 
@@ -9,7 +9,7 @@ XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
 VOV vov 0 0.2
 VSEL rsel 0 0
 VRST rrst 0 {vdd}
-XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp twisq_ramp
+XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp 0 twisq_ramp
 
 * differential source, 500 Ohm a leg on both inputs
 * x common mode follows VCMX through a bench buffer, so no current is drawn from VCMX
@@ -24,7 +24,7 @@ RXN xns xn 500
 RYP yps yp 500
 RYN yns yn 500
 
-XSQ vdd 0 xp xn yp yn vc outp outn twisq_squarer
+XSQ sqdd 0 xp xn yp yn vc outp outn twisq_squarer
 XFILT outp outn filtp filtn 0 twisq_filter
 
 * wire loads as in the channel
@@ -35,192 +35,115 @@ CWYN yn 0 40f
 CWOP outp 0 30f
 CWON outn 0 30f
 
-.control
-save outp outn vin xsq.xd1.x xsq.xd2.x xsq.y1 xsq.y2
-+ @m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vgs] @m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vth] @m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[id]
-+ @m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[vgs] @m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[vth] @m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[id]
-+ @m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[vgs] @m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[vth] @m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[id]
-+ @m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[vgs] @m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[vth] @m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[id]
-+ @m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[vgs] @m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[vth] @m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[vdsat] @m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[id]
-+ @m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[vgs] @m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[vth] @m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[vds] @m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[vdsat] @m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[id]
-+ @m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[vgs] @m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[vth] @m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[vds] @m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[vdsat] @m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[id]
-+ @m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[vgs] @m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[vth] @m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[vdsat] @m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[id]
-+ @m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[vgs] @m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[vth] @m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[vds] @m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[vdsat] @m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[id]
-+ @m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[vgs] @m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[vth] @m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[vds] @m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[vdsat] @m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[id]
-dc VIN -0.1 0.1 0.2
+* The devices of the extracted core are renumbered, so no device probe reaches them. Each device
+* is read from a bench copy of one of its units instead, held at that unit's terminal voltages by
+* controlled sources that draw nothing from the core. The copy of M7 and M10 is one drawn finger
+* (20 um), so their currents are 24 times the copy's. On the schematic, whose M7 and M10 are
+* four 120 um units, that copy reads about 4 % high (copy_err_pct).
+ESY1 sy1 0 xsq.y1 0 1
+ESY2 sy2 0 xsq.y2 0 1
+ESX1 sx1 0 xsq.xd1.x 0 1
+ESX2 sx2 0 xsq.xd2.x 0 1
+ESD1 sd1 0 xsq.xd1.xd 0 1
+ESD2 sd2 0 xsq.xd2.xd 0 1
+ESOP sop 0 outp 0 1
+ESON son 0 outn 0 1
+ESXP sxp 0 xp 0 1
+ESXN sxn 0 xn 0 1
+ESYP syp 0 yp 0 1
+ESYN syn 0 yn 0 1
+ESDD sdd 0 vdd 0 1
 
-* V_DS - V_dsat and V_GS - V_th (magnitudes for the pfets), mV; current, uA
-let sat = 1000*(@m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vgs] - @m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[vth])
-let cur = 4e6*abs(@m.xsq.xd1.xm1a.msky130_fd_pr__nfet_01v8[id])
-let m1_sat_mv_neg = sat[0]
-echo "m1_sat_mv_neg = $&m1_sat_mv_neg"
-let m1_vov_mv_neg = vov[0]
-echo "m1_vov_mv_neg = $&m1_vov_mv_neg"
-let m1_id_ua_neg = cur[0]
-echo "m1_id_ua_neg = $&m1_id_ua_neg"
-let m1_sat_mv_pos = sat[1]
-echo "m1_sat_mv_pos = $&m1_sat_mv_pos"
-let m1_vov_mv_pos = vov[1]
-echo "m1_vov_mv_pos = $&m1_vov_mv_pos"
-let m1_id_ua_pos = cur[1]
-echo "m1_id_ua_pos = $&m1_id_ua_pos"
-let sat = 1000*(@m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[vgs] - @m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[vth])
-let cur = 4e6*abs(@m.xsq.xd1.xm2a.msky130_fd_pr__nfet_01v8[id])
-let m2_sat_mv_neg = sat[0]
-echo "m2_sat_mv_neg = $&m2_sat_mv_neg"
-let m2_vov_mv_neg = vov[0]
-echo "m2_vov_mv_neg = $&m2_vov_mv_neg"
-let m2_id_ua_neg = cur[0]
-echo "m2_id_ua_neg = $&m2_id_ua_neg"
-let m2_sat_mv_pos = sat[1]
-echo "m2_sat_mv_pos = $&m2_sat_mv_pos"
-let m2_vov_mv_pos = vov[1]
-echo "m2_vov_mv_pos = $&m2_vov_mv_pos"
-let m2_id_ua_pos = cur[1]
-echo "m2_id_ua_pos = $&m2_id_ua_pos"
-let sat = 1000*(@m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[vgs] - @m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[vth])
-let cur = 4e6*abs(@m.xsq.xd2.xm2a.msky130_fd_pr__nfet_01v8[id])
-let m3_sat_mv_neg = sat[0]
-echo "m3_sat_mv_neg = $&m3_sat_mv_neg"
-let m3_vov_mv_neg = vov[0]
-echo "m3_vov_mv_neg = $&m3_vov_mv_neg"
-let m3_id_ua_neg = cur[0]
-echo "m3_id_ua_neg = $&m3_id_ua_neg"
-let m3_sat_mv_pos = sat[1]
-echo "m3_sat_mv_pos = $&m3_sat_mv_pos"
-let m3_vov_mv_pos = vov[1]
-echo "m3_vov_mv_pos = $&m3_vov_mv_pos"
-let m3_id_ua_pos = cur[1]
-echo "m3_id_ua_pos = $&m3_id_ua_pos"
-let sat = 1000*(@m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[vgs] - @m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[vth])
-let cur = 4e6*abs(@m.xsq.xd2.xm1a.msky130_fd_pr__nfet_01v8[id])
-let m4_sat_mv_neg = sat[0]
-echo "m4_sat_mv_neg = $&m4_sat_mv_neg"
-let m4_vov_mv_neg = vov[0]
-echo "m4_vov_mv_neg = $&m4_vov_mv_neg"
-let m4_id_ua_neg = cur[0]
-echo "m4_id_ua_neg = $&m4_id_ua_neg"
-let m4_sat_mv_pos = sat[1]
-echo "m4_sat_mv_pos = $&m4_sat_mv_pos"
-let m4_vov_mv_pos = vov[1]
-echo "m4_vov_mv_pos = $&m4_vov_mv_pos"
-let m4_id_ua_pos = cur[1]
-echo "m4_id_ua_pos = $&m4_id_ua_pos"
-let sat = 1000*(@m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[vds] - @m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[vgs] - @m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[vth])
-let cur = 2e6*abs(@m.xsq.xd1.xm5a.msky130_fd_pr__pfet_01v8[id])
-let m5_sat_mv_neg = sat[0]
-echo "m5_sat_mv_neg = $&m5_sat_mv_neg"
-let m5_vov_mv_neg = vov[0]
-echo "m5_vov_mv_neg = $&m5_vov_mv_neg"
-let m5_id_ua_neg = cur[0]
-echo "m5_id_ua_neg = $&m5_id_ua_neg"
-let m5_sat_mv_pos = sat[1]
-echo "m5_sat_mv_pos = $&m5_sat_mv_pos"
-let m5_vov_mv_pos = vov[1]
-echo "m5_vov_mv_pos = $&m5_vov_mv_pos"
-let m5_id_ua_pos = cur[1]
-echo "m5_id_ua_pos = $&m5_id_ua_pos"
-let sat = 1000*(@m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[vds] - @m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[vgs] - @m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[vth])
-let cur = 2e6*abs(@m.xsq.xd1.xm6a.msky130_fd_pr__pfet_01v8[id])
-let m6_sat_mv_neg = sat[0]
-echo "m6_sat_mv_neg = $&m6_sat_mv_neg"
-let m6_vov_mv_neg = vov[0]
-echo "m6_vov_mv_neg = $&m6_vov_mv_neg"
-let m6_id_ua_neg = cur[0]
-echo "m6_id_ua_neg = $&m6_id_ua_neg"
-let m6_sat_mv_pos = sat[1]
-echo "m6_sat_mv_pos = $&m6_sat_mv_pos"
-let m6_vov_mv_pos = vov[1]
-echo "m6_vov_mv_pos = $&m6_vov_mv_pos"
-let m6_id_ua_pos = cur[1]
-echo "m6_id_ua_pos = $&m6_id_ua_pos"
-let sat = 1000*(@m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[vds] - @m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[vgs] - @m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[vth])
-let cur = 4e6*abs(@m.xsq.xd1.xm7a.msky130_fd_pr__pfet_01v8[id])
-let m7_sat_mv_neg = sat[0]
-echo "m7_sat_mv_neg = $&m7_sat_mv_neg"
-let m7_vov_mv_neg = vov[0]
-echo "m7_vov_mv_neg = $&m7_vov_mv_neg"
-let m7_id_ua_neg = cur[0]
-echo "m7_id_ua_neg = $&m7_id_ua_neg"
-let m7_sat_mv_pos = sat[1]
-echo "m7_sat_mv_pos = $&m7_sat_mv_pos"
-let m7_vov_mv_pos = vov[1]
-echo "m7_vov_mv_pos = $&m7_vov_mv_pos"
-let m7_id_ua_pos = cur[1]
-echo "m7_id_ua_pos = $&m7_id_ua_pos"
-let sat = 1000*(@m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[vds] - @m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[vgs] - @m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[vth])
-let cur = 2e6*abs(@m.xsq.xd2.xm5a.msky130_fd_pr__pfet_01v8[id])
-let m8_sat_mv_neg = sat[0]
-echo "m8_sat_mv_neg = $&m8_sat_mv_neg"
-let m8_vov_mv_neg = vov[0]
-echo "m8_vov_mv_neg = $&m8_vov_mv_neg"
-let m8_id_ua_neg = cur[0]
-echo "m8_id_ua_neg = $&m8_id_ua_neg"
-let m8_sat_mv_pos = sat[1]
-echo "m8_sat_mv_pos = $&m8_sat_mv_pos"
-let m8_vov_mv_pos = vov[1]
-echo "m8_vov_mv_pos = $&m8_vov_mv_pos"
-let m8_id_ua_pos = cur[1]
-echo "m8_id_ua_pos = $&m8_id_ua_pos"
-let sat = 1000*(@m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[vds] - @m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[vgs] - @m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[vth])
-let cur = 2e6*abs(@m.xsq.xd2.xm6a.msky130_fd_pr__pfet_01v8[id])
-let m9_sat_mv_neg = sat[0]
-echo "m9_sat_mv_neg = $&m9_sat_mv_neg"
-let m9_vov_mv_neg = vov[0]
-echo "m9_vov_mv_neg = $&m9_vov_mv_neg"
-let m9_id_ua_neg = cur[0]
-echo "m9_id_ua_neg = $&m9_id_ua_neg"
-let m9_sat_mv_pos = sat[1]
-echo "m9_sat_mv_pos = $&m9_sat_mv_pos"
-let m9_vov_mv_pos = vov[1]
-echo "m9_vov_mv_pos = $&m9_vov_mv_pos"
-let m9_id_ua_pos = cur[1]
-echo "m9_id_ua_pos = $&m9_id_ua_pos"
-let sat = 1000*(@m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[vds] - @m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[vdsat])
-let vov = 1000*(@m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[vgs] - @m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[vth])
-let cur = 4e6*abs(@m.xsq.xd2.xm7a.msky130_fd_pr__pfet_01v8[id])
-let m10_sat_mv_neg = sat[0]
-echo "m10_sat_mv_neg = $&m10_sat_mv_neg"
-let m10_vov_mv_neg = vov[0]
-echo "m10_vov_mv_neg = $&m10_vov_mv_neg"
-let m10_id_ua_neg = cur[0]
-echo "m10_id_ua_neg = $&m10_id_ua_neg"
-let m10_sat_mv_pos = sat[1]
-echo "m10_sat_mv_pos = $&m10_sat_mv_pos"
-let m10_vov_mv_pos = vov[1]
-echo "m10_vov_mv_pos = $&m10_vov_mv_pos"
-let m10_id_ua_pos = cur[1]
-echo "m10_id_ua_pos = $&m10_id_ua_pos"
+* input devices M1 to M4
+XC1 sy1 sxp 0 0 sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XC2 sop sd1 0 0 sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XC3 son sd2 0 0 sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XC4 sy2 sxn 0 0 sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+
+* FVF pairs and shunt devices
+XC5 sy1 syp sx1 sx1 sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XC6 sop syn sx1 sx1 sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XC7 sx1 sy1 sdd sdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XC8 sy2 syp sx2 sx2 sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XC9 son syn sx2 sx2 sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XC10 sx2 sy2 sdd sdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+
+* bench supply of the core alone, to check the copies' currents
+VIDD vdd sqdd 0
+
+.control
+set units = ( 4 4 4 4 4 4 24 4 4 24 )
+set kinds = ( nfet nfet nfet nfet pfet pfet pfet pfet pfet pfet )
+save vin xsq.xd1.x xsq.xd2.x xsq.y1 xsq.y2 i(vidd)
+let dev = 1
+while dev <= 10
+  set n = $&dev
+  set model = sky130_fd_pr__$kinds[$n]_01v8
+  save @m.xc{$n}.m{$model}[vgs] @m.xc{$n}.m{$model}[vth] @m.xc{$n}.m{$model}[vds] @m.xc{$n}.m{$model}[vdsat] @m.xc{$n}.m{$model}[id]
+  let dev = dev + 1
+end
+dc VIN -0.1 0.1 0.005
+let last = length(v(vin)) - 1
+
+* V_DS - V_dsat and V_GS - V_th (magnitudes for the pfets), mV; current of all units, uA
+* Each figure is printed at both ends of the range (neg, pos), and the least over the sweep
+* goes into the minima below.
+let vov_min = 1e9
+let shunt_vov_min = 1e9
+let vsat_min = 1e9
+let dev = 1
+while dev <= 10
+  set n = $&dev
+  set model = sky130_fd_pr__$kinds[$n]_01v8
+  let sat = 1000*(@m.xc{$n}.m{$model}[vds] - @m.xc{$n}.m{$model}[vdsat])
+  let vov = 1000*(@m.xc{$n}.m{$model}[vgs] - @m.xc{$n}.m{$model}[vth])
+  let cur = $units[$n]*1e6*abs(@m.xc{$n}.m{$model}[id])
+  foreach fig sat_mv vov_mv id_ua
+    set vec = sat
+    strcmp isvov $fig vov_mv
+    strcmp iscur $fig id_ua
+    if $isvov = 0
+      set vec = vov
+    end
+    if $iscur = 0
+      set vec = cur
+    end
+    let end_neg = {$vec}[0]
+    let end_pos = {$vec}[last]
+    echo "m{$n}_{$fig}_neg = $&end_neg"
+    echo "m{$n}_{$fig}_pos = $&end_pos"
+  end
+  let vsat_min = min(vsat_min, vecmin(sat))
+  if dev = 7 | dev = 10
+    let shunt_vov_min = min(shunt_vov_min, vecmin(vov))
+  else
+    let vov_min = min(vov_min, vecmin(vov))
+  end
+  let dev = dev + 1
+end
+
+* The shunt devices M7 and M10 reach weak inversion at their low-current end, which the
+* square law does not need, so their overdrive is printed apart.
+echo "vov_min_mv = $&vov_min"
+echo "shunt_vov_min_mv = $&shunt_vov_min"
+echo "vsat_min_mv = $&vsat_min"
+
+* The copies of M7 and M10 carry the core's whole supply current.
+let copies = 24e6*(abs(@m.xc7.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc10.msky130_fd_pr__pfet_01v8[id]))
+let core = 1e6*i(vidd)
+let copy_err = 100*vecmax(abs(copies - core)/core)
+echo "copy_err_pct = $&copy_err"
 
 * node voltages
 let vx1 = v(xsq.xd1.x)
 let vx2 = v(xsq.xd2.x)
 let vy1 = v(xsq.y1)
 let vy2 = v(xsq.y2)
-let vx1_neg = vx1[0]
-echo "vx1_neg = $&vx1_neg"
-let vx1_pos = vx1[1]
-echo "vx1_pos = $&vx1_pos"
-let vx2_neg = vx2[0]
-echo "vx2_neg = $&vx2_neg"
-let vx2_pos = vx2[1]
-echo "vx2_pos = $&vx2_pos"
-let vy1_neg = vy1[0]
-echo "vy1_neg = $&vy1_neg"
-let vy1_pos = vy1[1]
-echo "vy1_pos = $&vy1_pos"
-let vy2_neg = vy2[0]
-echo "vy2_neg = $&vy2_neg"
-let vy2_pos = vy2[1]
-echo "vy2_pos = $&vy2_pos"
+foreach node vx1 vx2 vy1 vy2
+  let end_neg = {$node}[0]
+  let end_pos = {$node}[last]
+  echo "{$node}_neg = $&end_neg"
+  echo "{$node}_pos = $&end_pos"
+end
 .endc
 .end

@@ -9,7 +9,7 @@ XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
 VOV vov 0 0.2
 VSEL rsel 0 0
 VRST rrst 0 {vdd}
-XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp twisq_ramp
+XRAMP vdd 0 vov vbp rsel rrst vcmx vref ramp 0 twisq_ramp
 
 * differential source, 500 Ohm a leg on both inputs
 * x common mode follows VCMX through a bench buffer, so no current is drawn from VCMX

@@ -20,12 +20,16 @@ XM2D OUT XD VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=27 nf=1 ad=7.83 as=7.83 pd=54
 * FVF path through M1 and M6 at tt. No DC flows here, so its mismatch adds no offset.
 XRX XG XD VSS sky130_fd_pr__res_high_po_0p69 l=12
 
-* FVF pair, Vov about 0.23 V at I_q, 1090 um2 a device for offset
+* FVF pair, Vov about 0.23 V at I_q, 2170 um2 a device for offset (this pair set most of it)
 * wells on X to keep the body effect out of the y window
-XM5A Y YA X X sky130_fd_pr__pfet_01v8 L=8 W=68 nf=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XM5B Y YA X X sky130_fd_pr__pfet_01v8 L=8 W=68 nf=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XM6A OUT YB X X sky130_fd_pr__pfet_01v8 L=8 W=68 nf=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XM6B OUT YB X X sky130_fd_pr__pfet_01v8 L=8 W=68 nf=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
+XM5A Y YA X X sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM5B Y YA X X sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM5C Y YA X X sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM5D Y YA X X sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM6A OUT YB X X sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM6B OUT YB X X sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM6C OUT YB X X sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM6D OUT YB X X sky130_fd_pr__pfet_01v8 L=11.3 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * shunt device
 * The y inputs of both DFVFs must move the same way for the product to be V^2, so in the
@@ -37,15 +41,29 @@ XM7B X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=24
 XM7C X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XM7D X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
-* loop compensation, 29 pF, sized for PM >= 50 degrees at ff and -20 C
-XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=120 l=120
+* loop compensation, 16 MIM units of 30 x 30 um (29 pF), sized for PM >= 50 degrees at ff and -20 C
+* RZ, about 0.7 kOhm, puts a zero near 7.5 MHz. It gives back the phase that the FVF pair's
+* gate capacitance on X takes from the loop.
+XRZ Y YZ VSS sky130_fd_pr__res_high_po_1p41 l=2
+XCY1 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY2 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY3 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY4 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY5 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY6 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY7 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY8 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY9 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY10 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY11 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY12 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY13 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY14 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY15 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY16 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load to the shared node, 7.0 kOhm at tt, FS about 0.1 V
 XRL OUT VC VSS sky130_fd_pr__res_high_po_1p41 l=29
-
-* wire and well loads, estimates until the core is drawn
-CWX X VSS 400f
-CWY Y VSS 30f
 .ends twisq_squarer_half
 
 * Both halves take YP on M5 and YN on M6, so OUTP - OUTN = 2 R_L sqrt(Kn Kp) V^2.

@@ -13,4 +13,4 @@ The op bench (squarer_op, schematic) shows it. With the first sizing (VOV = 0.15
 192 uA (0.73 to 4.5 times I_q), while X2 moved by 120 mV. With the present sizing (VOV = 0.2 V)
 X1 moves from 1.361 V to 1.600 V and M7 goes from 31 uA to 170 uA. M7 and M10 are therefore wide
 (4 x 120 um, L = 0.5 um) and reach weak inversion at their low-current end. The square law does
-not need them in strong inversion, so sqlaw prints their overdrive apart (shunt_vov_min_mv).
+not need them in strong inversion, so squarer_op prints their overdrive apart (shunt_vov_min_mv).
