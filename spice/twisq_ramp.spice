@@ -59,18 +59,17 @@ XCX VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * unit bias, referenced to a switched capacitor
 * The ramp current must follow K VOV^2 R C, so that the code depends on ratios alone (R_L over
-* R_REF, C_r over C_S) and on the replica, whose K VOV^2 tracks the squarer. VH is an eighth of
+* R_REF, C_r over C_S) and on the replica, whose K VOV^2 tracks the squarer. VH is a quarter of
 * I_rep across R_REF. C_S, switched at CLK, draws C_S f VH from node N, and the error amplifier
 * sets NU so that 32 unit pfets (PS) feed N that current and R_N's. Each ramp unit is one more
 * such pfet.
 
-* VH, an eighth of I_rep across R_REF (the midpoint of a quarter across 2 R_REF)
-* VH runs from 0.29 V (ff_hot) to 0.52 V (ss_cold). At the full VX the PS cascodes left the
-* loop no headroom at ss_cold, and at VX/2 an nfet pair has none at ff_hot, so the pair is pfet.
+* VH, a quarter of I_rep across R_REF
+* VH runs from 0.29 V (ff_hot) to 0.52 V (ss_cold). At twice that the PS cascodes left the loop
+* no headroom at ss_cold, and an nfet pair would have none at ff_hot, so the pair is pfet.
 XPR XR NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPRC VX NA XR VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRREF1 VX VH VSS sky130_fd_pr__res_high_po_0p35 l=150
-XRREF2 VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=150
+XPRC VH NA XR VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRREF VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=150
 
 * non-overlapping phases from CLK
 XIC1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,16 +79,17 @@ XPH2 CLK PH1D VSS VSS VDD VDD PH2 sky130_fd_sc_hd__nor2_1
 XPD1B PH1 VSS VSS VDD VDD PH1D sky130_fd_sc_hd__buf_1
 XPD2B PH2 VSS VSS VDD VDD PH2D sky130_fd_sc_hd__buf_1
 
-* switched capacitor, about 0.13 pF, sized with R_N for a sine code near 77 at tt (channel)
+* switched capacitor, about 0.16 pF, sized with R_N so that 70.7 mV DC reads 68 at tt (channel_ms),
+* which puts 100 mV DC near 136, just over the clamp, and keeps ff_hot above 120
 XS1 N PH1 SC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2 SC PH2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCS SC VSS sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+XCS SC VSS sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 
 * R_N carries about 30 % of N's current and holds N at VH while CLK stands still, so the loop
-* starts near its operating point and settles within 2 % in 2.5 to 5 us (ramp_ref). Without it
+* starts near its operating point and settles within 2 % in 1.5 to 4.75 us (ramp_ref). Without it
 * G started at the rail and slewed CG for 15 us. R_N's share does not follow C, which leaves
 * about a third of the R C spread in the code.
-XRN N VSS VSS sky130_fd_pr__res_high_po_0p35 l=515
+XRN N VSS VSS sky130_fd_pr__res_high_po_0p35 l=446
 * C_N with R_N and C_S puts the pole of N near the zero of RZ and CG
 XCN N VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
@@ -131,14 +131,20 @@ XPSC N NU XS0 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=1 ad=18.56 as=18.56 pd
 * error amplifier, degenerated pfet pair on VH and N, nfet mirror
 * The 200 kOhm source resistors cut the pair's gm by about four, so CG can be small enough
 * to slew in under a microsecond on the 1.3 uA tail. RZ's zero sits on the pole of N, which
-* leaves 61 to 65 degrees at 170 to 230 kHz with C_S taken as its average resistor.
+* leaves 64 to 71 degrees at 130 to 230 kHz with C_S taken as its average resistor. With the
+* clock stopped the zero no longer meets that pole and only about 20 degrees are left, so the
+* block must not be run without CLK.
 XET TAIL NA VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRDA TAIL SA VSS sky130_fd_pr__res_high_po_0p35 l=200
 XRDB TAIL SB VSS sky130_fd_pr__res_high_po_0p35 l=200
 XEA EA VH SA TAIL sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XEB G N SB TAIL sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XENA EA EA VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XENB G EA VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The mirror's V_t mismatch reaches N multiplied by its gm over the degenerated pair's (about
+* 5 in weak inversion), so it has the pair's area. At W=2 L=4 it gave about 10 mV sigma at the
+* input, 2.6 % of the ramp current. Degenerating it or running it in strong inversion lifted EA
+* above VH + |V_t| at ff_hot (about 0.65 V), which cut the pair off.
+XENA EA EA VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XENB G EA VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRZ G GZ VSS sky130_fd_pr__res_high_po_0p35 l=73
 XCG GZ VSS sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 
