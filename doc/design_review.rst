@@ -152,3 +152,137 @@ A second reading found three more cases. Each held for the plan.
      - The channel bench reads four consecutive frames and reports the code furthest from 65. The
        ramp is set with the coupling ratio included.
      - Fixed. The channel bench reads four consecutive frames after 6 us and reports the code furthest from 65. The ramp includes the coupling ratio, and the x-path compensation (R8) cut the spread with phase: channel reads 65 to 69 (tt), 83 to 88 (ss_cold) and 45 to 54 (ff_hot).
+
+Review of the revision
+----------------------
+
+The revision of the plan after the first cut (a DC-coupled y path, the ramp re-centred, the
+replica narrowed, the comparator's third offset attempt) was read the same way and gave R16 to
+R20. Figures are from `signoff sim signoff/twisq.toml` runs of this revision with the squarer core
+extracted and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - R16
+     - A comparator input pair of about 1000 um2 a device puts about 1.45 pF of pair B's gate on
+       RAMP beside C_r = 17 pF, which slows the ramp by 8.5 %. The offset outside the input devices
+       (about 0.59 mV sigma) needs to be in the budget too.
+     - breaks channel_code
+     - Pair B's gate load counted in the ramp's centring, the offset budget with its non-input part,
+       and the delay between the two levels of a range held to a third of a clock.
+     - Open. The comparator is still the first cut's (comparator_dc: trip error -21.2 to +23.6 mV at 3 sigma, 30 seeds, tt), and its third offset attempt has not landed. The ramp was centred with the channel bench, so the present pair B load on RAMP is counted. The delay moves between the two levels of the wide range by 6.3, 7.1 and 14.4 ns (range, tt, ss_cold, ff_hot), over a third of a clock at ff_hot.
+   * - R17
+     - A level shifter built as a difference amplifier from VCMX and VCMY with 1 MOhm inputs draws
+       0.6 to 0.8 uA from VCMX and lowers it by 57 to 80 mV.
+     - breaks square_law_error unseen
+     - One fully differential shifter (twisq_yshift) with its inputs on INP and INN through
+       resistors, gain 7/9 from equal resistor units, and its output common mode held at VCMY by a
+       loop that senses VCMY on a gate. No DC flows into VCMX or VCMY.
+     - Held. The shifter's output common mode sits within 0.17, 0.09 and 0.35 mV of VCMY after start-up (startup, tt, ss_cold, ff_hot). sqlaw, now driven through twisq_input and the shifter from a 1 kOhm source, reads 0.80, 1.29 and 0.66 % with full scale 80.5, 99.6 and 62.6 mV (k_DC = 7/9 included).
+   * - R18
+     - With the shifter's bandwidth f_s and the crossover f_c, the mid-band y gain falls by
+       f_c / f_s, 17 to 24 % between them for f_s = 30 kHz.
+     - breaks y flatness
+     - R_b of about 6 MOhm puts f_c near 200 Hz. Each y leg's divider is matched to 7/9 on its own,
+       because the squarer loads YN with about 46 pF and YP with about 0.45 pF.
+     - Held. yflat, worst deviation from the 1 MHz gain over 100 Hz to 1 MHz: 0.17, 0.59 and 0.73 % (row y_flatness, at most 1.5 %). Shifter loops: 81, 87 and 75 degrees differential, 85, 86 and 83 common mode (loops).
+   * - R19
+     - With y flat at 0.778, 100 mV DC reads about 135 at tt and 171 at ss_cold, so the clamp hides
+       a comparison of DC with the sine at full scale.
+     - risk to dc_full_scale
+     - The ramp is re-centred with 70.7 mV DC (the sine's mean square) as the measure, and the
+       ramp current now follows R and C of its own (below), so the corners stay together.
+     - 70.7 mV DC reads 71 at tt, so 100 mV DC would read about 142, and channel_dc reads 127 at tt, ss_cold and ff_hot. The 1 MHz sine of the same mean square reads 61 to 66 at tt (channel_ms): mean_square_match reads 7.0 % against its 3 % at tt (0.0 and 1.4 % at ss_cold and ff_hot, where the sine's phase spread is wider), which stays open (the x path's lag at 1 MHz and the source's loading of the y capacitors).
+   * - R20
+     - Replica and VCMX diodes at the squarer's 27 um unit width carry about 41 uA each and push
+       the power to about 0.96 mW.
+     - breaks analog_power
+     - The narrowest width within 3 mV of the 27 um unit's gate voltage at every corner (W = 7 um).
+     - Held. x_bias_error 1.18, 2.05 and 0.30 mV (ramp_op), power 0.64 mW at tt (power).
+
+Review of the ramp reference
+----------------------------
+
+The corner spread of R_L C_r (1.6 to 1) left no ramp that met both dc_full_scale at ff_hot and the
+sine's 90 at ss_cold, so the ramp current is now set by a switched-capacitor loop (the ramp
+reference note). This revision was read by a reviewer who had no part in it, from the
+requirements and a description of the revision alone, working single devices and small circuits in
+ngspice and the loop by hand. The cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - S1
+     - With the clock stopped only R_N loads N, the RZ zero no longer meets the pole of N, and the
+       loop is left with a few degrees of margin.
+     - risk
+     - None. The block needs CLK, and its current has no defined value without it. The datasheet
+       says so.
+     - Confirmed on a scratch copy with C_S taken as its average resistor: 17 to 22 degrees with the clock stopped, 64 (tt), 68 (ss_cold) and 71 (ff_hot) degrees with it running.
+   * - S2
+     - The loop starts from the stopped-clock state, and the channel counts frames whose ramps start
+       4.7 us after the clock, so the first counted frame can be 2 to 5 codes off at ff_hot.
+     - risk to model agreement
+     - R_N holds N near its level while the clock stands still, so the start is short. The row
+       ramp_ref_settling holds the 2 % settling time to 5.5 us.
+     - ramp_ref: 3.25, 2.0 and 4.75 us (tt, ss_cold, ff_hot) with 7.7, 2.3 and 6.1 % overshoot. The model comparison of the next step should skip the first frame.
+   * - S3
+     - R_N's share of the current (about 30 %) follows R but not C, so the corners do not cancel
+       completely: with tt at 127 for 100 mV DC, ff_hot would read about 120.
+     - risk to dc_full_scale
+     - The ramp is set so that 100 mV DC would read about 142 at tt, 12 % over the clamp.
+     - channel_dc reads 127 at ff_hot, and 123 at ff, -20 C and 1.98 V (crossings). The sine reads 62 to 65 (tt), 65 to 67 (ss_cold) and 53 to 69 (ff_hot) on the channel bench.
+   * - S4
+     - The error amplifier's mirror (W = 2, L = 4) adds about 10 mV sigma at its input, since its
+       gm is about 3.6 times the degenerated pair's, which is 2.6 % sigma of the ramp current.
+     - risk to channel_code under mismatch
+     - The mirror is W = 4, L = 8. Degenerating it, or a long mirror in strong inversion, lifted
+       its node above VH + abs(V_t) at ff_hot and cut the pair off (10 to 74 mV of systematic error).
+     - N within 0.5 mV of VH at every corner (scratch operating points). The mismatch effect is in the row channel_code_mismatch.
+   * - S5
+     - One ramp unit has about 1 % sigma, so the narrow-to-wide ratio has about 0.9 % sigma, 2.7 %
+       of the 4 % allowance at 3 sigma.
+     - risk to range_ratio
+     - None yet.
+     - Not run under mismatch. range_ratio is 3.99 at tt on nominal devices.
+   * - S6
+     - The error amplifier's tail has about 0.15 V at ss_cold and 1.62 V.
+     - minor
+     - The pair's wells are on its tail node, which gains about 60 mV over wells on VDD.
+     - N within 1.2 mV of VH at ss_cold (scratch operating point).
+   * - S7
+     - The upper resistor of the reference string set nothing and took 0.5 V of the reference
+       source's headroom at ss_cold.
+     - risk
+     - Removed, VH is now the top of a single R_REF.
+     - ramp_ref and range at the three corners ran with it removed (above).
+   * - S8
+     - A ramp current read from an operating point, with the clock stopped, is about a third of
+       the running value.
+     - risk to the model
+     - ramp_op averages the current over 2 us of a transient after the reference has settled.
+     - ramp_op: 83 nA a unit at tt.
+   * - S9
+     - The ramp current returns through VREF, which steps when the ramp starts.
+     - none here
+     - Pair B of the comparator takes RAMP against VREF, so the step is common to both.
+     - No run needed.
+   * - S10
+     - The R_N share makes the code depend slightly on the clock rate, and C_S has about 2 % of
+       untracked parasitic capacitance at its switched node.
+     - minor
+     - None. The clock is the fixed 32 MHz bench clock.
+     - Not run.

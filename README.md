@@ -5,45 +5,62 @@ It takes a differential baseband signal and gives the AGC loop a 7-bit power cod
 (100 mV peak differential) and a narrow range (50 mV peak). The signal drives both inputs of a
 four-quadrant multiplier built on the flipped voltage follower (FVF), so the multiplier squares it.
 A passive two-section RC low-pass averages the square, and a single-slope converter turns the average
-into a code. The ramp current comes from a square-law replica held at a set overdrive, so the
-conversion gain tracks the squarer's transconductance over process and temperature.
+into a code. The ramp current comes from a square-law replica held at a set overdrive and is scaled
+by a switched-capacitor reference, so the conversion gain tracks the squarer's transconductance and
+the code depends on ratios of like resistors and capacitors.
 
-A 100 mV-peak sine at 1 MHz reads about 65 on the wide range at the typical corner, and the
-narrow range has four times the conversion gain.
+A 100 mV differential DC input reads full scale (127, clamped from about 142 at tt), and a 100 mV
+peak sine at 1 MHz reads about 62 on the wide range at the typical corner. The narrow range has four
+times the conversion gain.
 
 ## Block diagram
 
 ```
- INP ──┬──────────────── XP ┐                                           CODE[6:0], VALID, CODE_RANGE
- INN ──┼─┬────────────── XN ┤                                                  ▲
-       │ │                  │ twisq_squarer ─OUTP/N─ twisq_filter ─┐    ┌──────┴──────┐
-       └─┴─ twisq_input ─ YP/YN  (FVF multiplier,   (2 RC sections)└───►│ twisq_      │ CMP  ┌───────────┐
-            (AC coupling,          R_L to VC)                           │ comparator  ├─inv─►│ twisq_ctrl│◄─ CLK, RST_N, RANGE
-             bias at VCMY)                                   RAMP, VREF │ (lvt DDA)   │      │ (RTL)     │
- VOV ─► twisq_ramp: overdrive replica → VCMX, ramp units 4/1 ──────────►└─────────────┘      └─┬───────┬─┘
-          ▲ RAMP_RST, RANGE_SEL (kit buffers) ◄────────────────────────────────────────────────┘       │
- twisq_bias: beta multiplier with start-up → VBP, VBN, VCMY, VC                                      ◄──┘
+ INP ──┬──────────────────── XP ┐                                       CODE[6:0], VALID, CODE_RANGE
+ INN ──┼─┬────────────────── XN ┤                                              ▲
+       │ │                      │ twisq_squarer ─OUTP/N─ twisq_filter ─┐  ┌──────┴──────┐
+       ├─┼─ twisq_input ─ YP/YN ┘ (FVF multiplier,   (2 RC sections)   └─►│ twisq_      │ CMP  ┌───────────┐
+       │ │  (C_c in band,           R_L to VC)                            │ comparator  ├─inv─►│ twisq_ctrl│◄─ CLK, RST_N, RANGE
+       │ │   R_b to YDCP/N) ◄── twisq_yshift (k_DC = 7/9, CM at VCMY)     │ (lvt DDA)   │      │ (RTL)     │
+       └─┴──────────────────────────┘                          RAMP, VREF └─────────────┘      └─┬───────┬─┘
+ VOV, CLK ─► twisq_ramp: overdrive replica → VCMX; switched-C reference → ramp units 4/1 ──────────┘       │
+          ▲ RAMP_RST, RANGE_SEL, CLK (kit buffers) ◄──────────────────────────────────────────────────────┘
+ twisq_bias: beta multiplier with start-up → VBP, VBN, VCMY, VC
 ```
 
 ## How it works
 
 The squarer is the four-quadrant FVF multiplier with both inputs on the signal. Four nfet_01v8
 input devices (M1 to M4, L = 12 um, four units each) take the x input, which is DC-coupled and
-biased at VCMX. Two differential FVF cells in pfet_01v8 (M5/M6 and M8/M9, with the shunt devices
-M7 and M10) take the y input through twisq_input, which AC-couples it and biases it at VCMY. One
-R_L from each output to the shared node VC gives
+biased at VCMX. Two differential FVF cells in pfet_01v8 (M5/M6 and M8/M9, four units of
+48/11.3 um each, with the shunt devices M7 and M10) take the y input. One R_L from each output to
+the shared node VC gives
 
-    OUTP - OUTN = 2 R_L sqrt(Kn Kp) V^2
+    OUTP - OUTN = 2 R_L sqrt(Kn Kp) x y
 
-so a 100 mV differential DC input gives a full-scale output FS of about 100 mV at tt. Both FVF
-cells take YP on M5 and YN on M6. The cell whose y moves with its own x then swings its node X by
-about 0.24 V and its shunt current by about 5 to 1 over the range, so M7 and M10 are wide.
+Both FVF cells take YP on M5 and YN on M6. The cell whose y moves with its own x then swings its
+node X by about 0.24 V and its shunt current by about 5 to 1 over the range, so M7 and M10 are wide.
+
+The y input reaches the squarer two ways. In band, a capacitive divider in twisq_input (C_c into
+the y gate, C_x to VSS) gives y = 7/9 of the input. The two legs are sized apart, because the FVF
+loop bootstraps the YP gates (about 0.45 pF) while YN sees about 46 pF. At DC and low frequencies,
+twisq_yshift, a fully differential amplifier with a gain of 7/9 from equal resistor units and its
+output common mode held at VCMY, drives the y gates through R_b of about 6 MOhm. The crossover sits
+near 200 Hz, far below the shifter's bandwidth, so y is flat within 0.2 % at tt from 100 Hz to
+1 MHz (yflat). With y = 7/9 x, a 100 mV differential DC input gives a full-scale output FS of
+80.5 mV at tt (sqlaw).
 
 VCMX comes from the overdrive replica in twisq_ramp. A diode M_b of four times the width of M_a,
 with its source at the bench-set level VOV and its body on its source, forces M_a to twice the
 overdrive, so the replica carries I_rep = 4 K_a VOV^2 and the x devices run at the overdrive VOV at
-every corner. The ramp current is a copy of I_rep, so the conversion gain goes as
-R_L C_r sqrt(Kp/Kn) / VOV^2 and the mobility cancels to first order. What is left moves with R_L C_r.
+every corner. A quarter of I_rep across R_REF gives the reference VH. A capacitor C_S, switched at
+the conversion clock, draws C_S f VH from a node that 32 unit pfets feed, and an error amplifier
+sets those units so that they supply it. Each ramp unit is one more such pfet, so the ramp current
+goes as K VOV^2 R_REF C_S f and the code as (R_L / R_REF)(C_r / C_S), with the mobility cancelled.
+A resistor R_N beside C_S carries about 30 % of that current and holds the loop near its level
+while the clock stands still, so the reference settles within 2 % in 1.5 to 4.75 us from the first
+clock edge (ramp_ref). The block needs CLK: without it the ramp current is about a third of its
+running value.
 
 The filter has two RC sections a leg (about 190 kHz overall with R_L). The comparator is a
 differential-difference stage of two pfet_01v8_lvt pairs: pair A on the filtered outputs and pair
@@ -54,15 +71,12 @@ synchronised comparator output is high, with the synchroniser latency taken off.
 | quantity | value (tt) | source |
 |---|---|---|
 | VOV (bench-set x overdrive) | 0.2 V | design choice, see below |
-| squarer full scale FS | 102 mV | sqlaw |
-| y coupling ratio at 1 MHz | 0.83 | input_hp |
-| VC / VCMY / VCMX / VREF | 0.54 / 0.17 / 0.73 / 0.56 V | bias and ramp_op benches |
-| I_ref / I_rep | 9.8 / 1.29 uA | startup, ramp_op |
-| wide / narrow ramp | 18.9 / 4.7 mV/us | range |
-| conversion gain, wide / narrow | 1.70 / 6.79 codes/mV | range |
-
-The ramp is set so that the 100 mV-peak sine, after the y coupling ratio, reads near 65 at tt.
-The squarer's FS (y driven directly) then corresponds to about 170 codes, above the clamp at 127.
+| squarer full scale FS, through the y path | 80.5 mV | sqlaw |
+| y gain, DC / 1 MHz | 0.777 / 0.778 | yflat |
+| I_rep, ramp unit current | 10.46 uA / 83 nA | ramp_op |
+| wide / narrow ramp | 19.5 / 4.9 mV/us | range |
+| conversion gain, wide / narrow | 1.65 / 6.57 codes/mV | range |
+| 70.7 mV DC (the sine's mean square) | code 71 | channel_ms |
 
 ## Departures from the plan
 
@@ -72,85 +86,110 @@ The squarer's FS (y driven directly) then corresponds to about 170 codes, above 
 | FVF y sense | each cell in opposite phase to its x | both cells YP on M5, YN on M6 | The product is a square only when both cells see the same y difference |
 | replica diode | M_a | M_b | With M_a as the diode the replica loop has a gain of 2 and runs to the rail |
 | lvt devices | comparator pairs only | also in the comparator load, the ramp mirror cascodes, and the VC and VCMY references of twisq_bias | Headroom at 1.62 V and ss_cold (cascodes that share the mirror gate, a VC level that holds over corners) |
-| VREF | near VC | resistor divider in twisq_ramp, 0.56 V at tt | |
+| VREF | near VC | resistor divider in twisq_ramp, 0.50 V at tt | |
 | C_r | to VSS | between RAMP and VREF | The reset then shorts its charge locally |
+| ramp current | a copy of I_rep | I_rep scaled by a switched-capacitor loop at CLK (C_S, R_N) | A copy of I_rep left the code going as R_L C_r, 1.6 to 1 over the corners |
+| y coupling | AC, R_b to VCMY | C_c in band, R_b to a DC level shifter (twisq_yshift) | 100 mV DC must read full scale |
 
 The ports are those of the plan. twisq_ramp keeps its VBP port unconnected inside, because the
-replica sets every current of the block.
+replica sets every current of the block, and takes the conversion clock (CLK) for its reference.
 
 ## Channel ports
 
 | port | direction | function |
 |---|---|---|
 | VDDA, VDDD, VSS | supply | analog and logic supplies, both at 1.62 to 1.98 V |
-| INP, INN | in | differential baseband input, DC common mode from VCMX |
+| INP, INN | in | differential baseband input, DC common mode from VCMX, through 500 Ohm a leg or less |
 | VCMX | out | x common mode for the source (a gate-level output, drive it through a buffer) |
 | VOV | in | bench-set overdrive, 0.2 V |
-| CLK, RST_N | in | 32 MHz conversion clock, active-low reset |
+| CLK, RST_N | in | 32 MHz conversion clock (also the ramp reference's, so it must run), active-low reset |
 | RANGE | in | 0 wide (100 mV peak), 1 narrow (50 mV peak), sampled at frame start |
 | CODE[6:0], VALID, CODE_RANGE | out | code, one-clock valid pulse, range of the code |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/twisq.toml` on the schematic with junction
-areas and estimated wire loads (no block is drawn yet), at the corners of the locked limits: tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C,
-low). The bench named in each row made the figure. Rows marked open are in `signoff/pending`.
+The figures below come from `signoff sim signoff/twisq.toml` runs of this design (the same benches
+and rows that `signoff run` judges), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The squarer core is
+drawn, and every bench that holds it simulates its extracted netlist, with the other blocks on their
+schematics with junction areas and estimated wire loads (signoff prints "met on the schematic" for
+such runs, because the other blocks are schematics). Rows marked open are in `signoff/pending`.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| square-law error, % FS | sqlaw | <= 3 | 0.97 | 1.10 | 0.77 | met on the schematic |
-| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.42 ... +2.65 | | | met |
-| bandwidth from y, MHz | bw | >= 5 at ss_cold | | 10.4 | | met on the schematic |
-| FVF phase margin, worst of six, deg | fvf | >= 50 | 60.0 | 60.5 | 60.3 | met on the schematic |
-| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 69 (65 ... 69) | 88 (83 ... 88) | 45 (45 ... 54) | met |
+| square-law error, % FS | sqlaw | <= 3 | 0.80 | 1.29 | 0.66 | met, extracted core |
+| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.39 ... +2.79 | | | met, extracted core |
+| bandwidth from y, MHz | bw | >= 5 at ss_cold | 9.1 | 13.4 | 6.5 | met, extracted core |
+| FVF phase margin, worst of six, deg | fvf | >= 50 | 58.0 | 61.2 | 54.5 | met, extracted core |
+| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 62 (62 ... 65) | 67 (65 ... 67) | 53 (53 ... 69) | met |
 | narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 3.99 | 3.99 | 4.00 | met |
-| analog power, mW | power | <= 0.8 at tt | 0.62 | | | met |
+| analog power, mW | power | <= 0.8 at tt | 0.64 | | | met |
 | reference current after start-up, uA | startup | >= 2 | 9.8 | 6.6 | 14.3 | met |
-| replica current after start-up, uA | startup | >= 0.2 | 1.32 | 1.51 | 1.15 | met |
+| replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met |
 | logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met |
 | model agreement, codes | model | <= 2 | | | | open: no model yet |
 | OpenROAD flow: violations and slacks | flow | 0, >= 0 | | | | open: not run yet |
-| feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.51 | 1.18 | 3.40 | missed (stretch, gates nothing) |
+| feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.53 | 1.12 | 3.41 | missed (stretch, gates nothing), extracted core |
 | comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 223 | 188 | 282 | met |
 
 ![Squarer DC transfer and residual from the best-fit parabola at three corners](doc/plots/sqlaw_transfer.png)
 
-The plot is the sqlaw bench of the same run (schematic), drawn by `doc/plots/sqlaw_transfer.py`.
+The plot is the sqlaw bench of the same runs (extracted core, y through the level shifter), drawn by
+`doc/plots/sqlaw_transfer.py`.
 
-The project adds three rows of its own, from the design review:
+The drawn core has a configuration of its own, `signoff/twisq_squarer.toml` (kind analog), which
+checks DRC in the kit's KLayout deck and Magic's rules, LVS with netgen, and runs sqlaw, bw, fvf
+and feedthrough on the extracted netlist. The core is 263 x 329 um (86,365 um2) with 5.6 pF of
+extracted wiring capacitance. Its planted fault (one quad unit's gate on the wrong net) fails LVS.
+
+![The drawn squarer core](doc/plots/twisq_squarer_layout.png)
+
+The project adds rows of its own, from the design reviews. The mismatch rows of the channel were
+run only in part here: `signoff run` in CI runs all 30 seeds.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| code for 100 mV differential DC | channel_dc | >= 120 | 0 | 0 | 0 | open: y is AC-coupled |
-| comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 581 | 199 | 950 | met |
-| comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -21.2 ... +23.6 | | | open |
+| code for 100 mV differential DC | channel_dc | >= 120 | 127 | 127 | 127 | met |
+| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 7.0 | 0.0 | 1.4 | open at tt |
+| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.17 | 0.59 | 0.73 | met |
+| VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met |
+| ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.25 | 2.0 | 4.75 | met |
+| VC driver loop phase margin, worst, deg | loops | >= 45 | 59.0 | 54.1 | 63.8 | met |
+| overdrive replica peak loop gain | loops | <= 0.6 | 0.48 | 0.46 | 0.48 | met |
+| level shifter phase margin, differential / common mode, deg | loops | >= 45 | 81 / 85 | 87 / 86 | 75 / 83 | met |
+| level shifter common mode after start-up, mV from VCMY | startup | +-5 | -0.17 | 0.09 | -0.35 | met |
+| comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 581 | 197 | 957 | met |
+| comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -21.2 ... +23.6 | | | open (first cut's comparator, unchanged) |
+| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 62, 68, 82 on the first three seeds | | | open, see the CI run |
+| idle code, worst of 30 seeds | channel_zero | <= 6 | 0, 18 on the first two seeds | | | open, see the CI run |
 
-The rows that the specification judges on the extracted core (square law, bandwidth, phase
-margin, feedthrough) are held to the schematic until the core is drawn; the layout stands in
-`signoff/pending`.
-
-Other figures at tt, each from `signoff sim signoff/twisq.toml BENCH --corner tt`: the x-path
-residual at 1 MHz is 7.8 % of FS at the squarer output (xpath), the x-input response falls 3 dB
-at 2.1 MHz (bw), and the idle channel reads 0 on two of four mismatch seeds and 24 on the other two
-(channel_zero), which is the comparator's offset. On the narrow range a 50 mV-peak sine at 1 MHz
-reads 65 to 72 over four frames at tt, 80 to 93 at ss_cold and 45 to 60 at ff_hot (channel_narrow,
-`signoff sim` at each corner).
+Other figures, each from the same `signoff sim` runs: the x-path residual at 1 MHz is 7.5 % of FS
+at tt, 15.5 % at ss_cold and 28.0 % at ff_hot at the squarer output (xpath), and the x-input response
+falls 3 dB at 2.2, 1.4 and 1.3 MHz (bw). On the narrow range a 50 mV-peak sine at 1 MHz reads 62 to 69
+over four frames at tt, 64 to 71 at ss_cold and 48 to 66 at ff_hot (channel_narrow). The comparator's
+decision delay moves by 6.3 ns (tt), 7.1 ns (ss_cold) and 14.4 ns (ff_hot) between the two levels of
+the wide range (range).
 
 ## What is open
 
-- A 100 mV DC input reads 0, because y is AC-coupled (R_b C_c = 20 us). Low tones
-  (a few kHz) lose much of their product the same way. A DC path for y is not built yet.
-- The comparator's mismatch offset is 7.5 mV sigma, about 13 codes on the wide range and 50 on
-  the narrow one. Two designs that cut it below 1 mV were tried and left out: one slowed the
-  comparator and broke the range ratio, the other's delay moved with the input level and its noise
-  estimate was about 1 mV (comparator offset note).
-- The squarer's block benches (sqlaw, offset, bw, fvf, feedthrough, squarer_op) take VCMX from a
-  behavioural stand-in of the replica in the bench (`sim/squarer_xbias.spice`), not from
-  twisq_ramp, whose replica uses narrower devices. The whole-channel benches use twisq_ramp.
-- The code moves with R_L C_r over corners (88 at ss_cold, 45 at ff_hot against 69 at tt).
-- The Python model, the OpenROAD flow of the logic, the drawn core, the datasheet and the runs at
-  the crossings of the specification's ranges are not built yet.
+Everything still open is a row of `signoff/pending`, which CI prints. In short:
+
+- At ss and -20 C with the resistors typical or low (two of the crossings, `doc/crossings.md`),
+  VCMY falls to about 35 mV and the level shifter's low output reaches VSS at full scale, so the
+  square law reads 5.8 and 11.4 % and 100 mV DC reads 113 and 91. At ff, 85 C and 1.62 V the
+  shifter's common mode settles 5.8 mV from VCMY against 5 mV. None of these is mended yet.
+- A 1 MHz sine reads 7 to 8 % below the DC level of the same mean square at tt (channel_ms,
+  mean_square_match), because the x path lags about 20 degrees at 1 MHz and the source loads the
+  y capacitors.
+- The comparator's mismatch offset is still the first cut's 7.5 mV sigma (comparator_offset), so
+  the idle code and the sine's code under mismatch miss their rows. Two designs that cut the offset
+  below 1 mV were tried and left out, and the third attempt has not landed (comparator offset note).
+  Its decision delay moves by 14 ns between the two levels of the wide range at ff_hot.
+- The ramp reference's review found risks that are not run yet (the narrow-to-wide ratio under
+  mismatch, see the design review).
+- `doc/crossings.md` was made before the ramp's last re-centring (C_S 3.5 % smaller). Only the
+  case that moved a row (100 mV DC at ff, -20 C, 1.98 V: 119 before, 123 after) was run again.
+- The Python model, the OpenROAD flow of the logic and the datasheet are not built yet.
 
 ## Use
 
@@ -163,14 +202,17 @@ make test        # the measurement tests, then the sign-off of every configurati
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner. The benches of the rows are sqlaw,
 offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, power, channel,
-channel_dc, channel_lf and comparator_dc. The others record the design: squarer_op, ramp_op,
-bias_op, input_hp, xpath, channel_zero and channel_narrow.
+channel_zero, channel_dc, channel_ms, channel_lf, comparator_dc, ramp_op, ramp_ref, yflat and
+loops. The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make layout`
+draws the squarer core into `build/layout/` (Magic), and `make crossings` runs the shortest bench
+of each block at the crossings of the supply, temperature and process ranges and writes
+`doc/crossings.md`.
 
 The project needs `signoff`, the sign-off command installed on the design machine. It runs every
 bench at the typical, slow and fast corners, holds each figure to the specification and prints what
 is still open from `signoff/pending`. Only a run whose last line reads SIGNOFF PASS is signed off.
-It also needs ngspice (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, Python 3 with numpy,
-scipy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+It also needs ngspice (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, Magic and netgen,
+Python 3 with numpy, scipy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Layout of the project
 
@@ -178,8 +220,10 @@ scipy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 |---|---|
 | `spice/` | one block a file, and `twisq_channel.spice` joining them |
 | `rtl/` | conversion control in SystemVerilog, and its co-simulation top |
+| `layout/` | the Magic Tcl script that draws the squarer core from the kit's device generators |
 | `sim/` | ngspice benches, one a figure |
 | `twisq/` | Python measurement package, run as post scripts of the benches |
 | `tests/` | pytest tests of the measurements (their inputs are written by the generators in `tests/cases/` at the start of each run), the logic testbench and the planted faults |
-| `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review, notes on design failures, and plots with the scripts that draw them |
+| `signoff/` | sign-off configurations (the channel, and the drawn squarer core alone), the copy of the locked limits, and the pending list |
+| `crossings/` | the configuration and script of `make crossings` |
+| `doc/` | design review, notes on design failures, the crossings report (generated), and plots with the scripts that draw them |

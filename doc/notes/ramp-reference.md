@@ -9,18 +9,18 @@ under 1.5 to 1. The R C product alone gave 1.6.
 
 ## Fix
 
-The unit pfets are now set by a loop. A quarter of I_rep flows in 2 R_REF, and its midpoint VH
-(an eighth of I_rep in R_REF) is the reference. C_S, switched at the 32 MHz bench clock through
-non-overlapping phases, draws C_S f VH from node N. A degenerated pfet pair compares N with VH and
-drives MN, which sets the diode of the units (NU), so that 32 units feed N exactly what C_S and
-R_N take. The ramp current then goes as K VOV^2 R_REF C_S f, and the code as (R_L / R_REF) times
-(C_r / C_S), which are ratios of like devices. R_N takes about 30 % of N's current, and that part
-follows R but not C.
+The unit pfets are now set by a loop. A quarter of I_rep flows in R_REF, and its top VH is the
+reference. C_S, switched at the 32 MHz conversion clock through non-overlapping phases, draws
+C_S f VH from node N. A degenerated pfet pair compares N with VH and drives MN, which sets the
+diode of the units (NU), so that 32 units feed N exactly what C_S and R_N take. The ramp current
+then goes as K VOV^2 R_REF C_S f, and the code as (R_L / R_REF) times (C_r / C_S), which are ratios
+of like devices. R_N takes about 30 % of N's current, and that part follows R but not C.
 
-Channel at the 1 MHz sine, 100 mV peak, four frames (channel bench, schematic, lead runs): 75 to 79
-at tt, 76 to 81 at ss_cold, 62 to 78 at ff_hot, where the ff_hot codes fell from frame to frame for
-a reason outside the ramp (the ramp's own current moved by under 1 % over the same time in
-ramp_ref at ff_hot).
+Channel at the 1 MHz sine, 100 mV peak, four frames (channel bench, squarer extracted): 62 to 65 at
+tt, 65 to 67 at ss_cold, 53 to 69 at ff_hot. The wide spread at ff_hot is the filter's 2 MHz ripple
+(about +-18 % of the filtered level there) sampled at the comparator's trip, not a drift: the ramp's
+slope stayed within 0.5 % from frame to frame in the same run. 100 mV DC reads 127 at all three
+corners (channel_dc), and 123 at ff, -20 C and 1.98 V (crossings).
 
 ## Failures on the way
 
@@ -38,12 +38,20 @@ ramp_ref at ff_hot).
   went back to 32 long units.
 - A 2.6 uA tail (W=16) sped the start at tt but raised the overshoot at ff_hot from 9 % to 16 %
   and lengthened its settling, so the tail stayed at W=8.
+- The review of this revision found the error amplifier's mirror (W=2, L=4) multiplying its V_t
+  mismatch by about 3.6 into N (2.6 % sigma of the ramp current). Degenerating the mirror with
+  200 kOhm, or a long strong-inversion mirror, lifted its node above VH + |V_t| at ff_hot, so the
+  pair ran in triode and N sat 10 to 74 mV off VH. The mirror is now W=4, L=8, undegenerated, and N
+  sits within 0.5 mV of VH at every corner.
+- The review also found the upper resistor of the old two-resistor reference string doing nothing
+  but taking headroom from the reference source at ss_cold. It was removed.
 
 ## Stability and start-up
 
 ngspice has no periodic analysis, so the loop gain was taken with C_S replaced by its average
-resistor 1/(C_S f) in a scratch copy of the block (not a committed bench): 61 degrees at 200 kHz
-(tt), 65 at 230 kHz (ss_cold), 62 at 145 kHz (ff_hot). The committed row is ramp_ref, a transient
+resistor 1/(C_S f) in a scratch copy of the block (not a committed bench): 64 degrees at 200 kHz
+(tt), 68 at 230 kHz (ss_cold), 71 at 130 kHz (ff_hot). With the clock stopped only about 20 degrees
+are left, so the block must not be run without CLK. The committed row is ramp_ref, a transient
 from the first clock edge of the real block: the unit current, in 8-clock averages, stays within
-2 % of its final value after 3.5 us (tt), 2.5 us (ss_cold) and 5 us (ff_hot), with overshoots of
-11 %, 6 % and 9 %.
+2 % of its final value after 3.25 us (tt), 2.0 us (ss_cold) and 4.75 us (ff_hot), with overshoots
+of 7.7 %, 2.3 % and 6.1 %.
