@@ -158,25 +158,29 @@ foreach net $nnets { set nbus($net) [expr {$nch0 + $i * 1.2}]; incr i }
 set ncy2 [expr {$nch0 + 7 * 1.2 + 1.5 + 14.495}]
 set vss_n2 [expr {$ncy2 + 14.495 + 1.2}]
 
-array set quad {
-    A {Y1 XP} B {OUTP XD1} C {OUTN XD2} D {Y2 XN}
-}
-set rows [list [list $ncy1 1 $vss_n1 {d A B C D D C B A d}] [list $ncy2 -1 $vss_n2 {d D C B A A B C D d}]]
-foreach row $rows {
-    lassign $row cy s vbus order
+# one row of units: d is a dummy on the body bus, a letter a unit wired by its {drain gate} entry
+proc unit_row {unit x0 pitch cy s bodybus order netsname busname size} {
+    upvar 1 $netsname nets $busname bus
+    lassign $size l w gap
     set k 0
     foreach u $order {
-        set cx [expr {$nx0 + $k * $npitch}]
-        if {$s > 0} { place $nunit $cx $cy } else { place $nunit $cx $cy 180 }
+        set cx [expr {$x0 + $k * $pitch}]
+        if {$s > 0} { place $unit $cx $cy } else { place $unit $cx $cy 180 }
         if {$u eq "d"} {
-            mos_unit $cx $cy $s 12 27 0.16 dummy {} $vbus
+            mos_unit $cx $cy $s $l $w $gap dummy {} $bodybus
         } else {
-            lassign $quad($u) dnet gnet
-            mos_unit $cx $cy $s 12 27 0.16 active [list $nbus($dnet) $nbus($gnet)] $vbus
+            lassign $nets($u) dnet gnet
+            mos_unit $cx $cy $s $l $w $gap active [list $bus($dnet) $bus($gnet)] $bodybus
         }
         incr k
     }
 }
+
+array set quad {
+    A {Y1 XP} B {OUTP XD1} C {OUTN XD2} D {Y2 XN}
+}
+unit_row $nunit $nx0 $npitch $ncy1 1 $vss_n1 {d A B C D D C B A d} quad nbus {12 27 0.16}
+unit_row $nunit $nx0 $npitch $ncy2 -1 $vss_n2 {d D C B A A B C D d} quad nbus {12 27 0.16}
 set nright [expr {$nx0 + 9 * $npitch + 6.925}]
 
 # ---------------------------------------------------------------------------
@@ -197,23 +201,8 @@ set x2bus [expr {$pcy2 + 25.095 + 1.2}]
 
 array set fvf1 {A {Y1 YP} B {OUTP YN}}
 array set fvf2 {A {Y2 YP} B {OUTN YN}}
-set rows [list [list $pcy1 1 $x1bus fvf1] [list $pcy2 -1 $x2bus fvf2]]
-foreach row $rows {
-    lassign $row cy s xbus pairname
-    upvar 0 $pairname pair
-    set k 0
-    foreach u {d A B B A B A A B d} {
-        set cx [expr {$px0 + $k * $ppitch}]
-        if {$s > 0} { place $punit $cx $cy } else { place $punit $cx $cy 180 }
-        if {$u eq "d"} {
-            mos_unit $cx $cy $s 11.3 48 0.205 dummy {} $xbus
-        } else {
-            lassign $pair($u) dnet gnet
-            mos_unit $cx $cy $s 11.3 48 0.205 active [list $pbus($dnet) $pbus($gnet)] $xbus
-        }
-        incr k
-    }
-}
+unit_row $punit $px0 $ppitch $pcy1 1 $x1bus {d A B B A B A A B d} fvf1 pbus {11.3 48 0.205}
+unit_row $punit $px0 $ppitch $pcy2 -1 $x2bus {d A B B A B A A B d} fvf2 pbus {11.3 48 0.205}
 
 # ---------------------------------------------------------------------------
 # spine: one metal4 trunk a net
