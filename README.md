@@ -144,8 +144,8 @@ extracted wiring capacitance. Its planted fault (one quad unit's gate on the wro
 
 ![The drawn squarer core](doc/plots/twisq_squarer_layout.png)
 
-The project adds rows of its own, from the design reviews. The mismatch rows of the channel were
-run only in part here: `signoff run` in CI runs all 30 seeds.
+The project adds rows of its own, from the design reviews. The channel's 30-seed run comes from the
+`signoff run` of the clean-clone CI run, and the idle channel's was run only in part.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -160,7 +160,7 @@ run only in part here: `signoff run` in CI runs all 30 seeds.
 | level shifter common mode after start-up, mV from VCMY | startup | +-5 | -0.17 | 0.09 | -0.35 | met |
 | comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 581 | 197 | 957 | met |
 | comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -21.2 ... +23.6 | | | open (first cut's comparator, unchanged) |
-| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 62, 68, 82 on the first three seeds | | | open, see the CI run |
+| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 20.5 ... 105.0 (seeds 32 to 91) | | | open |
 | idle code, worst of 30 seeds | channel_zero | <= 6 | 0, 18 on the first two seeds | | | open, see the CI run |
 
 Other figures, each from the same `signoff sim` runs: the x-path residual at 1 MHz is 7.5 % of FS
