@@ -81,19 +81,21 @@ XPD2B PH2 VSS VSS VDD VDD PH2D sky130_fd_sc_hd__buf_1
 
 * switched capacitor, about 0.15 pF, sized with R_N so that 70.7 mV DC reads 71 at tt (channel_ms),
 * which puts 100 mV DC near 142 and keeps ff_hot and ff at -20 C above 120
+* S1 is the wider switch because it closes with its source at VH (0.52 V at ss_cold). Both
+* settle C_S well inside a phase and stay near minimum to keep their channel charge small.
 XS1 N PH1 SC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2 SC PH2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS SC VSS sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
 
 * R_N carries about 30 % of N's current and holds N at VH while CLK stands still, so the loop
-* starts near its operating point and settles within 2 % in 1.5 to 4.75 us (ramp_ref). Without it
-* G started at the rail and slewed CG for 15 us. R_N's share does not follow C, which leaves
-* about a third of the R C spread in the code.
+* starts near its operating point and settles within 2 % in 2.0 to 4.75 us (ramp_ref). In a
+* first cut without it, G started at the rail and slewed CG for 15 us. R_N's share does not
+* follow C, which leaves about a third of the R C spread in the code.
 XRN N VSS VSS sky130_fd_pr__res_high_po_0p35 l=460
 * C_N with R_N and C_S puts the pole of N near the zero of RZ and CG
 XCN N VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
-* 32 source units into N
+* 32 source units into N, with one cascode at the units' width per unit (32 x 2 um)
 XPS1 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS2 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS3 XS0 NU VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -140,15 +142,16 @@ XRDB TAIL SB VSS sky130_fd_pr__res_high_po_0p35 l=200
 XEA EA VH SA TAIL sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XEB G N SB TAIL sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The mirror's V_t mismatch reaches N multiplied by its gm over the degenerated pair's (about
-* 5 in weak inversion), so it has the pair's area. At W=2 L=4 it gave about 10 mV sigma at the
-* input, 2.6 % of the ramp current. Degenerating it or running it in strong inversion lifted EA
-* above VH + |V_t| at ff_hot (about 0.65 V), which cut the pair off.
+* 5 in weak inversion), so it has the pair's area. At W=2 L=4 a hand estimate gave about 10 mV
+* sigma at the input, 2.6 % of the ramp current. Degenerating it or running it in strong
+* inversion lifted EA above VH + |V_t| at ff_hot (about 0.65 V), which cut the pair off.
 XENA EA EA VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XENB G EA VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRZ G GZ VSS sky130_fd_pr__res_high_po_0p35 l=73
 XCG GZ VSS sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 
 * NU from G: MN sinks the current of 32 diode units
+* MN at W=8, L=2 carries that current (2 to 4 uA) with its gate well inside G's range.
 * RS is small because G must stay below N plus the pair's |V_t| (about 0.6 V at ff_hot).
 XMN NU G SN VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRS SN VSS VSS sky130_fd_pr__res_high_po_0p35 l=10

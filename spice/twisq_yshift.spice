@@ -6,6 +6,8 @@
 .subckt twisq_yshift_core VDD VSS INP INN OUTP OUTN VCMY VBN SP SN GP GN CM GCM
 
 * gain network, R_f/R_in = 7/9 from equal units
+* 100 kOhm units give each input leg 900 kOhm, so the 500 Ohm source leg moves k_DC by 0.06 %
+* and the leg draws about 0.3 uA through the source.
 XRIP1 INP SP1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRIP2 SP1 SP2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRIP3 SP2 SP3 VSS sky130_fd_pr__res_high_po_0p35 l=100
@@ -100,6 +102,8 @@ XRL1 C1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=4500
 XRL2 C2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=4500
 
 * output stage
+* M5 and M6 are wide so that the outputs can sit at VCMY, 40 mV above VSS at ss_cold, while
+* they sink the feedback network's current. Their current sources are three gate-line units each.
 XM5 OUTP D1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM6 OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM8A OUTP PG VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -110,12 +114,14 @@ XM9B OUTN PG VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XM9C OUTN PG VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller compensation with nulling resistors
+* About 4 pF with 100 kOhm leaves 75 to 87 degrees on both loops over the corners (loops).
 XRZP D1 ZP VSS sky130_fd_pr__res_high_po_0p35 l=100
 XCMP ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XRZN D2 ZN VSS sky130_fd_pr__res_high_po_0p35 l=100
 XCMN ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * common-mode sense
+* 2 MOhm a side, about three times R_f, so the sense loads the outputs lightly.
 XRSP OUTP CM1 VSS sky130_fd_pr__res_high_po_0p35 l=1000
 XRSP2 CM1 CM VSS sky130_fd_pr__res_high_po_0p35 l=1000
 XRSN OUTN CM2 VSS sky130_fd_pr__res_high_po_0p35 l=1000

@@ -118,7 +118,7 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | square-law error, % FS | sqlaw | <= 3 | 0.80 | 1.29 | 0.66 | met, extracted core |
-| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.39 ... +2.79 | | | met, extracted core |
+| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.89 ... +2.91 | | | met, extracted core |
 | bandwidth from y, MHz | bw | >= 5 at ss_cold | 9.1 | 13.4 | 6.5 | met, extracted core |
 | FVF phase margin, worst of six, deg | fvf | >= 50 | 58.0 | 61.2 | 54.5 | met, extracted core |
 | channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 62 (62 ... 65) | 67 (65 ... 67) | 53 (53 ... 69) | met |
@@ -144,8 +144,9 @@ extracted wiring capacitance. Its planted fault (one quad unit's gate on the wro
 
 ![The drawn squarer core](doc/plots/twisq_squarer_layout.png)
 
-The project adds rows of its own, from the design reviews. The channel's 30-seed run comes from the
-`signoff run` of the clean-clone CI run, and the idle channel's was run only in part.
+The project adds rows of its own, from the design reviews. The three mismatch rows of the channel
+(comparator, sine, idle) and the output offset come from the `signoff run` of a clean-clone CI run
+of this design; the output offset's sigma there is 0.97 % of FS, so its margin is thin.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -161,7 +162,7 @@ The project adds rows of its own, from the design reviews. The channel's 30-seed
 | comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 581 | 197 | 957 | met |
 | comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -21.2 ... +23.6 | | | open (first cut's comparator, unchanged) |
 | channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 20.5 ... 105.0 (seeds 32 to 91) | | | open |
-| idle code, worst of 30 seeds | channel_zero | <= 6 | 0, 18 on the first two seeds | | | open, see the CI run |
+| idle code, worst of 30 seeds | channel_zero | <= 6 | 28 (11 of 30 seeds above 6) | | | open |
 
 Other figures, each from the same `signoff sim` runs: the x-path residual at 1 MHz is 7.5 % of FS
 at tt, 15.5 % at ss_cold and 28.0 % at ff_hot at the squarer output (xpath), and the x-input response
