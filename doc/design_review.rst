@@ -256,8 +256,10 @@ ngspice and the loop by hand. The cases:
      - One ramp unit has about 1 % sigma, so the narrow-to-wide ratio has about 0.9 % sigma, 2.7 %
        of the 4 % allowance at 3 sigma.
      - risk to range_ratio
-     - None yet.
-     - Not run under mismatch. range_ratio is 3.99 at tt on nominal devices.
+     - None needed. The ratio of the wide to the narrow ramp current has 0.78 % sigma.
+     - ramp_ratio with 30 mismatch samples at tt (ramp_ratio_mismatch, schematic): 3.917 to 4.105
+       at 3 sigma about a mean of 4.011, seeds 3.946 to 4.068. Nominal 4.002, 4.000 and 3.986 at
+       tt, ss_cold and ff_hot.
    * - S6
      - The error amplifier's tail has about 0.15 V at ss_cold and 1.62 V.
      - minor
