@@ -155,6 +155,7 @@ of this design; the output offset's sigma there is 0.97 % of FS, so its margin i
 | y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.17 | 0.59 | 0.73 | met |
 | VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met |
 | ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.25 | 2.0 | 4.75 | met |
+| ramp current ratio, wide over narrow, mean +- 3 sigma of 30 seeds | ramp_ratio | 3.84 ... 4.16 | 3.917 ... 4.105 (nominal 4.002) | 4.000 (nominal) | 3.986 (nominal) | met |
 | VC driver loop phase margin, worst, deg | loops | >= 45 | 59.0 | 54.1 | 63.8 | met |
 | overdrive replica peak loop gain | loops | <= 0.6 | 0.48 | 0.46 | 0.48 | met |
 | level shifter phase margin, differential / common mode, deg | loops | >= 45 | 81 / 85 | 87 / 86 | 75 / 83 | met |
@@ -186,8 +187,6 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   the idle code and the sine's code under mismatch miss their rows. Two designs that cut the offset
   below 1 mV were tried and left out, and the third attempt has not landed (comparator offset note).
   Its decision delay moves by 14 ns between the two levels of the wide range at ff_hot.
-- The ramp reference's review found risks that are not run yet (the narrow-to-wide ratio under
-  mismatch, see the design review).
 - `doc/crossings.md` was made before the ramp's last re-centring (C_S 3.5 % smaller). Only the
   case that moved a row (100 mV DC at ff, -20 C, 1.98 V: 119 before, 123 after) was run again.
 - The Python model, the OpenROAD flow of the logic and the datasheet are not built yet.
