@@ -52,8 +52,9 @@ XCV VC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * VCMY: the y window's upper edge less 0.1 V
 * XMY1 copies M5 at its largest current density, and XRY drops a further 0.23 V (M7's
 * V_SD, half the y swing and the 0.1 V). The drop current is VCREF over XRA, a resistor
-* of the same kind, so the drop holds over the corners. When the level would fall below
-* VSS, XMY2 enters triode, which clamps VCMY just above VSS.
+* of the same kind, so the drop holds over the corners. At ss and -20 C the level would fall
+* below VSS, and XMY2 enters triode. XRS then holds VCMY near 60 mV, so the low shifter output
+* (VCMY less 39 mV at 100 mV of input) keeps clear of VSS.
 XMYA YP1 VCG YS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRA YS VSS VSS sky130_fd_pr__res_high_po_0p35 l=105
 XMYP YP1 YP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -61,7 +62,10 @@ XMYQ YN1 YP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=
 XMYN YN1 YN1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMY1 YA YA VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XRY YA VCMY VSS sky130_fd_pr__res_high_po_0p35 l=45
-XMY2 VCMY YN1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* About 8 kOhm, which sets the clamp at 56 to 66 mV over resistor corners at ss and -20 C
+* and leaves sqlaw near its best there. Its drop is a ratio of like resistors times VCREF.
+XRS VCMY YD VSS sky130_fd_pr__res_high_po_0p35 l=8
+XMY2 YD YN1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends twisq_bias_core
 
 .subckt twisq_bias VDD VSS VCMY VC VBP VBN

@@ -85,8 +85,9 @@ XMU1 D1 PG VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XMU2 D2 PG VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * first-stage loads, gated by the common-mode loop, with cascodes
-* At ss_cold the outputs sit at VCMY = 0.04 V, where the output stage gives a gain of about 3,
-* so the first stage must carry the loop gain. Without the cascodes k_DC read 0.6 % low there.
+* At ss_cold the outputs sit at VCMY, about 60 mV, where the output stage gives little gain
+* (about 3 at 40 mV), so the first stage must carry the loop gain. Without the cascodes k_DC
+* read 0.6 % low there.
 * The cascodes are short, which leaves the loads enough output conductance to hold the
 * positive loop above in check.
 XM3 C1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,8 +103,9 @@ XRL1 C1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=4500
 XRL2 C2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=4500
 
 * output stage
-* M5 and M6 are wide so that the outputs can sit at VCMY, 40 mV above VSS at ss_cold, while
-* they sink the feedback network's current. Their current sources are three gate-line units each.
+* M5 and M6 are wide so that the outputs can sit at VCMY, about 60 mV above VSS at ss_cold, and
+* the low one 39 mV below that at full scale, while they sink the feedback network's current.
+* Their current sources are three gate-line units each.
 XM5 OUTP D1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM6 OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM8A OUTP PG VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -136,8 +138,11 @@ XMCTC TC VCP TCC VDD sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 * the pull-ups' share, uncascoded as they are
 XMCT4 TC PG VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCT5 TC PG VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC1 NB GCM TC TC sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 NR VCMY TC TC sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pair's body is on VDD, not on TC, so body effect lifts TC by 0.12 to 0.15 V. With VCMY
+* near 0.1 V at ff, 85 C and 1.62 V the pair otherwise sat only 86 mV above the NB diode, in
+* triode, and the loop crossed over at 27 kHz instead of 84 kHz (loops).
+XMC1 NB GCM TC VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 NR VCMY TC VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The diodes are cascoded as M3 and M4 are, so NB gives them the same current at the same V_DS.
 XMD CD NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDC NB VCN CD VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
