@@ -79,19 +79,19 @@ XPH2 CLK PH1D VSS VSS VDD VDD PH2 sky130_fd_sc_hd__nor2_1
 XPD1B PH1 VSS VSS VDD VDD PH1D sky130_fd_sc_hd__buf_1
 XPD2B PH2 VSS VSS VDD VDD PH2D sky130_fd_sc_hd__buf_1
 
-* switched capacitor, about 0.15 pF, sized with R_N so that 70.7 mV DC reads 71 at tt (channel_ms),
-* which puts 100 mV DC near 142 and keeps ff_hot and ff at -20 C above 120
+* switched capacitor, about 0.17 pF, sized with R_N so that 100 mV DC reads 120 or more at ss and
+* -20 C with resistors and capacitors low (ss_rc_low), which puts 70.7 mV DC near 72 at tt
 * S1 is the wider switch because it closes with its source at VH (0.52 V at ss_cold). Both
 * settle C_S well inside a phase and stay near minimum to keep their channel charge small.
 XS1 N PH1 SC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2 SC PH2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCS SC VSS sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+XCS SC VSS sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 
-* R_N carries about 30 % of N's current and holds N at VH while CLK stands still, so the loop
-* starts near its operating point and settles within 2 % in 2.0 to 4.75 us (ramp_ref). In a
+* R_N carries about 20 % of N's current and holds N at VH while CLK stands still, so the loop
+* starts near its operating point and settles within 2 % in 2.25 to 5.25 us (ramp_ref). In a
 * first cut without it, G started at the rail and slewed CG for 15 us. R_N's share does not
-* follow C, which leaves about a third of the R C spread in the code.
-XRN N VSS VSS sky130_fd_pr__res_high_po_0p35 l=460
+* follow C, which leaves about a fifth of the R C spread in the code.
+XRN N VSS VSS sky130_fd_pr__res_high_po_0p35 l=789
 * C_N with R_N and C_S puts the pole of N near the zero of RZ and CG
 XCN N VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 

@@ -14,7 +14,7 @@ reference. C_S, switched at the 32 MHz conversion clock through non-overlapping 
 C_S f VH from node N. A degenerated pfet pair compares N with VH and drives MN, which sets the
 diode of the units (NU), so that 32 units feed N exactly what C_S and R_N take. The ramp current
 then goes as K VOV^2 R_REF C_S f, and the code as (R_L / R_REF) times (C_r / C_S), which are ratios
-of like devices. R_N takes about 30 % of N's current, and that part follows R but not C.
+of like devices. R_N takes about 20 % of N's current (30 % at first, see below), and that part follows R but not C.
 
 Channel at the 1 MHz sine, 100 mV peak, four frames (channel bench, squarer extracted): 62 to 65 at
 tt, 65 to 67 at ss_cold, 53 to 69 at ff_hot. The wide spread at ff_hot is the filter's 2 MHz ripple
@@ -55,3 +55,14 @@ are left, so the block must not be run without CLK. The committed row is ramp_re
 from the first clock edge of the real block: the unit current, in 8-clock averages, stays within
 2 % of its final value after 3.25 us (tt), 2.0 us (ss_cold) and 4.75 us (ff_hot), with overshoots
 of 7.7 %, 2.3 % and 6.1 %.
+
+## R_N's share at ss, -20 C with resistors and capacitors low
+
+With R_N at 30 % of N's current, 100 mV DC read 116 at the crossing ss_rc_low (ss, -20 C, 1.62 V,
+resistors and capacitors low) against at least 120, after the VCMY clamp had been raised
+(channel_dc, squarer extracted). The code there goes as R C / (0.7 R C + 0.3) in units of its typical
+value, because the R_N part of the current follows neither R nor C while the squarer's output and
+C_r do. R_N is now 789 squares (20 %), and C_S is 9.0 x 9.0 um so that the code sits 1.8 % higher
+than before at tt. channel_dc at ss_rc_low reads 124, and ramp_ref settles in 3.5, 2.25 and
+5.25 us at tt, ss_cold and ff_hot (3.25, 2.0 and 4.75 before). A 12 % share (R_N 1446 squares)
+settled in 7.25 us at ff_hot, because the clock's start then changes N's load by more.
