@@ -275,7 +275,7 @@ bus VDD $s [dict get $trunk_x VDD] [expr {$m7x + 9.6}]
 # resistors, side by side, each end on a lead of its own
 set rl [device sky130::sky130_fd_pr__res_high_po_1p41 l 29 guard 0]
 set rxr [device sky130::sky130_fd_pr__res_high_po_0p69 l 12 guard 0]
-set rz [device sky130::sky130_fd_pr__res_high_po_1p41 l 2 guard 0]
+set rz [device sky130::sky130_fd_pr__res_high_po_1p41 l 2.75 guard 0]
 set rcy [expr {($ncy1 + $ncy2) / 2.0}]
 set rlead0 [expr {$rcy + 20.0}]
 set rlead1 [expr {$rcy - 20.0}]
@@ -283,7 +283,7 @@ set k 0
 foreach {cell pad top bot} [list \
         $rxr 7.0 XP XD1  $rxr 7.0 XN XD2 \
         $rl 15.5 OUTP VC  $rl 15.5 OUTN VC \
-        $rz 2.0 Y1 YZ1  $rz 2.0 Y2 YZ2] {
+        $rz 2.4 Y1 YZ1  $rz 2.4 Y2 YZ2] {
     set x [expr {$rx0 + 1.0 + $k * 4.0}]
     place $cell $x $rcy
     set yt [expr {$rlead0 + $k * 1.2}]

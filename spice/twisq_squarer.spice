@@ -42,9 +42,10 @@ XM7C X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=24
 XM7D X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * loop compensation, 16 MIM units of 30 x 30 um (29 pF), sized for PM >= 50 degrees at ff and -20 C
-* RZ, about 0.7 kOhm, puts a zero near 7.5 MHz. It gives back the phase that the FVF pair's
-* gate capacitance on X takes from the loop.
-XRZ Y YZ VSS sky130_fd_pr__res_high_po_1p41 l=2
+* RZ, about 1 kOhm, puts a zero near 5.5 MHz. It gives back the phase that the FVF pair's
+* gate capacitance on X takes from the loop. At l=2 the margin read 48.7 degrees at ss, -20 C
+* with resistors and capacitors low, and at l=3.5 it read 46.9 at ff, -20 C and 1.98 V.
+XRZ Y YZ VSS sky130_fd_pr__res_high_po_1p41 l=2.75
 XCY1 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY2 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY3 YZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
