@@ -22,8 +22,10 @@ lint:
 
 
 # the drawn squarer core, build/layout/twisq_squarer.gds and .mag
+# The folder is emptied first: Magic reads a device cell of the same name from it in place of the
+# one just generated, so a changed size could keep its old geometry.
 layout:
-	rm -f build/layout/twisq_squarer.gds
+	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/twisq_squarer.tcl
 	test -s build/layout/twisq_squarer.gds
 

@@ -11,6 +11,6 @@ reads 61.1 (tt), 62.7 (ss_cold) and 57.7 degrees (ff_hot), and 51.3 at ss_rc_low
 46.9 at ff, -20 C, 1.98 V, where the shunt device's gm is highest and the zero's resistance then
 lets the next pole through.
 
-The first try at l = 3.5 um was read from a stale resistor cell: Magic took a device cell of the
-same generated name from build/layout in place of the new one, so the extracted netlist kept the
-old length. `make layout` now empties that folder first.
+The first run at l = 2.75 um simulated a stale resistor cell. Magic took a device cell of the same
+generated name from build/layout in place of the new one, so the extracted netlist kept l = 3.5 um
+and every figure repeated. `make layout` now empties that folder first.
