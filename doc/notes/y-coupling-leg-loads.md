@@ -11,12 +11,13 @@ it with about 0.5 pF, while the M6 gates on YN see X move against them, about 46
 (tt, schematic). A symmetric divider cannot match both legs to k_DC, and it leaves a y common
 mode in band.
 
-Each leg is now sized on its own. YP has 100 pF with 28.4 pF to VSS, a MIM-only ratio that holds
-over the corners. YN has 200 pF with 9.8 pF to VSS, so the gate share of its total is about
+Each leg is now sized on its own. YP has 50 pF with 13.9 pF to VSS, a MIM-only ratio that holds
+over the corners (100 pF and 28.4 pF at first, halved later to lighten the input's load, see the
+mean-square match note). YN has 200 pF with 9.8 pF to VSS, so the gate share of its total is about
 18 %. MIM moves by +11 % at ss_cold and -11 % at ff_hot while the gate load moves by a few
 percent, and that share sets how far k moves. A larger C_c on YN would hold k tighter but takes
 more of the 1 MHz signal from the 500 Ohm source leg, which the channel's mean-square match pays
-for. yflat now reads 0.17 % (tt), 0.59 % (ss_cold) and 0.73 % (ff_hot), and DC against 1 MHz is
+for. With the first YP leg, yflat read 0.17 % (tt), 0.59 % (ss_cold) and 0.73 % (ff_hot), and DC against 1 MHz
 -0.05 %, -1.03 % and +0.93 % (dc_err_pct of the same runs, with the squarer's extracted core and
 the other blocks as schematics).
 
