@@ -1,9 +1,11 @@
 twisq comparator: input-referred noise at the trip point, an estimate from .noise
 
-* The comparator is biased open loop at its trip point with INP-INN = 60 mV. The first stage's
-* output noise is integrated from 1 kHz to 10 GHz, so over its own bandwidth, and divided by
-* its gain from RAMP at 1 kHz. Source resistors are included. ngspice has no periodic noise
-* analysis, so this is an estimate and is printed as one.
+* The comparator is biased open loop at its trip point with INP-INN = 60 mV. The differential
+* output noise of its three resistor-loaded stages (F1-F2) is integrated from 1 kHz to 10 GHz,
+* so over their own bandwidth, and divided by their gain from RAMP at 1 kHz. The fourth stage
+* takes F1-F2 differentially, so the common-mode noise of the tails and the bias lines is left
+* out. Source resistors are included. ngspice has no periodic noise analysis, so this is an
+* estimate and is printed as one. The capacitance that RAMP sees is taken 10 mV below the trip.
 
 * supplies, the bias on its own supply
 VDD vdd 0 {vdd}
@@ -31,17 +33,26 @@ op
 let half = v(vdd) / 2
 set half = $&half
 
-* trip point
+* trip point, coarse then fine
 let vtrip = 0
-dc vramp 0.60 0.62 2u
+dc vramp 0.60 0.62 0.2m
 meas dc vtrip when v(cmp)=$half fall=1
+if vtrip > 0
+  let flo = vtrip - 0.3m
+  let fhi = vtrip + 0.3m
+  set flo = $&flo
+  set fhi = $&fhi
+  dc vramp $flo $fhi 2u
+  let vtrip = 0
+  meas dc vtrip when v(cmp)=$half fall=1
+end
 if vtrip > 0
   set vt = $&vtrip
   alter vramp dc = $vt
 
-  * first stage gain from RAMP and its bandwidth
+  * gain of the resistor-loaded stages from RAMP and their bandwidth
   ac dec 20 1k 10g
-  let gmag = mag(v(xdut.d2))
+  let gmag = mag(v(xdut.f1) - v(xdut.f2))
   let a0 = 0
   let f3 = 0
   meas ac a0 find gmag at=1k
@@ -50,15 +61,23 @@ if vtrip > 0
   if f3 > 0
     set a0 = $&a0
     set f3 = $&f3
-    noise v(xdut.d2) vramp dec 20 1k 10g
-    setplot noise2
+    * the integrated noise is the current plot afterwards; its number depends on the plots before
+    noise v(xdut.f1, xdut.f2) vramp dec 20 1k 10g
     let vn_uv = onoise_total / $a0 * 1e6
     let f3_mhz = $f3 / 1e6
-    echo "estimate from .noise: first stage output noise over its own bandwidth, referred to its input"
-    echo "a0_first_stage = $a0"
-    echo "f3_first_stage_mhz = $&f3_mhz"
+    echo "estimate from .noise: output noise of the resistor-loaded stages over their own bandwidth, referred to RAMP"
+    echo "a0_linear_stages = $a0"
+    echo "f3_linear_stages_mhz = $&f3_mhz"
     echo "vn_uv = $&vn_uv"
   end
+
+  * RAMP's load, 10 mV below the trip
+  let vlow = $vt - 0.01
+  alter vramp dc = vlow
+  ac lin 1 100k 100k
+  let yim = imag(i(vramp))
+  let c_ramp = abs(yim) / (2 * pi * 100e3) * 1e12
+  echo "c_ramp_pf = $&c_ramp"
 end
 .endc
 .end

@@ -36,7 +36,8 @@ set trip3 = 0
 set errmid = 0
 set n = 0
 
-* four input levels, each a fine sweep of RAMP about the ideal trip
+* four input levels, each a coarse sweep of RAMP about the ideal trip and a fine one about the
+* trip found
 foreach va 0.01 0.03 0.06 0.11
   let vp = 0.55 + $va / 2
   let vn = 0.55 - $va / 2
@@ -48,9 +49,18 @@ foreach va 0.01 0.03 0.06 0.11
   set hi = $&hi
   alter vinp dc = $vp
   alter vinn dc = $vn
-  dc vramp $lo $hi 20u
+  dc vramp $lo $hi 0.5m
   let vtrip = 0
   meas dc vtrip when v(cmp)=$half fall=1
+  if vtrip > 0
+    let flo = vtrip - 0.6m
+    let fhi = vtrip + 0.6m
+    set flo = $&flo
+    set fhi = $&fhi
+    dc vramp $flo $fhi 10u
+    let vtrip = 0
+    meas dc vtrip when v(cmp)=$half fall=1
+  end
   if vtrip > 0
     let err = (vtrip - 0.55 - $va) * 1000
     set err = $&err
@@ -68,12 +78,12 @@ foreach va 0.01 0.03 0.06 0.11
     set trip3 = $&vtrip
     let nn = $n + 1
     set n = $&nn
-    * pair B at the trip point
+    * pair B at the trip point, one instance of each device
     set vt = $&vtrip
     alter vramp dc = $vt
     op
-    let m1 = abs(@m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let m2 = abs(@m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let m1 = abs(@m.xdut.xmb1a.msky130_fd_pr__nfet_05v0_nvt[vds]) - abs(@m.xdut.xmb1a.msky130_fd_pr__nfet_05v0_nvt[vdsat])
+    let m2 = abs(@m.xdut.xmb2a.msky130_fd_pr__nfet_05v0_nvt[vds]) - abs(@m.xdut.xmb2a.msky130_fd_pr__nfet_05v0_nvt[vdsat])
     let mm = m1
     if m2 < m1
       let mm = m2
@@ -84,45 +94,43 @@ foreach va 0.01 0.03 0.06 0.11
   end
 end
 
-* tail margin with pair A's common mode at VC + 0.20 V (VC at its upper target, 0.60 V)
-alter vinp dc = 0.80
-alter vinn dc = 0.80
+* pair A's tail with its common mode at VC - 0.18 V (VC at its lower target, 0.50 V)
 alter vramp dc = 0.55
-op
-let t1 = abs(@m.xdut.xpta1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpta1.msky130_fd_pr__pfet_01v8[vdsat])
-let t2 = abs(@m.xdut.xpta2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpta2.msky130_fd_pr__pfet_01v8[vdsat])
-let tm = t1
-if t2 < t1
-  let tm = t2
-end
-let tail_mv = tm * 1000
-set tail_mv = $&tail_mv
-
-* pair A's saturation margin with its common mode at VC - 0.18 V (VC at its lower target, 0.50 V)
 alter vinp dc = 0.32
 alter vinn dc = 0.32
 op
-let a1 = abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a2 = abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let am = a1
-if a2 < a1
-  let am = a2
-end
-let sat_a_mv = am * 1000
-set sat_a_mv = $&sat_a_mv
+let tm = abs(@m.xdut.xta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_mv = tm * 1000
+set tail_mv = $&tail_mv
 
 * the same at 0.35 V
 alter vinp dc = 0.35
 alter vinn dc = 0.35
 op
-let a1 = abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a2 = abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tm = abs(@m.xdut.xta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_035_mv = tm * 1000
+set tail_035_mv = $&tail_035_mv
+
+* pair A and its cascodes with the common mode at VC + 0.20 V (VC at its upper target, 0.60 V)
+alter vinp dc = 0.80
+alter vinn dc = 0.80
+op
+let a1 = abs(@m.xdut.xma1a.msky130_fd_pr__nfet_05v0_nvt[vds]) - abs(@m.xdut.xma1a.msky130_fd_pr__nfet_05v0_nvt[vdsat])
+let a2 = abs(@m.xdut.xma2a.msky130_fd_pr__nfet_05v0_nvt[vds]) - abs(@m.xdut.xma2a.msky130_fd_pr__nfet_05v0_nvt[vdsat])
 let am = a1
 if a2 < a1
   let am = a2
 end
-let sat_a035_mv = am * 1000
-set sat_a035_mv = $&sat_a035_mv
+let c1 = abs(@m.xdut.xca1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xca1.msky130_fd_pr__nfet_01v8[vdsat])
+let c2 = abs(@m.xdut.xca2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xca2.msky130_fd_pr__nfet_01v8[vdsat])
+if c1 < am
+  let am = c1
+end
+if c2 < am
+  let am = c2
+end
+let sat_a_high_mv = am * 1000
+set sat_a_high_mv = $&sat_a_high_mv
 
 * figures only when all four trips were found; the signed error is taken at 30 mV
 if $n = 4
@@ -134,8 +142,8 @@ if $n = 4
   echo "sat_margin_b_mv = $&sat_mv"
 end
 echo "tail_margin_mv = $tail_mv"
-echo "sat_margin_a_low_mv = $sat_a_mv"
-echo "sat_margin_a_035_mv = $sat_a035_mv"
+echo "tail_margin_035_mv = $tail_035_mv"
+echo "sat_margin_a_high_mv = $sat_a_high_mv"
 echo "idd_ua = $idd_ua"
 .endc
 .end

@@ -31,6 +31,17 @@ XRAMP vdda 0 vov vbp sel rst vcmx vref ramp clk twisq_ramp
 XCMP vdda 0 filtp filtn ramp vref vbp cmp twisq_comparator
 XCMPINV cmp 0 0 vddd vddd cmpd sky130_fd_sc_hd__inv_1
 
+* static copy of the comparator, set to each trip's operating point after the transient
+* The decision delay is counted from the copy's static trip, so a gain error of the comparator,
+* which scales both ranges alike, is not taken for a delay. The copy draws its own mismatch, so
+* this figure holds for the nominal circuit only.
+VSP sp 0 0.55
+VSN sn 0 0.55
+VSREF sref 0 0.55
+VSRAMP sramp 0 0.55
+XCMPS vdda 0 sp sn sramp sref vbp cmps twisq_comparator
+XCMPSINV cmps 0 0 vddd vddd cmpsd sky130_fd_sc_hd__inv_1
+
 * wire loads, estimates
 CW_FILTP filtp 0 20f
 CW_FILTN filtn 0 20f
@@ -95,6 +106,46 @@ foreach run 1 2 3 4
       meas tran tcross when dr=vcross rise=1 td=8.76u
       let dl = (ttrip - tcross) * 1e9
       set delay$run = $&dl
+
+      * static trip at the levels of the trip instant, coarse then fine
+      meas tran fpt find v(filtp) at=ttrip
+      meas tran fnt find v(filtn) at=ttrip
+      meas tran vrt find v(vref) at=ttrip
+      set fpt = $&fpt
+      set fnt = $&fnt
+      set vrt = $&vrt
+      let dft = fpt - fnt
+      set dft = $&dft
+      let slo = vrt + dft - 0.005
+      let shi = vrt + dft + 0.005
+      set slo = $&slo
+      set shi = $&shi
+      alter vsp dc = $fpt
+      alter vsn dc = $fnt
+      alter vsref dc = $vrt
+      set tplot = $curplot
+      dc vsramp $slo $shi 20u
+      let vsc = 0
+      meas dc vsc when v(cmps)=$half fall=1
+      let flo = vsc - 30u
+      let fhi = vsc + 30u
+      set flo = $&flo
+      set fhi = $&fhi
+      dc vsramp $flo $fhi 1u
+      let vst = 0
+      meas dc vst when v(cmps)=$half fall=1
+      set vst = $&vst
+      setplot $tplot
+      let es = $vst - $vrt - $dft
+      set es = $&es
+      let esu = $es * 1e6
+      set static$run = $&esu
+
+      * decision delay, from the instant the inputs reach the static trip
+      let ein = dr - df
+      meas tran tstat when ein=$es rise=1 td=8.76u
+      let dd = (ttrip - tstat) * 1e9
+      set ddec$run = $&dd
       let nf = $found + 1
       set found = $&nf
     end
@@ -126,6 +177,25 @@ if $found = 4
   echo "delay_wide_high_ns = $delay2"
   echo "delay_narrow_ns = $delay3"
   echo "delay_narrow_high_ns = $delay4"
+  echo "static_trip_err_wide_uv = $static1"
+  echo "static_trip_err_wide_high_uv = $static2"
+  echo "static_trip_err_narrow_uv = $static3"
+  echo "static_trip_err_narrow_high_uv = $static4"
+  echo "decision_delay_wide_ns = $ddec1"
+  echo "decision_delay_wide_high_ns = $ddec2"
+  echo "decision_delay_narrow_ns = $ddec3"
+  echo "decision_delay_narrow_high_ns = $ddec4"
+
+  * change of the decision delay between the two levels of a range, the worse range
+  let dsw = abs($ddec2 - $ddec1)
+  let dsn = abs($ddec4 - $ddec3)
+  let dshift = dsw
+  if dsn > dsw
+    let dshift = dsn
+  end
+  echo "delay_shift_wide_ns = $&dsw"
+  echo "delay_shift_narrow_ns = $&dsn"
+  echo "delay_shift_ns = $&dshift"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-# Comparator offset under mismatch (open)
+# Comparator offset under mismatch
 
 The comparator's trip offset is far above the squarer's own (about 2 mV at the comparator
 input on the wide range). comparator_dc with 30 mismatch samples at tt (twisq_bias, signed trip
@@ -85,3 +85,81 @@ code 72 (frames 69 to 72) against 69, since the added RAMP load slows the ramp. 
 was made on the first version only and was not repeated for the faster variant, whose smaller L = 1 mirror adds
 some offset. The next step is to linearize the pairs without adding tail mismatch (for example a
 higher inversion level for both pairs), and to find the noise source at D2.
+
+## Third candidate: native pairs, cascodes and resistor loads (in the block)
+
+The third design moves the input pairs to nfet_05v0_nvt. The native device has 6 mV um of
+threshold mismatch, and its thick oxide gives about a third of the gate capacitance per area of
+the thin-oxide devices, so a large input device loads RAMP far less than an lvt one of the same
+offset. Its threshold of about 0.15 V (body effect included) leaves an nfet tail room below an
+input common mode near 0.55 V, which no regular-threshold pfet pair had.
+
+| part | sizes | reason |
+|---|---|---|
+| pairs A and B | nfet_05v0_nvt, four W = 100, L = 3 instances a device (1200 um^2) | 0.17 mV a device; the model's bins end at W = 100 |
+| tails | one nfet_01v8 W = 400, L = 8 a pair, 10 uA, own gate line | weak inversion, so V_dsat stays near 60 mV |
+| cascodes | nfet_01v8 W = 10, L = 1, gates at VDD, one set a pair | pair A's drains stay still while the ramp moves pair B |
+| first-stage loads | res_high_po_2p85, about 30 kOhm | no threshold mismatch in the load |
+| second and third stages | nfet pairs with 140 kOhm resistor loads | gain ahead of the single-ended stage |
+| fourth stage | nfet pair with a pfet_01v8_lvt mirror, then a common-source stage sinking the mirror's current | differential to single-ended with little systematic offset |
+
+The comparator draws 40.5 uA at tt (comparator_dc), against 18.8 uA for the previous block in the
+same operating point.
+
+### Figures
+
+All figures below are from the schematic, with twisq_bias.
+
+comparator_dc with 30 mismatch samples at tt gave a trip error at 30 mV of -1.14 to +0.76 mV,
+sigma 0.439 mV, so mean +-3 sigma is -1.34 to +1.29 mV and comparator_offset is met. The trip
+slope under mismatch spans 0.973 to 1.001 (sigma 0.0077), so the error at 110 mV reaches 3.7 mV
+in the worst sample. That part is a gain error, which the range ratio does not see.
+
+Nominal comparator_dc:
+
+| corner | trip_err_mv | trip_err_max_mv | trip_slope | sat_margin_b_mv | tail_margin_mv (0.32 V) | tail_margin_035_mv | sat_margin_a_high_mv | idd_ua |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.06 | 1.59 | 0.984 | 443 | 136 | 161 | 340 | 40.5 |
+| ss_cold | -0.08 | 2.70 | 0.973 | 331 | 99 | 123 | 225 | 27.2 |
+| ff_hot | -0.05 | 1.02 | 0.990 | 542 | 175 | 200 | 271 | 60.0 |
+
+We take the trip slope below 1 to come from the undegenerated weak-inversion pairs: pair B's
+common mode rises with the trip level, and its source with it, so its slope factor falls and it
+gains a little over pair A at large inputs. No run has separated this from other causes.
+
+range (two DC levels a range, decision delay counted from the instant the inputs reach a static
+copy's trip point):
+
+| corner | gain_ratio | wide gain (codes/mV) | decision delay wide, low/high (ns) | narrow, low/high (ns) | delay_shift_ns |
+|---|---|---|---|---|---|
+| tt | 4.020 | 1.692 | 78.7 / 82.8 | 102.1 / 102.4 | 4.06 |
+| ss_cold | 4.016 | 1.321 | 91.3 / 96.9 | 116.8 / 117.5 | 5.56 |
+| ff_hot | 4.023 | 2.158 | 71.3 / 74.1 | 91.6 / 91.6 | 2.82 |
+
+The delay moves much less than with the second candidate, although the pairs are again
+undegenerated. Our reading is that the first three stages are resistor-loaded, so their poles do
+not follow the pairs' transconductance, and a chain of fixed poles delays a ramp by the sum of
+their time constants whatever its gain.
+
+comp_noise (an estimate from .noise, differential output of the three resistor-loaded stages
+referred to RAMP) read 152, 176 and 142 uV at tt, ss_cold and ff_hot, with a gain of 66, 42 and 88
+and a bandwidth of 6.4, 5.3 and 7.6 MHz. RAMP sees 0.70, 0.67 and 0.74 pF 10 mV below the trip.
+The channel at tt reads 62 (frames 62 to 65), the code the previous block gave, so C_r was left
+as it is.
+
+In the whole channel at the nominal sizes, channel_zero at tt reads 0 and power at tt reads
+0.683 mW. channel_lf at ss_cold, with its tail probe moved to the new nfet tail (V_DS less
+V_dsat of XTA), reads a least tail margin of 176 mV while the filter outputs' common mode swings
+from 0.387 to 0.783 V.
+
+Two figures are weaker than the rest. The trip slope is 0.973 at ss_cold, so a trip at 110 mV
+comes 2.7 mV early, and with pair A's common mode at 0.32 V the tail keeps only 99 mV of margin at
+ss_cold. Neither has a row of its own; the range ratio and the channel's own tail margin are met.
+
+### Simulation time
+
+Every DC point of this comparator needs gmin stepping in ngspice (about 50 ms a point against
+1 ms for the previous block). Swapping the native devices or the load resistors for other kit
+devices does not change it, and the cause was not found. comparator_dc and comp_noise therefore
+sweep RAMP coarsely and then finely about the trip found. This gives the same trip within 5 uV at
+tt and brings comparator_dc from about 8 minutes a corner to under one.
