@@ -150,7 +150,9 @@ as it is.
 In the whole channel at the nominal sizes, channel_zero at tt reads 0 and power at tt reads
 0.683 mW. channel_lf at ss_cold, with its tail probe moved to the new nfet tail (V_DS less
 V_dsat of XTA), reads a least tail margin of 176 mV while the filter outputs' common mode swings
-from 0.387 to 0.783 V.
+from 0.387 to 0.783 V. channel_zero at tt with 30 mismatch samples reads 0 to 5 (23 samples at 0,
+the largest 5 in sample 15), so idle_code_mismatch is met. The sine under mismatch (channel, 30
+samples) has not been run with this comparator.
 
 Two figures are weaker than the rest. The trip slope is 0.973 at ss_cold, so a trip at 110 mV
 comes 2.7 mV early, and with pair A's common mode at 0.32 V the tail keeps only 99 mV of margin at
