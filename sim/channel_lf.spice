@@ -4,8 +4,7 @@ twisq channel_lf: 50 kHz sine, 100 mV peak, wide range, comparator common-mode h
 .include sim/channel_drive.spice
 .include sim/channel_source.spice
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xch.filtp) v(xch.filtn)
-.save v(vdda) v(xch.xcmp.sa1) v(xch.xcmp.sa2)
-.save @m.xch.xcmp.xpta1.msky130_fd_pr__pfet_01v8[vdsat] @m.xch.xcmp.xpta2.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(xch.xcmp.sa) @m.xch.xcmp.xta.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 tran 2n 46u
@@ -13,15 +12,10 @@ let cm = (v(xch.filtp) + v(xch.filtn)) / 2
 meas tran cm_max_v max cm from=6u to=46u
 meas tran cm_min_v min cm from=6u to=46u
 
-* pair A's tail devices, V_SD less V_dsat, over the whole tone
-let margin1 = v(vdda) - v(xch.xcmp.sa1) - abs(@m.xch.xcmp.xpta1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin2 = v(vdda) - v(xch.xcmp.sa2) - abs(@m.xch.xcmp.xpta2.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran m1 min margin1 from=6u to=46u
-meas tran m2 min margin2 from=6u to=46u
-let tail_margin_mv = m1 * 1000
-if m2 < m1
-  let tail_margin_mv = m2 * 1000
-end
+* pair A's tail device, V_DS less V_dsat, over the whole tone
+let margin = v(xch.xcmp.sa) - abs(@m.xch.xcmp.xta.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran mmin min margin from=6u to=46u
+let tail_margin_mv = mmin * 1000
 echo "tail_margin_mv = $&tail_margin_mv"
 let valid = v(valid)
 let code0 = v(code0)

@@ -21,7 +21,7 @@ times the conversion gain.
        │ │                      │ twisq_squarer ─OUTP/N─ twisq_filter ─┐  ┌──────┴──────┐
        ├─┼─ twisq_input ─ YP/YN ┘ (FVF multiplier,   (2 RC sections)   └─►│ twisq_      │ CMP  ┌───────────┐
        │ │  (C_c in band,           R_L to VC)                            │ comparator  ├─inv─►│ twisq_ctrl│◄─ CLK, RST_N, RANGE
-       │ │   R_b to YDCP/N) ◄── twisq_yshift (k_DC = 7/9, CM at VCMY)     │ (lvt DDA)   │      │ (RTL)     │
+       │ │   R_b to YDCP/N) ◄── twisq_yshift (k_DC = 7/9, CM at VCMY)     │ (native DDA)│      │ (RTL)     │
        └─┴──────────────────────────┘                          RAMP, VREF └─────────────┘      └─┬───────┬─┘
  VOV, CLK ─► twisq_ramp: overdrive replica → VCMX; switched-C reference → ramp units 4/1 ──────────┘       │
           ▲ RAMP_RST, RANGE_SEL, CLK (kit buffers) ◄──────────────────────────────────────────────────────┘
@@ -57,14 +57,16 @@ every corner. A quarter of I_rep across R_REF gives the reference VH. A capacito
 the conversion clock, draws C_S f VH from a node that 32 unit pfets feed, and an error amplifier
 sets those units so that they supply it. Each ramp unit is one more such pfet, so the ramp current
 goes as K VOV^2 R_REF C_S f and the code as (R_L / R_REF)(C_r / C_S), with the mobility cancelled.
-A resistor R_N beside C_S carries about 30 % of that current and holds the loop near its level
-while the clock stands still, so the reference settles within 2 % in 1.5 to 4.75 us from the first
-clock edge (ramp_ref). The block needs CLK: without it the ramp current is about a third of its
+A resistor R_N beside C_S carries about 20 % of that current and holds the loop near its level
+while the clock stands still, so the reference settles within 2 % in 2.25 to 5.25 us from the first
+clock edge (ramp_ref). The block needs CLK: without it the ramp current is about a fifth of its
 running value.
 
 The filter has two RC sections a leg (about 190 kHz overall with R_L). The comparator is a
-differential-difference stage of two pfet_01v8_lvt pairs: pair A on the filtered outputs and pair
-B on RAMP against VREF, which is also the level the ramp resets to. The conversion control holds
+differential-difference stage of two native nfet_05v0_nvt pairs (1200 um2 a device, for offset):
+pair A on the filtered outputs and pair B on RAMP against VREF, which is also the level the ramp
+resets to. Each pair has its own tail and cascodes and resistor loads, and three resistor-loaded
+gain stages and a mirror stage follow. The conversion control holds
 the ramp in reset for 8 clocks, lets it run for 128 and latches the first ramp clock at which the
 synchronised comparator output is high, with the synchroniser latency taken off.
 
