@@ -107,7 +107,7 @@ foreach run 1 2 3 4
       let dl = (ttrip - tcross) * 1e9
       set delay$run = $&dl
 
-      * static trip at the levels of the trip instant, coarse then fine
+      * static trip at the levels of the trip instant, coarse, medium, then fine
       meas tran fpt find v(filtp) at=ttrip
       meas tran fnt find v(filtn) at=ttrip
       meas tran vrt find v(vref) at=ttrip
@@ -124,11 +124,18 @@ foreach run 1 2 3 4
       alter vsn dc = $fnt
       alter vsref dc = $vrt
       set tplot = $curplot
-      dc vsramp $slo $shi 20u
+      dc vsramp $slo $shi 250u
       let vsc = 0
       meas dc vsc when v(cmps)=$half fall=1
-      let flo = vsc - 30u
-      let fhi = vsc + 30u
+      let mlo = vsc - 300u
+      let mhi = vsc + 300u
+      set mlo = $&mlo
+      set mhi = $&mhi
+      dc vsramp $mlo $mhi 10u
+      let vsm = 0
+      meas dc vsm when v(cmps)=$half fall=1
+      let flo = vsm - 12u
+      let fhi = vsm + 12u
       set flo = $&flo
       set fhi = $&fhi
       dc vsramp $flo $fhi 1u

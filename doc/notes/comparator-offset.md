@@ -164,4 +164,7 @@ Every DC point of this comparator needs gmin stepping in ngspice (about 50 ms a 
 1 ms for the previous block). Swapping the native devices or the load resistors for other kit
 devices does not change it, and the cause was not found. comparator_dc and comp_noise therefore
 sweep RAMP coarsely and then finely about the trip found. This gives the same trip within 5 uV at
-tt and brings comparator_dc from about 8 minutes a corner to under one.
+tt and brings comparator_dc from about 8 minutes a corner to under one. The range bench's static copy
+took 22 to 29 minutes a corner in a loaded CI run, close to the 30-minute run limit, so its sweeps
+now go coarse, medium and fine (about 110 points a trip in place of 560), with the same delay_shift
+at tt and ss_cold (3.80 and 5.59 ns) in 9 to 10 minutes, and the bench has 40 minutes.
