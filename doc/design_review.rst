@@ -177,7 +177,7 @@ extracted and every other block on its schematic.
      - breaks channel_code
      - Pair B's gate load counted in the ramp's centring, the offset budget with its non-input part,
        and the delay between the two levels of a range held to a third of a clock.
-     - Open. The comparator is still the first cut's (comparator_dc: trip error -21.2 to +23.6 mV at 3 sigma, 30 seeds, tt), and its third offset attempt has not landed. The ramp was centred with the channel bench, so the present pair B load on RAMP is counted. The delay moves between the two levels of the wide range by 6.3, 7.1 and 14.4 ns (range, tt, ss_cold, ff_hot), over a third of a clock at ff_hot.
+     - Held with the third attempt, native nfet_05v0_nvt pairs of 1200 um2 a device with resistor-loaded stages (the comparator offset note). comparator_dc, 30 seeds at tt: -1.16 to +0.91 mV at 3 sigma (row comparator_offset). Pair B puts 0.70 pF on RAMP (comp_noise), and the ramp was centred with the channel bench, so it is counted. The decision delay moves by 3.8, 5.6 and 2.6 ns between the two levels of a range (row comparator_delay_shift, range, tt, ss_cold, ff_hot). Idle code 0 to 4 and the sine's code 54.1 to 75.1 at 3 sigma over 30 seeds at tt (clean-clone CI run).
    * - R17
      - A level shifter built as a difference amplifier from VCMX and VCMY with 1 MOhm inputs draws
        0.6 to 0.8 uA from VCMX and lowers it by 57 to 80 mV.
@@ -185,27 +185,27 @@ extracted and every other block on its schematic.
      - One fully differential shifter (twisq_yshift) with its inputs on INP and INN through
        resistors, gain 7/9 from equal resistor units, and its output common mode held at VCMY by a
        loop that senses VCMY on a gate. No DC flows into VCMX or VCMY.
-     - Held. The shifter's output common mode sits within 0.17, 0.09 and 0.35 mV of VCMY after start-up (startup, tt, ss_cold, ff_hot). sqlaw, now driven through twisq_input and the shifter from a 1 kOhm source, reads 0.80, 1.29 and 0.66 % with full scale 80.5, 99.6 and 62.6 mV (k_DC = 7/9 included).
+     - Held. The shifter's output common mode sits within 0.16, 1.03 and 0.31 mV of VCMY after start-up (startup, tt, ss_cold, ff_hot), and 0.25 mV at ff, 85 C and 1.62 V once its common-mode pair's body went to VDD (it read 5.77 mV there before, the shifter start-up note). sqlaw, driven through twisq_input and the shifter from a 1 kOhm source, reads 0.80, 1.20 and 0.66 % with full scale 80.5, 99.9 and 62.6 mV (k_DC = 7/9 included). At ss and -20 C with the resistors typical or low the low y leg reached VSS (sqlaw 5.8 and 11.4 %) until the VCMY clamp was raised to about 60 mV (the VCMY clamp note). sqlaw there now reads 1.22 and 1.20 %.
    * - R18
      - With the shifter's bandwidth f_s and the crossover f_c, the mid-band y gain falls by
        f_c / f_s, 17 to 24 % between them for f_s = 30 kHz.
      - breaks y flatness
      - R_b of about 6 MOhm puts f_c near 200 Hz. Each y leg's divider is matched to 7/9 on its own,
        because the squarer loads YN with about 46 pF and YP with about 0.45 pF.
-     - Held. yflat, worst deviation from the 1 MHz gain over 100 Hz to 1 MHz: 0.17, 0.59 and 0.73 % (row y_flatness, at most 1.5 %). Shifter loops: 81, 87 and 75 degrees differential, 85, 86 and 83 common mode (loops).
+     - Held. yflat, worst deviation from the 1 MHz gain over 100 Hz to 1 MHz: 0.30, 0.38 and 1.17 % (row y_flatness, at most 1.5 %), with the YP leg halved to 50 pF and 13.9 pF for the input's load at 1 MHz. Shifter loops: 81, 86 and 75 degrees differential, 83, 84 and 82 common mode (loops).
    * - R19
      - With y flat at 0.778, 100 mV DC reads about 135 at tt and 171 at ss_cold, so the clamp hides
        a comparison of DC with the sine at full scale.
      - risk to dc_full_scale
      - The ramp is re-centred with 70.7 mV DC (the sine's mean square) as the measure, and the
        ramp current now follows R and C of its own (below), so the corners stay together.
-     - 70.7 mV DC reads 71 at tt, so 100 mV DC would read about 142, and channel_dc reads 127 at tt, ss_cold and ff_hot. The 1 MHz sine of the same mean square reads 61 to 66 at tt (channel_ms): mean_square_match reads 7.0 % against its 3 % at tt (0.0 and 1.4 % at ss_cold and ff_hot, where the sine's phase spread is wider), which stays open (the x path's lag at 1 MHz and the source's loading of the y capacitors).
+     - 70.7 mV DC reads 73 at tt, so 100 mV DC would read about 146, and channel_dc reads 127 at tt, ss_cold and ff_hot (124 at ss, -20 C with resistors and capacitors low). The 1 MHz sine of the same mean square reads 64 to 67 at tt (channel_ms): mean_square_match reads 8.2, 4.3 and 8.0 % against its 3 %, which stays open after three recorded attempts (the mean-square match note: the FVF loops' response at 1 MHz, the source into the input's load, an odd part of the transfer).
    * - R20
      - Replica and VCMX diodes at the squarer's 27 um unit width carry about 41 uA each and push
        the power to about 0.96 mW.
      - breaks analog_power
      - The narrowest width within 3 mV of the 27 um unit's gate voltage at every corner (W = 7 um).
-     - Held. x_bias_error 1.18, 2.05 and 0.30 mV (ramp_op), power 0.64 mW at tt (power).
+     - Held. x_bias_error 1.18, 2.05 and 0.30 mV (ramp_op), power 0.68 mW at tt (power).
 
 Review of the ramp reference
 ----------------------------
@@ -238,13 +238,13 @@ ngspice and the loop by hand. The cases:
      - risk to model agreement
      - R_N holds N near its level while the clock stands still, so the start is short. The row
        ramp_ref_settling holds the 2 % settling time to 5.5 us.
-     - ramp_ref: 3.25, 2.0 and 4.75 us (tt, ss_cold, ff_hot) with 7.7, 2.3 and 6.1 % overshoot. The model comparison of the next step should skip the first frame.
+     - ramp_ref: 3.5, 2.25 and 5.25 us (tt, ss_cold, ff_hot) with R_N at 20 % of the current (3.25, 2.0 and 4.75 us at 30 %). The model comparison of the next step should skip the first frame.
    * - S3
      - R_N's share of the current (about 30 %) follows R but not C, so the corners do not cancel
        completely: with tt at 127 for 100 mV DC, ff_hot would read about 120.
      - risk to dc_full_scale
      - The ramp is set so that 100 mV DC would read about 142 at tt, 12 % over the clamp.
-     - channel_dc reads 127 at ff_hot, and 123 at ff, -20 C and 1.98 V (crossings). The sine reads 62 to 65 (tt), 65 to 67 (ss_cold) and 53 to 69 (ff_hot) on the channel bench.
+     - With 30 %, 100 mV DC read 116 at ss, -20 C with resistors and capacitors low. R_N now takes 20 % and C_S was re-centred, so that case reads 124 (channel_dc, the ramp reference note), and channel_dc reads 127 at the three corners. The sine reads 63 to 66 (tt), 63 to 66 (ss_cold) and 56 to 70 (ff_hot) on the channel bench.
    * - S4
      - The error amplifier's mirror (W = 2, L = 4) adds about 10 mV sigma at its input, since its
        gm is about 3.6 times the degenerated pair's, which is 2.6 % sigma of the ramp current.
@@ -256,10 +256,10 @@ ngspice and the loop by hand. The cases:
      - One ramp unit has about 1 % sigma, so the narrow-to-wide ratio has about 0.9 % sigma, 2.7 %
        of the 4 % allowance at 3 sigma.
      - risk to range_ratio
-     - None needed. The ratio of the wide to the narrow ramp current has 0.78 % sigma.
-     - ramp_ratio with 30 mismatch samples at tt (ramp_ratio_mismatch, schematic): 3.917 to 4.105
-       at 3 sigma about a mean of 4.011, seeds 3.946 to 4.068. Nominal 4.002, 4.000 and 3.986 at
-       tt, ss_cold and ff_hot.
+     - None needed. The ratio of the wide to the narrow ramp current has about 0.9 % sigma.
+     - ramp_ratio with 30 mismatch samples at tt (ramp_ratio_mismatch, schematic): 3.888 to 4.111
+       at 3 sigma in the clean-clone CI run (3.917 to 4.105 in an earlier run with R_N at 30 %).
+       Nominal 4.002, 4.000 and 3.986 at tt, ss_cold and ff_hot.
    * - S6
      - The error amplifier's tail has about 0.15 V at ss_cold and 1.62 V.
      - minor

@@ -9,7 +9,7 @@ into a code. The ramp current comes from a square-law replica held at a set over
 by a switched-capacitor reference, so the conversion gain tracks the squarer's transconductance and
 the code depends on ratios of like resistors and capacitors.
 
-A 100 mV differential DC input reads full scale (127, clamped from about 142 at tt), and a 100 mV
+A 100 mV differential DC input reads full scale (127, clamped from about 146 at tt), and a 100 mV
 peak sine at 1 MHz reads about 62 on the wide range at the typical corner. The narrow range has four
 times the conversion gain.
 
@@ -110,8 +110,8 @@ replica sets every current of the block, and takes the conversion clock (CLK) fo
 
 ## Results
 
-The figures below come from `signoff sim signoff/twisq.toml` runs of this design (the same benches
-and rows that `signoff run` judges), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
+The figures below come from the `signoff run` of a clean-clone CI run of this design (bandwidth at tt
+and ff_hot, which CI does not run, from `signoff sim` runs of the same benches), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The squarer core is
 drawn, and every bench that holds it simulates its extracted netlist, with the other blocks on their
 schematics with junction areas and estimated wire loads (signoff prints "met on the schematic" for
@@ -119,20 +119,20 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| square-law error, % FS | sqlaw | <= 3 | 0.80 | 1.29 | 0.66 | met, extracted core |
-| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.89 ... +2.91 | | | met, extracted core |
-| bandwidth from y, MHz | bw | >= 5 at ss_cold | 9.1 | 13.4 | 6.5 | met, extracted core |
-| FVF phase margin, worst of six, deg | fvf | >= 50 | 58.0 | 61.2 | 54.5 | met, extracted core |
-| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 62 (62 ... 65) | 67 (65 ... 67) | 53 (53 ... 69) | met |
-| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 3.99 | 3.99 | 4.00 | met |
-| analog power, mW | power | <= 0.8 at tt | 0.64 | | | met |
+| square-law error, % FS | sqlaw | <= 3 | 0.80 | 1.20 | 0.66 | met, extracted core |
+| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.86 ... +2.86 | | | met, extracted core |
+| bandwidth from y, MHz | bw | >= 5 at ss_cold | 11.4 | 31.1 | 6.9 | met, extracted core |
+| FVF phase margin, worst of six, deg | fvf | >= 50 | 61.1 | 62.3 | 58.0 | met, extracted core |
+| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 63 (63 ... 66) | 63 (63 ... 66) | 56 (56 ... 70) | met |
+| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.02 | 4.01 | 4.02 | met |
+| analog power, mW | power | <= 0.8 at tt | 0.68 | | | met |
 | reference current after start-up, uA | startup | >= 2 | 9.8 | 6.6 | 14.3 | met |
 | replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met |
 | logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met |
 | model agreement, codes | model | <= 2 | | | | open: no model yet |
 | OpenROAD flow: violations and slacks | flow | 0, >= 0 | | | | open: not run yet |
-| feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.53 | 1.12 | 3.41 | missed (stretch, gates nothing), extracted core |
-| comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 223 | 188 | 282 | met |
+| feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.53 | 1.19 | 3.42 | missed (stretch, gates nothing), extracted core |
+| comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 152 | 176 | 142 | met |
 
 ![Squarer DC transfer and residual from the best-fit parabola at three corners](doc/plots/sqlaw_transfer.png)
 
@@ -146,51 +146,43 @@ extracted wiring capacitance. Its planted fault (one quad unit's gate on the wro
 
 ![The drawn squarer core](doc/plots/twisq_squarer_layout.png)
 
-The project adds rows of its own, from the design reviews. The three mismatch rows of the channel
-(comparator, sine, idle) and the output offset come from the `signoff run` of a clean-clone CI run
-of this design; the output offset's sigma there is 0.97 % of FS, so its margin is thin.
+The project adds rows of its own, from the design reviews, with figures from the same CI run. The
+output offset's sigma there is 0.95 % of FS, so its margin is thin.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | code for 100 mV differential DC | channel_dc | >= 120 | 127 | 127 | 127 | met |
-| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 7.0 | 0.0 | 1.4 | open at tt |
-| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.17 | 0.59 | 0.73 | met |
+| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 8.2 | 4.3 | 8.0 | open |
+| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.30 | 0.38 | 1.17 | met |
 | VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met |
-| ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.25 | 2.0 | 4.75 | met |
-| ramp current ratio, wide over narrow, mean +- 3 sigma of 30 seeds | ramp_ratio | 3.84 ... 4.16 | 3.917 ... 4.105 (nominal 4.002) | 4.000 (nominal) | 3.986 (nominal) | met |
-| VC driver loop phase margin, worst, deg | loops | >= 45 | 59.0 | 54.1 | 63.8 | met |
+| ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.5 | 2.25 | 5.25 | met |
+| ramp current ratio, wide over narrow, mean +- 3 sigma of 30 seeds | ramp_ratio | 3.84 ... 4.16 | 3.888 ... 4.111 | | | met |
+| VC driver loop phase margin, worst, deg | loops | >= 45 | 59.1 | 54.3 | 63.8 | met |
 | overdrive replica peak loop gain | loops | <= 0.6 | 0.48 | 0.46 | 0.48 | met |
-| level shifter phase margin, differential / common mode, deg | loops | >= 45 | 81 / 85 | 87 / 86 | 75 / 83 | met |
-| level shifter common mode after start-up, mV from VCMY | startup | +-5 | -0.17 | 0.09 | -0.35 | met |
-| comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 581 | 197 | 957 | met |
-| comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -21.2 ... +23.6 | | | open (first cut's comparator, unchanged) |
-| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 20.5 ... 105.0 (seeds 32 to 91) | | | open |
-| idle code, worst of 30 seeds | channel_zero | <= 6 | 28 (11 of 30 seeds above 6) | | | open |
+| level shifter phase margin, differential / common mode, deg | loops | >= 45 | 81 / 83 | 86 / 84 | 75 / 82 | met |
+| level shifter common mode after start-up, mV from VCMY | startup | +-5 | -0.16 | -1.03 | -0.31 | met |
+| comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 228 | 176 | 282 | met |
+| comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -1.16 ... +0.91 | | | met |
+| comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.8 | 5.6 | 2.6 | met |
+| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 54.1 ... 75.1 (seeds 59 to 71) | | | met |
+| idle code, worst of 30 seeds | channel_zero | <= 6 | 4 | | | met |
 
-Other figures, each from the same `signoff sim` runs: the x-path residual at 1 MHz is 7.5 % of FS
-at tt, 15.5 % at ss_cold and 28.0 % at ff_hot at the squarer output (xpath), and the x-input response
-falls 3 dB at 2.2, 1.4 and 1.3 MHz (bw). On the narrow range a 50 mV-peak sine at 1 MHz reads 62 to 69
-over four frames at tt, 64 to 71 at ss_cold and 48 to 66 at ff_hot (channel_narrow). The comparator's
-decision delay moves by 6.3 ns (tt), 7.1 ns (ss_cold) and 14.4 ns (ff_hot) between the two levels of
-the wide range (range).
+Other figures: the x-input response falls 3 dB at 2.9, 1.7 and 1.5 MHz (bw, `signoff sim` runs of
+this revision). The xpath and channel_narrow benches, which have no rows, were not run again on
+this revision.
 
 ## What is open
 
 Everything still open is a row of `signoff/pending`, which CI prints. In short:
 
-- At ss and -20 C with the resistors typical or low (two of the crossings, `doc/crossings.md`),
-  VCMY falls to about 35 mV and the level shifter's low output reaches VSS at full scale, so the
-  square law reads 5.8 and 11.4 % and 100 mV DC reads 113 and 91. At ff, 85 C and 1.62 V the
-  shifter's common mode settles 5.8 mV from VCMY against 5 mV. None of these is mended yet.
-- A 1 MHz sine reads 7 to 8 % below the DC level of the same mean square at tt (channel_ms,
-  mean_square_match), because the x path lags about 20 degrees at 1 MHz and the source loads the
-  y capacitors.
-- The comparator's mismatch offset is still the first cut's 7.5 mV sigma (comparator_offset), so
-  the idle code and the sine's code under mismatch miss their rows. Two designs that cut the offset
-  below 1 mV were tried and left out, and the third attempt has not landed (comparator offset note).
-  Its decision delay moves by 14 ns between the two levels of the wide range at ff_hot.
-- `doc/crossings.md` was made before the ramp's last re-centring (C_S 3.5 % smaller). Only the
-  case that moved a row (100 mV DC at ff, -20 C, 1.98 V: 119 before, 123 after) was run again.
+- A 1 MHz sine reads 8 % below the DC level of the same mean square at tt (channel_ms,
+  mean_square_match), after three recorded attempts. Most of the loss is the FVF loops' own
+  response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin (the
+  mean-square match note).
+- `doc/crossings.md` was made before this revision's last changes (the VCMY clamp, the shifter's
+  common-mode pair, R_N's share in the ramp reference, R_Z and the comparator). The cases it
+  failed were mended and re-run bench by bench (the notes on the VCMY clamp, the shifter's
+  start-up, the ramp reference and the FVF margin), but `make crossings` has not been run again.
 - The Python model, the OpenROAD flow of the logic and the datasheet are not built yet.
 
 ## Use
