@@ -1,8 +1,8 @@
 # Comparator offset under mismatch
 
-The comparator's trip offset is far above the squarer's own (about 2 mV at the comparator
-input on the wide range). comparator_dc with 30 mismatch samples at tt (twisq_bias, signed trip
-error at INP-INN = 30 mV) gave a sigma of 7.46 mV, from -14.2 to +19.4 mV, with a nominal error
+The first cut's comparator (two pfet_01v8_lvt pairs) had a trip offset far above the squarer's own
+(about 2 mV at the comparator input on the wide range). comparator_dc with 30 mismatch samples at
+tt (twisq_bias, signed trip error at INP-INN = 30 mV) gave a sigma of 7.46 mV, from -14.2 to +19.4 mV, with a nominal error
 of -0.02 mV.
 
 ## Cause
