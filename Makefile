@@ -51,5 +51,5 @@ signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges (outside CI)
-crossings: rtl
+crossings: rtl layout
 	python3 crossings/run.py

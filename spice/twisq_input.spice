@@ -7,11 +7,11 @@
 * to k_DC = 7/9 of the level shifter, so y has no in-band common mode.
 
 * YP: MIM only, so k holds over the corners
-* 50 pF and 13.9 pF load INP with only about 11 pF at 1 MHz, because the 500 Ohm source leg
-* pays for that load in the sine's mean square. The YP gates then take a larger share, so k
-* moves by about 0.3 % more at ff_hot.
-XCCP YP INP sky130_fd_pr__cap_mim_m3_1 w=158.35 l=158.35
-XCXP YP VSS sky130_fd_pr__cap_mim_m3_1 w=83.3 l=83.3
+* 100 pF and 28.4 pF keep this leg's crossover near 200 Hz, well below the shifter's bandwidth,
+* and keep YP stiff at the FVF loops' crossover: X drives YP through the M5 gates, and with half
+* this leg (50 pF, 13.9 pF) DFVF1 read 48.2 deg at ff, -20 C, 1.98 V (the FVF margin note).
+XCCP YP INP sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+XCXP YP VSS sky130_fd_pr__cap_mim_m3_1 w=119 l=119
 
 * YN: 200 pF, so the gate share of the total is about 18 %
 * MIM moves by 11 % at ss_cold and ff_hot, the gate load by a few percent, so a smaller C_c
@@ -20,7 +20,7 @@ XCCN YN INN sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 XCXN YN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * bias resistors to the shifter outputs, about 6 MOhm
-* The crossovers sit near 100 and 400 Hz, well below the shifter's bandwidth, so y stays flat there.
+* The crossovers sit near 100 and 200 Hz, well below the shifter's bandwidth, so y stays flat there.
 XRBP YP DCP VSS sky130_fd_pr__res_high_po_0p35 l=5400
 XRBN YN DCN VSS sky130_fd_pr__res_high_po_0p35 l=5400
 .ends twisq_input

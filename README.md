@@ -171,6 +171,16 @@ Other figures: the x-input response falls 3 dB at 2.9, 1.7 and 1.5 MHz (bw, `sig
 this revision). The xpath and channel_narrow benches, which have no rows, were not run again on
 this revision.
 
+Crossings (`make crossings`, doc/crossings.md, generated): each block's shortest bench at ss and
+ff with 1.62 V or 1.98 V and -20 C or 85 C, and with the resistors and capacitors low at ss and
+high at ff, extracted core, no mismatch. Every row is met at all six crossings. The thinnest
+margins are the FVF loops, 51.3 degrees at ss, -20 C, 1.62 V with R and C low and 51.8 at ff,
+-20 C, 1.98 V, and the ramp reference's settling, 5.5 us against 5.5 at ff, 85 C, 1.98 V with R
+and C high. The sine reads 56 (ff, -20 C, 1.98 V) to 73 (ss, 85 C, 1.62 V) in its worst frame,
+and 100 mV DC reads 127 at every crossing. The first run of this revision read 48.2 degrees in
+one FVF loop at ff, -20 C, 1.98 V, and the YP coupling leg was restored to 100 pF for it (the FVF
+margin note); the report is the run after that change.
+
 ## What is open
 
 Everything still open is a row of `signoff/pending`, which CI prints. In short:
@@ -179,10 +189,6 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   mean_square_match), after three recorded attempts. Most of the loss is the FVF loops' own
   response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin (the
   mean-square match note).
-- `doc/crossings.md` was made before this revision's last changes (the VCMY clamp, the shifter's
-  common-mode pair, R_N's share in the ramp reference, R_Z and the comparator). The cases it
-  failed were mended and re-run bench by bench (the notes on the VCMY clamp, the shifter's
-  start-up, the ramp reference and the FVF margin), but `make crossings` has not been run again.
 - The Python model, the OpenROAD flow of the logic and the datasheet are not built yet.
 
 ## Use

@@ -18,92 +18,95 @@ printed is kept, failed runs too. The blocks and their benches:
 ## ss_cold_rc_typ
 
 ```
-sqlaw ss_cold_rc_typ: error_pct=5.7824, fs_mv=82.079
-bw ss_cold_rc_typ: fy=1.3091e+07, f3db_mhz=13.091, peak_y_db=1.2988, fx=1.4868e+06, f3db_x_mhz=1.4868, peak_x_db=11.993
-fvf ss_cold_rc_typ: dfvf1_neg_dc_gain=364.55, dfvf1_neg_pm_deg=62.305, dfvf1_neg_fu_mhz=2.2937, dfvf2_neg_dc_gain=433.02, dfvf2_neg_pm_deg=54.918, dfvf2_neg_fu_mhz=6.423, dfvf1_zero_dc_gain=440, dfvf1_zero_pm_deg=59.947, dfvf1_zero_fu_mhz=4.6439, dfvf2_zero_dc_gain=439.99, dfvf2_zero_pm_deg=56.446, dfvf2_zero_fu_mhz=4.6932, dfvf1_pos_dc_gain=221.05, dfvf1_pos_pm_deg=81.406, dfvf1_pos_fu_mhz=3.6797, dfvf2_pos_dc_gain=421.96, dfvf2_pos_pm_deg=61.536, dfvf2_pos_fu_mhz=3.1114, pm_deg=54.918
-channel ss_cold_rc_typ: code=59, code_min=59, code_max=64
-range ss_cold_rc_typ: tstart=8.7503e-06, ttrip=9.491e-06..1.0981e-05, resid=0.00014665..0.00059636, resid0=0.00014571..0.00058369, va=0.0037143..0.049845, tcross=9.3448e-06..1.0802e-05, r1=0.0031448..0.012592, r2=0.021159..0.084613, gain_wide_code_per_mv=1.3396, gain_narrow_code_per_mv=5.3429, gain_ratio=3.9885, slope_wide_v_per_us=0.024007, slope_narrow_v_per_us=0.0060046, reset_residual_wide_mv=0.59636, reset_residual_narrow_mv=0.14707, reset_settle_err_wide_mv=0.012679, reset_settle_err_narrow_mv=0.0013645, trip_wide_low_clocks=23.7, delay_wide_ns=145.82, delay_wide_high_ns=153.03, delay_narrow_ns=175.52, delay_narrow_high_ns=179.49
-startup ss_cold_rc_typ: iref_fast=7.4614e-06, iref_slow=7.4615e-06, irep_fast=1.3144e-05, irep_slow=1.3144e-05, iref_ua=7.4614, irep_ua=13.144, shift_fast=-0.00038058, shift_slow=-0.00013823, shift_cm_err_mv=-0.38058
-ramp_op ss_cold_rc_typ: istart_t=4.0869e-07, iend_t=4.0868e-07, zx1k=30316, zx1meg=21153, irep_ua=12.836, ka_uav2=75.199, irep_ratio=4.2675, vref_v=0.44568, vcmx_v=0.76697, vcmx_err_mv=2.0504, vna_v=0.36384, vnb_v=0.96697, iwide_na=408.69, unit_na=102.17, ramp_err_pct=0.0019575, idd_ua=37.691, zcmx_1khz_kohm=30.316, zcmx_1mhz_kohm=21.153
-ramp_ref ss_cold_rc_typ: ifinal=4.091e-07, iw=1.3432e-07..4.4518e-07, settle_us=2.5, overshoot_pct=8.8179, unit_na=102.28
-loops ss_cold_rc_typ: vc_dc_gain=0.39743..103.66, fu=53076..1.9431e+07, phu=-123.93..-93.995, vc_pm_deg=56.067..73.052, vc_fu_mhz=11.121..19.431, vc_peak_gain=0.39743, replica_dc_gain=-0.46296, replica_peak_gain=0.46296, shift_dm_dc_gain=313.84, shift_dm_pm_deg=86.004, shift_dm_fu_mhz=0.054366, shift_cm_dc_gain=766.04, shift_cm_pm_deg=85.35, shift_cm_fu_mhz=0.053076
-yflat ss_cold_rc_typ: k_dc=0.77512, k_1mhz=0.77611, flat_err_pct=0.21926, dc_err_pct=-0.12704
-channel_dc ss_cold_rc_typ: code=113, code_min=113, code_max=113
-bias_op ss_cold_rc_typ: iref_ua=7.4453, ivbn_ua=8.3547, bias_idd_ua=112.11, vc_v=0.57032, vcmy_v=0.035926, zvc=317.42, vc_z5mhz_ohm=317.42, vcmax=0.58985, vcmin=0.53478, vc_max_v=0.58985, vc_min_v=0.53478
-comparator_dc ss_cold_rc_typ: vtrip=0.55982..0.65976, trip_err_mv=-0.1822, trip_err_max_mv=0.2416, trip_slope=0.99939, sat_margin_b_mv=507.2, tail_margin_mv=196.95, sat_margin_a_low_mv=284.82, sat_margin_a_035_mv=313.42, idd_ua=13.922
-row square_law_error, missed on the schematic: 5.7824 % (at most 3) at ss_cold_rc_typ
-row bandwidth, met on the schematic: 13.0907 MHz (at least 5) at ss_cold_rc_typ
-row fvf_phase_margin, met on the schematic: 54.9176 deg (at least 50) at ss_cold_rc_typ
-row channel_code_typical, met on the schematic: 59 (at least 40, at most 90) at ss_cold_rc_typ
-row channel_code, met on the schematic: 59 (at least 40, at most 90) at ss_cold_rc_typ
-row range_ratio, met on the schematic: 3.98848 (at least 3.84, at most 4.16) at ss_cold_rc_typ
-row bias_startup, met on the schematic: 7.46141 uA (at least 2) at ss_cold_rc_typ
-row replica_startup, met on the schematic: 13.1439 uA (at least 0.2) at ss_cold_rc_typ
+sqlaw ss_cold_rc_typ: error_pct=1.2151, fs_mv=88.341
+bw ss_cold_rc_typ: fy=1.6517e+07, f3db_mhz=16.517, peak_y_db=0.48672, fx=1.7561e+06, f3db_x_mhz=1.7561, peak_x_db=14.507
+fvf ss_cold_rc_typ: dfvf1_neg_dc_gain=365.16, dfvf1_neg_pm_deg=65.162, dfvf1_neg_fu_mhz=2.3242, dfvf2_neg_dc_gain=413.65, dfvf2_neg_pm_deg=58.048, dfvf2_neg_fu_mhz=6.9393, dfvf1_zero_dc_gain=434.12, dfvf1_zero_pm_deg=63.538, dfvf1_zero_fu_mhz=4.9833, dfvf2_zero_dc_gain=434.11, dfvf2_zero_pm_deg=59.722, dfvf2_zero_fu_mhz=5.0514, dfvf1_pos_dc_gain=91.026, dfvf1_pos_pm_deg=91.466, dfvf1_pos_fu_mhz=1.5265, dfvf2_pos_dc_gain=423.76, dfvf2_pos_pm_deg=65.698, dfvf2_pos_fu_mhz=3.2542, pm_deg=58.048
+channel ss_cold_rc_typ: code=63, code_min=63, code_max=66
+range ss_cold_rc_typ: tstart=8.7503e-06..8.7503e-06, ttrip=9.4937e-06..1.1132e-05, resid=0.00013971..0.00057926, resid0=0.0001318..0.00053049, va=0.0037416..0.049977, tcross=9.4013e-06..1.1008e-05, fpt=0.57219..0.59532, fnt=0.54531..0.56844, vrt=0.53745..0.54055, vsc=0.54368..0.58758, vsm=0.54357..0.58753, vst=0.54357..0.58753, tstat=9.4053e-06..1.1019e-05, r1=0.0029114..0.011613, r2=0.019232..0.077121, gain_wide_code_per_mv=1.4727, gain_narrow_code_per_mv=5.8994, gain_ratio=4.006, slope_wide_v_per_us=0.021836, slope_narrow_v_per_us=0.0054403, reset_residual_wide_mv=0.57926, reset_residual_narrow_mv=0.13971, reset_settle_err_wide_mv=0.048765, reset_settle_err_narrow_mv=0.0079058, trip_wide_low_clocks=23.788, delay_wide_ns=90.364, delay_wide_high_ns=97.74, delay_narrow_ns=117.89, delay_narrow_high_ns=123.92, static_trip_err_wide_uv=50.4 and 10 more
+startup ss_cold_rc_typ: iref_fast=7.4612e-06, iref_slow=7.4615e-06, irep_fast=1.3146e-05, irep_slow=1.3145e-05, iref_ua=7.4612, irep_ua=13.145, shift_fast=-0.00029015, shift_slow=-0.00010451, shift_cm_err_mv=-0.29015
+ramp_op ss_cold_rc_typ: istart_t=3.8553e-07, iend_t=3.8552e-07, zx1k=30316, zx1meg=21153, irep_ua=12.836, ka_uav2=75.199, irep_ratio=4.2675, vref_v=0.44568, vcmx_v=0.76697, vcmx_err_mv=2.0504, vna_v=0.36384, vnb_v=0.96697, iwide_na=385.53, unit_na=96.382, ramp_err_pct=0.0020751, idd_ua=36.69, zcmx_1khz_kohm=30.316, zcmx_1mhz_kohm=21.153
+ramp_ref ss_cold_rc_typ: ifinal=3.8558e-07, iw=7.4623e-08..4.5036e-07, settle_us=3.5, overshoot_pct=16.801, unit_na=96.394
+loops ss_cold_rc_typ: vc_dc_gain=0.39728..103.6, fu=72028..1.9437e+07, phu=-123.83..-95.258, vc_pm_deg=56.165..73.095, vc_fu_mhz=11.113..19.437, vc_peak_gain=0.39728, replica_dc_gain=-0.46296, replica_peak_gain=0.46328, shift_dm_dc_gain=1024, shift_dm_pm_deg=84.743, shift_dm_fu_mhz=0.072028, shift_cm_dc_gain=3105.1, shift_cm_pm_deg=82.519, shift_cm_fu_mhz=0.085277
+yflat ss_cold_rc_typ: k_dc=0.77687, k_1mhz=0.77596, flat_err_pct=0.11868, dc_err_pct=0.11738
+channel_dc ss_cold_rc_typ: code=127, code_min=127, code_max=127
+bias_op ss_cold_rc_typ: iref_ua=7.4453, ivbn_ua=8.3547, bias_idd_ua=111.8, vc_v=0.57032, vcmy_v=0.061163, zvc=317.42, vc_z5mhz_ohm=317.42, vcmax=0.58985, vcmin=0.53478, vc_max_v=0.58985, vc_min_v=0.53478
+comparator_dc ss_cold_rc_typ: vtrip=0.55975..0.65736, trip_err_mv=-0.075, trip_err_max_mv=2.635, trip_slope=0.9737, sat_margin_b_mv=328.56, tail_margin_mv=94.657, tail_margin_035_mv=119.08, sat_margin_a_high_mv=222.81, idd_ua=30.48
+row square_law_error, met on the schematic: 1.2151 % (at most 3) at ss_cold_rc_typ
+row bandwidth, met on the schematic: 16.5167 MHz (at least 5) at ss_cold_rc_typ
+row fvf_phase_margin, met on the schematic: 58.0478 deg (at least 50) at ss_cold_rc_typ
+row channel_code_typical, met on the schematic: 63 (at least 40, at most 90) at ss_cold_rc_typ
+row channel_code, met on the schematic: 63 (at least 40, at most 90) at ss_cold_rc_typ
+row range_ratio, met on the schematic: 4.00599 (at least 3.84, at most 4.16) at ss_cold_rc_typ
+row bias_startup, met on the schematic: 7.46123 uA (at least 2) at ss_cold_rc_typ
+row replica_startup, met on the schematic: 13.1449 uA (at least 0.2) at ss_cold_rc_typ
+row comparator_delay_shift, met on the schematic: 5.87 ns (at most 10.4) at ss_cold_rc_typ
 row x_bias_error, met on the schematic: 2.05042 mV (at least -3, at most 3) at ss_cold_rc_typ
-row ramp_ref_settling, met on the schematic: 2.5 us (at most 5.5) at ss_cold_rc_typ
-row vc_loop_phase_margin, met on the schematic: 56.0673 deg (at least 45) at ss_cold_rc_typ; 2 values from 56.067 to 73.052
-row replica_loop_gain, met on the schematic: 0.462955 (at most 0.6) at ss_cold_rc_typ
-row shift_dm_phase_margin, met on the schematic: 86.0045 deg (at least 45) at ss_cold_rc_typ
-row shift_cm_phase_margin, met on the schematic: 85.3499 deg (at least 45) at ss_cold_rc_typ
-row y_flatness, met on the schematic: 0.2192607 % (at most 1.5) at ss_cold_rc_typ
-row shift_startup, met on the schematic: -0.380579 mV (at least -5, at most 5) at ss_cold_rc_typ
-row dc_full_scale, missed on the schematic: 113 (at least 120) at ss_cold_rc_typ
+row ramp_ref_settling, met on the schematic: 3.5 us (at most 5.5) at ss_cold_rc_typ
+row vc_loop_phase_margin, met on the schematic: 56.1652 deg (at least 45) at ss_cold_rc_typ; 2 values from 56.165 to 73.095
+row replica_loop_gain, met on the schematic: 0.463277 (at most 0.6) at ss_cold_rc_typ
+row shift_dm_phase_margin, met on the schematic: 84.7425 deg (at least 45) at ss_cold_rc_typ
+row shift_cm_phase_margin, met on the schematic: 82.5191 deg (at least 45) at ss_cold_rc_typ
+row y_flatness, met on the schematic: 0.1186763 % (at most 1.5) at ss_cold_rc_typ
+row shift_startup, met on the schematic: -0.29015 mV (at least -5, at most 5) at ss_cold_rc_typ
+row dc_full_scale, met on the schematic: 127 (at least 120) at ss_cold_rc_typ
 Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ss_cold_rc_typ/spec
 
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 5.7824 | % | ss_cold_rc_typ | 5.7824 | 5.7824 | missed on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 13.091 | MHz | ss_cold_rc_typ | 13.091 | 13.091 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 54.918 | deg | ss_cold_rc_typ | 54.918 | 54.918 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 59 |  | ss_cold_rc_typ | 59 | 59 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 59 |  | ss_cold_rc_typ | 59 | 59 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 3.9885 |  | ss_cold_rc_typ | 3.9885 | 3.9885 | met on the schematic |
-| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 7.4614 | uA | ss_cold_rc_typ | 7.4614 | 7.4614 | met on the schematic |
-| Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 13.144 | uA | ss_cold_rc_typ | 13.144 | 13.144 | met on the schematic |
+| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 1.2151 | % | ss_cold_rc_typ | 1.2151 | 1.2151 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 16.517 | MHz | ss_cold_rc_typ | 16.517 | 16.517 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 58.048 | deg | ss_cold_rc_typ | 58.048 | 58.048 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 63 |  | ss_cold_rc_typ | 63 | 63 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 63 |  | ss_cold_rc_typ | 63 | 63 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.006 |  | ss_cold_rc_typ | 4.006 | 4.006 | met on the schematic |
+| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 7.4612 | uA | ss_cold_rc_typ | 7.4612 | 7.4612 | met on the schematic |
+| Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 13.145 | uA | ss_cold_rc_typ | 13.145 | 13.145 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 5.87 | ns | ss_cold_rc_typ | 5.87 | 5.87 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 2.0504 | mV | ss_cold_rc_typ | 2.0504 | 2.0504 | met on the schematic |
-| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 2.5 | us | ss_cold_rc_typ | 2.5 | 2.5 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 56.067 | deg | ss_cold_rc_typ | 56.067 | 73.052 | met on the schematic |
-| Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.46296 |  | ss_cold_rc_typ | 0.46296 | 0.46296 | met on the schematic |
-| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 86.004 | deg | ss_cold_rc_typ | 86.004 | 86.004 | met on the schematic |
-| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 85.35 | deg | ss_cold_rc_typ | 85.35 | 85.35 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.21926 | % | ss_cold_rc_typ | 0.21926 | 0.21926 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.38058 | mV | ss_cold_rc_typ | -0.38058 | -0.38058 | met on the schematic |
-| Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 113 |  | ss_cold_rc_typ | 113 | 113 | missed on the schematic |
+| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 3.5 | us | ss_cold_rc_typ | 3.5 | 3.5 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 56.165 | deg | ss_cold_rc_typ | 56.165 | 73.095 | met on the schematic |
+| Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.46328 |  | ss_cold_rc_typ | 0.46328 | 0.46328 | met on the schematic |
+| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 84.743 | deg | ss_cold_rc_typ | 84.743 | 84.743 | met on the schematic |
+| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 82.519 | deg | ss_cold_rc_typ | 82.519 | 82.519 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.11868 | % | ss_cold_rc_typ | 0.11868 | 0.11868 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.29015 | mV | ss_cold_rc_typ | -0.29015 | -0.29015 | met on the schematic |
+| Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ss_cold_rc_typ | 127 | 127 | met on the schematic |
 
 ## ff_hot_low_vdd
 
 ```
-sqlaw ff_hot_low_vdd: error_pct=0.584, fs_mv=71.004
-bw ff_hot_low_vdd: fy=6.1433e+06, f3db_mhz=6.1433, peak_y_db=1.9151, fx=1.5087e+06, f3db_x_mhz=1.5087, peak_x_db=7.3506
-fvf ff_hot_low_vdd: dfvf1_neg_dc_gain=267.59, dfvf1_neg_pm_deg=65.838, dfvf1_neg_fu_mhz=1.2359, dfvf2_neg_dc_gain=408.55, dfvf2_neg_pm_deg=61.65, dfvf2_neg_fu_mhz=3.1825, dfvf1_zero_dc_gain=375.26, dfvf1_zero_pm_deg=65.844, dfvf1_zero_fu_mhz=2.2875, dfvf2_zero_dc_gain=375.25, dfvf2_zero_pm_deg=64.352, dfvf2_zero_fu_mhz=2.2965, dfvf1_pos_dc_gain=470.26, dfvf1_pos_pm_deg=64.798, dfvf1_pos_fu_mhz=3.911, dfvf2_pos_dc_gain=345.2, dfvf2_pos_pm_deg=67.67, dfvf2_pos_fu_mhz=1.5737, pm_deg=61.65
-channel ff_hot_low_vdd: code=57, code_min=57, code_max=66
-range ff_hot_low_vdd: tstart=8.7503e-06, ttrip=9.7597e-06..1.1886e-05, resid=6.9947e-05..0.00028149, resid0=7.0492e-05..0.00028226, va=0.0037198..0.049861, tcross=9.6208e-06..1.1707e-05, r1=0.0021635..0.0086601, r2=0.014743..0.058955, gain_wide_code_per_mv=1.9008, gain_narrow_code_per_mv=7.6115, gain_ratio=4.0043, slope_wide_v_per_us=0.016765, slope_narrow_v_per_us=0.004193, reset_residual_wide_mv=0.28149, reset_residual_narrow_mv=0.070104, reset_settle_err_wide_mv=-0.0007701, reset_settle_err_narrow_mv=-0.00038736, trip_wide_low_clocks=32.302, delay_wide_ns=138.87, delay_wide_high_ns=130.33, delay_narrow_ns=183.71, delay_narrow_high_ns=178.48
-startup ff_hot_low_vdd: iref_fast=9.8958e-06, iref_slow=9.8958e-06, irep_fast=8.536e-06, irep_slow=8.536e-06, iref_ua=9.8958, irep_ua=8.536, shift_fast=0.005772, shift_slow=-0.0021437, shift_cm_err_mv=5.772
-ramp_op ff_hot_low_vdd: istart_t=2.8537e-07, iend_t=2.8537e-07, zx1k=47565, zx1meg=25133, irep_ua=8.335, ka_uav2=48.85, irep_ratio=4.2656, vref_v=0.44565, vcmx_v=0.6583, vcmx_err_mv=0.30259, vna_v=0.57532, vnb_v=0.85829, iwide_na=285.37, unit_na=71.343, ramp_err_pct=0.0017521, idd_ua=25.034, zcmx_1khz_kohm=47.565, zcmx_1mhz_kohm=25.133
-ramp_ref ff_hot_low_vdd: ifinal=2.8546e-07, iw=8.8325e-08..2.8819e-07, settle_us=3.25, overshoot_pct=0.95635, unit_na=71.365
-loops ff_hot_low_vdd: vc_dc_gain=4.8014..55.37, fu=24335..1.6787e+07, phu=-119.72..-87.661, vc_pm_deg=60.281..92.339, vc_fu_mhz=6.0995..16.787, replica_dc_gain=-0.4786, replica_peak_gain=0.4786, shift_dm_dc_gain=762.39, shift_dm_pm_deg=79.721, shift_dm_fu_mhz=0.075744, shift_cm_dc_gain=1068.4, shift_cm_pm_deg=88.102, shift_cm_fu_mhz=0.024335
-yflat ff_hot_low_vdd: k_dc=0.77639, k_1mhz=0.77917, flat_err_pct=0.34477, dc_err_pct=-0.35616
+sqlaw ff_hot_low_vdd: error_pct=0.5752, fs_mv=71.053
+bw ff_hot_low_vdd: fy=6.8314e+06, f3db_mhz=6.8314, peak_y_db=1.5374, fx=2.019e+06, f3db_x_mhz=2.019, peak_x_db=7.4325
+fvf ff_hot_low_vdd: dfvf1_neg_dc_gain=282.52, dfvf1_neg_pm_deg=67.861, dfvf1_neg_fu_mhz=1.246, dfvf2_neg_dc_gain=414.69, dfvf2_neg_pm_deg=65.286, dfvf2_neg_fu_mhz=3.3295, dfvf1_zero_dc_gain=380.51, dfvf1_zero_pm_deg=69.141, dfvf1_zero_fu_mhz=2.345, dfvf2_zero_dc_gain=380.5, dfvf2_zero_pm_deg=67.623, dfvf2_zero_fu_mhz=2.3547, dfvf1_pos_dc_gain=468.86, dfvf1_pos_pm_deg=68.629, dfvf1_pos_fu_mhz=4.1663, dfvf2_pos_dc_gain=349.47, dfvf2_pos_pm_deg=70.225, dfvf2_pos_fu_mhz=1.5932, pm_deg=65.286
+channel ff_hot_low_vdd: code=70, code_min=62, code_max=70
+range ff_hot_low_vdd: tstart=8.7503e-06, ttrip=9.7806e-06..1.2074e-05, resid=6.8458e-05..0.00027635, resid0=6.2564e-05..0.00026521, va=0.0037418..0.04997, tcross=9.6918e-06..1.1968e-05, fpt=0.50515..0.52828, fnt=0.47827..0.5014, vrt=0.5191..0.52089, vsc=0.52448..0.56898, vsm=0.5246..0.56886, vst=0.5246..0.56886, tstat=9.6918e-06..1.1962e-05, r1=0.0020314..0.0080828, r2=0.013575..0.054374, gain_wide_code_per_mv=2.0663, gain_narrow_code_per_mv=8.3032, gain_ratio=4.0183, slope_wide_v_per_us=0.01543, slope_narrow_v_per_us=0.003848, reset_residual_wide_mv=0.27634, reset_residual_narrow_mv=0.068462, reset_settle_err_wide_mv=0.011134, reset_settle_err_narrow_mv=0.0058971, trip_wide_low_clocks=32.971, delay_wide_ns=85.905, delay_wide_high_ns=76.08, delay_narrow_ns=112.19, delay_narrow_high_ns=106.66, static_trip_err_wide_uv=-42.3 and 10 more
+startup ff_hot_low_vdd: iref_fast=9.8958e-06, iref_slow=9.8958e-06, irep_fast=8.5361e-06, irep_slow=8.536e-06, iref_ua=9.8958, irep_ua=8.536, shift_fast=-0.00024989, shift_slow=-0.00025421, shift_cm_err_mv=-0.25421
+ramp_op ff_hot_low_vdd: istart_t=2.7386e-07, iend_t=2.7386e-07, zx1k=47565, zx1meg=25133, irep_ua=8.335, ka_uav2=48.85, irep_ratio=4.2656, vref_v=0.44565, vcmx_v=0.6583, vcmx_err_mv=0.30259, vna_v=0.57532, vnb_v=0.85829, iwide_na=273.86, unit_na=68.465, ramp_err_pct=0.0018257, idd_ua=24.378, zcmx_1khz_kohm=47.565, zcmx_1mhz_kohm=25.133
+ramp_ref ff_hot_low_vdd: ifinal=2.7387e-07, iw=4.9586e-08..2.8176e-07, settle_us=5, overshoot_pct=2.8821, unit_na=68.467
+loops ff_hot_low_vdd: vc_dc_gain=4.7982..55.375, fu=77171..1.6813e+07, phu=-119.67..-87.637, vc_pm_deg=60.334..92.363, vc_fu_mhz=6.0956..16.813, replica_dc_gain=-0.4786, replica_peak_gain=0.4786, shift_dm_dc_gain=967.71, shift_dm_pm_deg=79.537, shift_dm_fu_mhz=0.077171, shift_cm_dc_gain=3994, shift_cm_pm_deg=84.316, shift_cm_fu_mhz=0.083651
+yflat ff_hot_low_vdd: k_dc=0.77664, k_1mhz=0.77906, flat_err_pct=0.36642, dc_err_pct=-0.31025
 channel_dc ff_hot_low_vdd: code=127, code_min=127, code_max=127
-bias_op ff_hot_low_vdd: iref_ua=9.8606, ivbn_ua=11.156, bias_idd_ua=135.17, vc_v=0.50328, vcmy_v=0.10269, zvc=323.46, vc_z5mhz_ohm=323.45, vcmax=0.51424, vcmin=0.46718, vc_max_v=0.51424, vc_min_v=0.46718
-comparator_dc ff_hot_low_vdd: vtrip=0.56005..0.65975, trip_err_mv=0.0277, trip_err_max_mv=0.2479, trip_slope=0.99698, sat_margin_b_mv=183.72, tail_margin_mv=527.52, sat_margin_a_low_mv=-27.618, sat_margin_a_035_mv=-2.9112, idd_ua=19.382
-row square_law_error, met on the schematic: 0.584 % (at most 3) at ff_hot_low_vdd
-row bandwidth, met on the schematic: 6.14331 MHz (at least 5) at ff_hot_low_vdd
-row fvf_phase_margin, met on the schematic: 61.6496 deg (at least 50) at ff_hot_low_vdd
-row channel_code_typical, met on the schematic: 57 (at least 40, at most 90) at ff_hot_low_vdd
-row channel_code, met on the schematic: 57 (at least 40, at most 90) at ff_hot_low_vdd
-row range_ratio, met on the schematic: 4.00433 (at least 3.84, at most 4.16) at ff_hot_low_vdd
-row bias_startup, met on the schematic: 9.89583 uA (at least 2) at ff_hot_low_vdd
-row replica_startup, met on the schematic: 8.53598 uA (at least 0.2) at ff_hot_low_vdd
+bias_op ff_hot_low_vdd: iref_ua=9.8606, ivbn_ua=11.156, bias_idd_ua=135, vc_v=0.50328, vcmy_v=0.11855, zvc=323.46, vc_z5mhz_ohm=323.45, vcmax=0.51424, vcmin=0.46718, vc_max_v=0.51424, vc_min_v=0.46718
+comparator_dc ff_hot_low_vdd: vtrip=0.55975..0.65892, trip_err_mv=-0.0466, trip_err_max_mv=1.075, trip_slope=0.9893, sat_margin_b_mv=243.41, tail_margin_mv=194.7, tail_margin_035_mv=219.3, sat_margin_a_high_mv=141.34, idd_ua=42.017
+row square_law_error, met on the schematic: 0.5752 % (at most 3) at ff_hot_low_vdd
+row bandwidth, met on the schematic: 6.8314 MHz (at least 5) at ff_hot_low_vdd
+row fvf_phase_margin, met on the schematic: 65.286 deg (at least 50) at ff_hot_low_vdd
+row channel_code_typical, met on the schematic: 70 (at least 40, at most 90) at ff_hot_low_vdd
+row channel_code, met on the schematic: 70 (at least 40, at most 90) at ff_hot_low_vdd
+row range_ratio, met on the schematic: 4.01827 (at least 3.84, at most 4.16) at ff_hot_low_vdd
+row bias_startup, met on the schematic: 9.89582 uA (at least 2) at ff_hot_low_vdd
+row replica_startup, met on the schematic: 8.53603 uA (at least 0.2) at ff_hot_low_vdd
+row comparator_delay_shift, met on the schematic: 2.6 ns (at most 10.4) at ff_hot_low_vdd
 row x_bias_error, met on the schematic: 0.302594 mV (at least -3, at most 3) at ff_hot_low_vdd
-row ramp_ref_settling, met on the schematic: 3.25 us (at most 5.5) at ff_hot_low_vdd
-row vc_loop_phase_margin, met on the schematic: 60.2807 deg (at least 45) at ff_hot_low_vdd; 3 values from 60.281 to 92.339
+row ramp_ref_settling, met on the schematic: 5 us (at most 5.5) at ff_hot_low_vdd
+row vc_loop_phase_margin, met on the schematic: 60.3335 deg (at least 45) at ff_hot_low_vdd; 3 values from 60.334 to 92.363
 row replica_loop_gain, met on the schematic: 0.478598 (at most 0.6) at ff_hot_low_vdd
-row shift_dm_phase_margin, met on the schematic: 79.7206 deg (at least 45) at ff_hot_low_vdd
-row shift_cm_phase_margin, met on the schematic: 88.1023 deg (at least 45) at ff_hot_low_vdd
-row y_flatness, met on the schematic: 0.3447744 % (at most 1.5) at ff_hot_low_vdd
-row shift_startup, missed on the schematic: 5.77198 mV (at least -5, at most 5) at ff_hot_low_vdd
+row shift_dm_phase_margin, met on the schematic: 79.5368 deg (at least 45) at ff_hot_low_vdd
+row shift_cm_phase_margin, met on the schematic: 84.3158 deg (at least 45) at ff_hot_low_vdd
+row y_flatness, met on the schematic: 0.3664174 % (at most 1.5) at ff_hot_low_vdd
+row shift_startup, met on the schematic: -0.254209 mV (at least -5, at most 5) at ff_hot_low_vdd
 row dc_full_scale, met on the schematic: 127 (at least 120) at ff_hot_low_vdd
 Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ff_hot_low_vdd/spec
 
@@ -111,57 +114,59 @@ Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.584 | % | ff_hot_low_vdd | 0.584 | 0.584 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 6.1433 | MHz | ff_hot_low_vdd | 6.1433 | 6.1433 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 61.65 | deg | ff_hot_low_vdd | 61.65 | 61.65 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 57 |  | ff_hot_low_vdd | 57 | 57 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 57 |  | ff_hot_low_vdd | 57 | 57 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0043 |  | ff_hot_low_vdd | 4.0043 | 4.0043 | met on the schematic |
+| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.5752 | % | ff_hot_low_vdd | 0.5752 | 0.5752 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 6.8314 | MHz | ff_hot_low_vdd | 6.8314 | 6.8314 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 65.286 | deg | ff_hot_low_vdd | 65.286 | 65.286 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 70 |  | ff_hot_low_vdd | 70 | 70 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 70 |  | ff_hot_low_vdd | 70 | 70 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0183 |  | ff_hot_low_vdd | 4.0183 | 4.0183 | met on the schematic |
 | Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 9.8958 | uA | ff_hot_low_vdd | 9.8958 | 9.8958 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 8.536 | uA | ff_hot_low_vdd | 8.536 | 8.536 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 2.6 | ns | ff_hot_low_vdd | 2.6 | 2.6 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 0.30259 | mV | ff_hot_low_vdd | 0.30259 | 0.30259 | met on the schematic |
-| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 3.25 | us | ff_hot_low_vdd | 3.25 | 3.25 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 60.281 | deg | ff_hot_low_vdd | 60.281 | 92.339 | met on the schematic |
+| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 5 | us | ff_hot_low_vdd | 5 | 5 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 60.334 | deg | ff_hot_low_vdd | 60.334 | 92.363 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.4786 |  | ff_hot_low_vdd | 0.4786 | 0.4786 | met on the schematic |
-| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 79.721 | deg | ff_hot_low_vdd | 79.721 | 79.721 | met on the schematic |
-| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 88.102 | deg | ff_hot_low_vdd | 88.102 | 88.102 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.34477 | % | ff_hot_low_vdd | 0.34477 | 0.34477 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | 5.772 | mV | ff_hot_low_vdd | 5.772 | 5.772 | missed on the schematic |
+| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 79.537 | deg | ff_hot_low_vdd | 79.537 | 79.537 | met on the schematic |
+| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 84.316 | deg | ff_hot_low_vdd | 84.316 | 84.316 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.36642 | % | ff_hot_low_vdd | 0.36642 | 0.36642 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.25421 | mV | ff_hot_low_vdd | -0.25421 | -0.25421 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ff_hot_low_vdd | 127 | 127 | met on the schematic |
 
 ## ff_cold_high_vdd
 
 ```
-sqlaw ff_cold_high_vdd: error_pct=0.6773, fs_mv=95.759
-bw ff_cold_high_vdd: fy=1.5597e+07, f3db_mhz=15.597, peak_y_db=1.46, fx=1.2901e+06, f3db_x_mhz=1.2901, peak_x_db=12.461
-fvf ff_cold_high_vdd: dfvf1_neg_dc_gain=386.81, dfvf1_neg_pm_deg=62.076, dfvf1_neg_fu_mhz=2.4568, dfvf2_neg_dc_gain=539.62, dfvf2_neg_pm_deg=52.138, dfvf2_neg_fu_mhz=7.1514, dfvf1_zero_dc_gain=495.51, dfvf1_zero_pm_deg=58.871, dfvf1_zero_fu_mhz=5.0935, dfvf2_zero_dc_gain=495.49, dfvf2_zero_pm_deg=54.967, dfvf2_zero_fu_mhz=5.1601, dfvf1_pos_dc_gain=568.47, dfvf1_pos_pm_deg=56.264, dfvf1_pos_fu_mhz=8.9118, dfvf2_pos_dc_gain=458.59, dfvf2_pos_pm_deg=60.432, dfvf2_pos_fu_mhz=3.48, pm_deg=52.138
-channel ff_cold_high_vdd: code=55, code_min=55, code_max=62
-range ff_cold_high_vdd: tstart=8.7502e-06, ttrip=9.4345e-06..1.0804e-05, resid=5.7187e-05..0.00022976, resid0=5.7216e-05..0.00022896, va=0.0037048..0.049809, tcross=9.2977e-06..1.0611e-05, r1=0.0033872..0.013552, r2=0.023381..0.093496, gain_wide_code_per_mv=1.2094, gain_narrow_code_per_mv=4.8239, gain_ratio=3.9887, slope_wide_v_per_us=0.026648, slope_narrow_v_per_us=0.0066646, reset_residual_wide_mv=0.22976, reset_residual_narrow_mv=0.057227, reset_settle_err_wide_mv=0.000802, reset_settle_err_narrow_mv=1.126e-05, trip_wide_low_clocks=21.897, delay_wide_ns=135.45, delay_wide_high_ns=144.74, delay_narrow_ns=187.33, delay_narrow_high_ns=193.7
-startup ff_cold_high_vdd: iref_fast=8.7458e-06, iref_slow=8.7458e-06, irep_fast=1.4133e-05, irep_slow=1.4133e-05, iref_ua=8.7458, irep_ua=14.133, shift_fast=-0.00010868, shift_slow=-0.00010911, shift_cm_err_mv=-0.10912
-ramp_op ff_cold_high_vdd: istart_t=4.542e-07, iend_t=4.5419e-07, zx1k=29036, zx1meg=20707, irep_ua=13.66, ka_uav2=83.189, irep_ratio=4.1051, vref_v=0.54471, vcmx_v=0.74131, vcmx_err_mv=0.301, vna_v=0.74036, vnb_v=0.9413, iwide_na=454.2, unit_na=113.55, ramp_err_pct=0.0015412, idd_ua=40.85, zcmx_1khz_kohm=29.036, zcmx_1mhz_kohm=20.707
-ramp_ref ff_cold_high_vdd: ifinal=4.5417e-07, iw=1.4304e-07..4.8775e-07, settle_us=2.25, overshoot_pct=7.3918, unit_na=113.54
-loops ff_cold_high_vdd: vc_dc_gain=0.78326..94.67, fu=90335..2.1017e+07, phu=-124.52..-94.686, vc_pm_deg=55.478..72.256, vc_fu_mhz=12.39..21.017, vc_peak_gain=0.78326, replica_dc_gain=-0.48868, replica_peak_gain=0.48868, shift_dm_dc_gain=2956.7, shift_dm_pm_deg=81.596, shift_dm_fu_mhz=0.090335, shift_cm_dc_gain=4114.5, shift_cm_pm_deg=85.314, shift_cm_fu_mhz=0.093119
-yflat ff_cold_high_vdd: k_dc=0.77741, k_1mhz=0.77602, flat_err_pct=0.099529, dc_err_pct=0.17847
-channel_dc ff_cold_high_vdd: code=119, code_min=119, code_max=119
-bias_op ff_cold_high_vdd: iref_ua=8.7571, ivbn_ua=9.0041, bias_idd_ua=121.33, vc_v=0.537, vcmy_v=0.3114, zvc=276.23, vc_z5mhz_ohm=276.23, vcmax=0.55373, vcmin=0.50487, vc_max_v=0.55373, vc_min_v=0.50487
-comparator_dc ff_cold_high_vdd: vtrip=0.5601..0.66018, trip_err_mv=0.1063, trip_err_max_mv=0.1791, trip_slope=1.0008, sat_margin_b_mv=360.84, tail_margin_mv=717.52, sat_margin_a_low_mv=139.41, sat_margin_a_035_mv=167.81, idd_ua=17.139
+sqlaw ff_cold_high_vdd: error_pct=0.6773, fs_mv=95.758
+bw ff_cold_high_vdd: fy=4.1818e+07, f3db_mhz=41.818, peak_y_db=0.98591, fx=1.3738e+06, f3db_x_mhz=1.3738, peak_x_db=15.335
+fvf ff_cold_high_vdd: dfvf1_neg_dc_gain=386.95, dfvf1_neg_pm_deg=65.333, dfvf1_neg_fu_mhz=2.5189, dfvf2_neg_dc_gain=539.43, dfvf2_neg_pm_deg=51.761, dfvf2_neg_fu_mhz=8.3053, dfvf1_zero_dc_gain=495.47, dfvf1_zero_pm_deg=61.328, dfvf1_zero_fu_mhz=5.637, dfvf2_zero_dc_gain=495.45, dfvf2_zero_pm_deg=56.908, dfvf2_zero_fu_mhz=5.7343, dfvf1_pos_dc_gain=565.97, dfvf1_pos_pm_deg=53.455, dfvf1_pos_fu_mhz=10.882, dfvf2_pos_dc_gain=458.6, dfvf2_pos_pm_deg=63.765, dfvf2_pos_fu_mhz=3.6781, pm_deg=51.761
+channel ff_cold_high_vdd: code=56, code_min=56, code_max=63
+range ff_cold_high_vdd: tstart=8.7502e-06, ttrip=9.4097e-06..1.0837e-05, resid=5.5336e-05..0.00022242, resid0=5.3408e-05..0.00021488, va=0.0037378..0.049967, tcross=9.3449e-06..1.078e-05, fpt=0.53888..0.56201, fnt=0.512..0.53513, vrt=0.65496..0.65854, vsc=0.66111..0.70384, vsm=0.66117..0.70375, vst=0.66117..0.70375, tstat=9.336e-06..1.0747e-05, r1=0.0031556..0.012552, r2=0.02142..0.085908, gain_wide_code_per_mv=1.2788, gain_narrow_code_per_mv=5.1627, gain_ratio=4.0371, slope_wide_v_per_us=0.024452, slope_narrow_v_per_us=0.0060881, reset_residual_wide_mv=0.22242, reset_residual_narrow_mv=0.055337, reset_settle_err_wide_mv=0.0075312, reset_settle_err_narrow_mv=0.0019288, trip_wide_low_clocks=21.104, delay_wide_ns=61.237, delay_wide_high_ns=28, delay_narrow_ns=80.653, delay_narrow_high_ns=56.95, static_trip_err_wide_uv=-267.9 and 10 more
+startup ff_cold_high_vdd: iref_fast=8.7459e-06, iref_slow=8.7458e-06, irep_fast=1.4133e-05, irep_slow=1.4133e-05, iref_ua=8.7458, irep_ua=14.133, shift_fast=-0.00011421, shift_slow=-0.000114, shift_cm_err_mv=-0.11421
+ramp_op ff_cold_high_vdd: istart_t=4.3215e-07, iend_t=4.3214e-07, zx1k=29036, zx1meg=20707, irep_ua=13.66, ka_uav2=83.189, irep_ratio=4.1051, vref_v=0.54471, vcmx_v=0.74131, vcmx_err_mv=0.301, vna_v=0.74036, vnb_v=0.9413, iwide_na=432.15, unit_na=108.04, ramp_err_pct=0.0013884, idd_ua=39.785, zcmx_1khz_kohm=29.036, zcmx_1mhz_kohm=20.707
+ramp_ref ff_cold_high_vdd: ifinal=4.3215e-07, iw=7.9238e-08..4.8804e-07, settle_us=2.5, overshoot_pct=12.933, unit_na=108.04
+loops ff_cold_high_vdd: vc_dc_gain=0.78319..94.67, fu=90324..2.1036e+07, phu=-124.5..-95.725, vc_pm_deg=55.497..72.327, vc_fu_mhz=12.383..21.036, vc_peak_gain=0.78319, replica_dc_gain=-0.48868, replica_peak_gain=0.48868, shift_dm_dc_gain=2956.3, shift_dm_pm_deg=81.582, shift_dm_fu_mhz=0.090324, shift_cm_dc_gain=5001, shift_cm_pm_deg=84.275, shift_cm_fu_mhz=0.11321
+yflat ff_cold_high_vdd: k_dc=0.77741, k_1mhz=0.77589, flat_err_pct=0.11614, dc_err_pct=0.19501
+channel_dc ff_cold_high_vdd: code=127, code_min=127, code_max=127
+bias_op ff_cold_high_vdd: iref_ua=8.7571, ivbn_ua=9.0041, bias_idd_ua=121.28, vc_v=0.537, vcmy_v=0.31508, zvc=276.23, vc_z5mhz_ohm=276.23, vcmax=0.55373, vcmin=0.50487, vc_max_v=0.55373, vc_min_v=0.50487
+comparator_dc ff_cold_high_vdd: vtrip=0.55975..0.65748, trip_err_mv=-0.065, trip_err_max_mv=2.5151, trip_slope=0.9749, sat_margin_b_mv=629.55, tail_margin_mv=121.69, tail_margin_035_mv=146.21, sat_margin_a_high_mv=479.99, idd_ua=36.746
 row square_law_error, met on the schematic: 0.6773 % (at most 3) at ff_cold_high_vdd
-row bandwidth, met on the schematic: 15.5971 MHz (at least 5) at ff_cold_high_vdd
-row fvf_phase_margin, met on the schematic: 52.1383 deg (at least 50) at ff_cold_high_vdd
-row channel_code_typical, met on the schematic: 55 (at least 40, at most 90) at ff_cold_high_vdd
-row channel_code, met on the schematic: 55 (at least 40, at most 90) at ff_cold_high_vdd
-row range_ratio, met on the schematic: 3.98868 (at least 3.84, at most 4.16) at ff_cold_high_vdd
-row bias_startup, met on the schematic: 8.74577 uA (at least 2) at ff_cold_high_vdd
-row replica_startup, met on the schematic: 14.1333 uA (at least 0.2) at ff_cold_high_vdd
+row bandwidth, met on the schematic: 41.8178 MHz (at least 5) at ff_cold_high_vdd
+row fvf_phase_margin, met on the schematic: 51.7614 deg (at least 50) at ff_cold_high_vdd
+row channel_code_typical, met on the schematic: 56 (at least 40, at most 90) at ff_cold_high_vdd
+row channel_code, met on the schematic: 56 (at least 40, at most 90) at ff_cold_high_vdd
+row range_ratio, met on the schematic: 4.03706 (at least 3.84, at most 4.16) at ff_cold_high_vdd
+row bias_startup, met on the schematic: 8.7458 uA (at least 2) at ff_cold_high_vdd
+row replica_startup, met on the schematic: 14.1334 uA (at least 0.2) at ff_cold_high_vdd
+row comparator_delay_shift, met on the schematic: 4.898 ns (at most 10.4) at ff_cold_high_vdd
 row x_bias_error, met on the schematic: 0.300997 mV (at least -3, at most 3) at ff_cold_high_vdd
-row ramp_ref_settling, met on the schematic: 2.25 us (at most 5.5) at ff_cold_high_vdd
-row vc_loop_phase_margin, met on the schematic: 55.478 deg (at least 45) at ff_cold_high_vdd; 2 values from 55.478 to 72.256
+row ramp_ref_settling, met on the schematic: 2.5 us (at most 5.5) at ff_cold_high_vdd
+row vc_loop_phase_margin, met on the schematic: 55.4972 deg (at least 45) at ff_cold_high_vdd; 2 values from 55.497 to 72.327
 row replica_loop_gain, met on the schematic: 0.488676 (at most 0.6) at ff_cold_high_vdd
-row shift_dm_phase_margin, met on the schematic: 81.5961 deg (at least 45) at ff_cold_high_vdd
-row shift_cm_phase_margin, met on the schematic: 85.3136 deg (at least 45) at ff_cold_high_vdd
-row y_flatness, met on the schematic: 0.09952946 % (at most 1.5) at ff_cold_high_vdd
-row shift_startup, met on the schematic: -0.109115 mV (at least -5, at most 5) at ff_cold_high_vdd
-row dc_full_scale, missed on the schematic: 119 (at least 120) at ff_cold_high_vdd
+row shift_dm_phase_margin, met on the schematic: 81.582 deg (at least 45) at ff_cold_high_vdd
+row shift_cm_phase_margin, met on the schematic: 84.275 deg (at least 45) at ff_cold_high_vdd
+row y_flatness, met on the schematic: 0.1161358 % (at most 1.5) at ff_cold_high_vdd
+row shift_startup, met on the schematic: -0.114213 mV (at least -5, at most 5) at ff_cold_high_vdd
+row dc_full_scale, met on the schematic: 127 (at least 120) at ff_cold_high_vdd
 Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ff_cold_high_vdd/spec
 
 ```
@@ -169,55 +174,57 @@ Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.6773 | % | ff_cold_high_vdd | 0.6773 | 0.6773 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 15.597 | MHz | ff_cold_high_vdd | 15.597 | 15.597 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 52.138 | deg | ff_cold_high_vdd | 52.138 | 52.138 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 55 |  | ff_cold_high_vdd | 55 | 55 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 55 |  | ff_cold_high_vdd | 55 | 55 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 3.9887 |  | ff_cold_high_vdd | 3.9887 | 3.9887 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 41.818 | MHz | ff_cold_high_vdd | 41.818 | 41.818 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 51.761 | deg | ff_cold_high_vdd | 51.761 | 51.761 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 56 |  | ff_cold_high_vdd | 56 | 56 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 56 |  | ff_cold_high_vdd | 56 | 56 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0371 |  | ff_cold_high_vdd | 4.0371 | 4.0371 | met on the schematic |
 | Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 8.7458 | uA | ff_cold_high_vdd | 8.7458 | 8.7458 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 14.133 | uA | ff_cold_high_vdd | 14.133 | 14.133 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 4.898 | ns | ff_cold_high_vdd | 4.898 | 4.898 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 0.301 | mV | ff_cold_high_vdd | 0.301 | 0.301 | met on the schematic |
-| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 2.25 | us | ff_cold_high_vdd | 2.25 | 2.25 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 55.478 | deg | ff_cold_high_vdd | 55.478 | 72.256 | met on the schematic |
+| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 2.5 | us | ff_cold_high_vdd | 2.5 | 2.5 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 55.497 | deg | ff_cold_high_vdd | 55.497 | 72.327 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.48868 |  | ff_cold_high_vdd | 0.48868 | 0.48868 | met on the schematic |
-| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 81.596 | deg | ff_cold_high_vdd | 81.596 | 81.596 | met on the schematic |
-| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 85.314 | deg | ff_cold_high_vdd | 85.314 | 85.314 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.099529 | % | ff_cold_high_vdd | 0.099529 | 0.099529 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.10912 | mV | ff_cold_high_vdd | -0.10912 | -0.10912 | met on the schematic |
-| Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 119 |  | ff_cold_high_vdd | 119 | 119 | missed on the schematic |
+| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 81.582 | deg | ff_cold_high_vdd | 81.582 | 81.582 | met on the schematic |
+| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 84.275 | deg | ff_cold_high_vdd | 84.275 | 84.275 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.11614 | % | ff_cold_high_vdd | 0.11614 | 0.11614 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.11421 | mV | ff_cold_high_vdd | -0.11421 | -0.11421 | met on the schematic |
+| Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ff_cold_high_vdd | 127 | 127 | met on the schematic |
 
 ## ss_hot_low_vdd
 
 ```
-sqlaw ss_hot_low_vdd: error_pct=0.7006, fs_mv=68.652
-bw ss_hot_low_vdd: fy=6.0432e+06, f3db_mhz=6.0432, peak_y_db=1.9888, fx=1.3686e+06, f3db_x_mhz=1.3686, peak_x_db=7.9451
-fvf ss_hot_low_vdd: dfvf1_neg_dc_gain=287.64, dfvf1_neg_pm_deg=65.504, dfvf1_neg_fu_mhz=1.2266, dfvf2_neg_dc_gain=415.2, dfvf2_neg_pm_deg=61.213, dfvf2_neg_fu_mhz=3.1437, dfvf1_zero_dc_gain=381.61, dfvf1_zero_pm_deg=65.463, dfvf1_zero_fu_mhz=2.2629, dfvf2_zero_dc_gain=381.6, dfvf2_zero_pm_deg=63.986, dfvf2_zero_fu_mhz=2.2715, dfvf1_pos_dc_gain=471.29, dfvf1_pos_pm_deg=64.237, dfvf1_pos_fu_mhz=3.8591, dfvf2_pos_dc_gain=350.67, dfvf2_pos_pm_deg=67.375, dfvf2_pos_fu_mhz=1.5596, pm_deg=61.213
-channel ss_hot_low_vdd: code=72, code_min=60, code_max=72
-range ss_hot_low_vdd: tstart=8.7503e-06, ttrip=9.8266e-06..1.2074e-05, resid=9.4771e-05..0.00038284, resid0=9.6724e-05..0.00038701, va=0.0037243..0.04989, tcross=9.6725e-06..1.1897e-05, r1=0.0020589..0.008244, r2=0.013863..0.055438, gain_wide_code_per_mv=2.0384, gain_narrow_code_per_mv=8.1425, gain_ratio=3.9945, slope_wide_v_per_us=0.015731, slope_narrow_v_per_us=0.0039347, reset_residual_wide_mv=0.38284, reset_residual_narrow_mv=0.095251, reset_settle_err_wide_mv=-0.0041696, reset_settle_err_narrow_mv=-0.0014729, trip_wide_low_clocks=34.44, delay_wide_ns=154.1, delay_wide_high_ns=158.71, delay_narrow_ns=175.04, delay_narrow_high_ns=178.14
-startup ss_hot_low_vdd: iref_fast=9.3778e-06, iref_slow=9.3778e-06, irep_fast=8.331e-06, irep_slow=8.3311e-06, iref_ua=9.3778, irep_ua=8.331, shift_fast=0.00043787, shift_slow=-0.00055803, shift_cm_err_mv=-0.55803
-ramp_op ss_hot_low_vdd: istart_t=2.6767e-07, iend_t=2.6766e-07, zx1k=48621, zx1meg=25280, irep_ua=8.1407, ka_uav2=47.634, irep_ratio=4.2725, vref_v=0.44566, vcmx_v=0.68749, vcmx_err_mv=2.0558, vna_v=0.5556, vnb_v=0.88748, iwide_na=267.67, unit_na=66.917, ramp_err_pct=0.0022416, idd_ua=24.436, zcmx_1khz_kohm=48.621, zcmx_1mhz_kohm=25.28
-ramp_ref ss_hot_low_vdd: ifinal=2.6802e-07, iw=8.5583e-08..2.8048e-07, settle_us=4.25, overshoot_pct=4.6497, unit_na=67.005
-loops ss_hot_low_vdd: vc_dc_gain=4.7912..54.587, fu=40178..1.6282e+07, phu=-118.02..-87.866, vc_pm_deg=61.977..92.134, vc_fu_mhz=6.4512..16.282, replica_dc_gain=-0.47732, replica_peak_gain=0.47732, shift_dm_dc_gain=661.16, shift_dm_pm_deg=81.704, shift_dm_fu_mhz=0.067823, shift_cm_dc_gain=1037.9, shift_cm_pm_deg=86.322, shift_cm_fu_mhz=0.040178
-yflat ss_hot_low_vdd: k_dc=0.77637, k_1mhz=0.77922, flat_err_pct=0.34733, dc_err_pct=-0.36632
+sqlaw ss_hot_low_vdd: error_pct=0.6756, fs_mv=68.772
+bw ss_hot_low_vdd: fy=6.6886e+06, f3db_mhz=6.6886, peak_y_db=1.6063, fx=1.7246e+06, f3db_x_mhz=1.7246, peak_x_db=7.2753
+fvf ss_hot_low_vdd: dfvf1_neg_dc_gain=303.24, dfvf1_neg_pm_deg=67.491, dfvf1_neg_fu_mhz=1.2363, dfvf2_neg_dc_gain=421.72, dfvf2_neg_pm_deg=64.837, dfvf2_neg_fu_mhz=3.2804, dfvf1_zero_dc_gain=387.29, dfvf1_zero_pm_deg=68.708, dfvf1_zero_fu_mhz=2.3172, dfvf2_zero_dc_gain=387.28, dfvf2_zero_pm_deg=67.208, dfvf2_zero_fu_mhz=2.3264, dfvf1_pos_dc_gain=468.78, dfvf1_pos_pm_deg=68.203, dfvf1_pos_fu_mhz=4.0833, dfvf2_pos_dc_gain=355.34, dfvf2_pos_pm_deg=69.894, dfvf2_pos_fu_mhz=1.5772, pm_deg=64.837
+channel ss_hot_low_vdd: code=73, code_min=65, code_max=73
+range ss_hot_low_vdd: tstart=8.7503e-06, ttrip=9.8603e-06..1.2345e-05, resid=9.2264e-05..0.00037426, resid0=9.1691e-05..0.00037213, va=0.003744..0.049979, tcross=9.756e-06..1.2202e-05, fpt=0.54569..0.56882, fnt=0.51882..0.54194, vrt=0.50946..0.51099, vsc=0.51487..0.55959, vsm=0.51475..0.55953, vst=0.51476..0.55952, tstat=9.7612e-06..1.2215e-05, r1=0.0019207..0.0076485, r2=0.012666..0.050723, gain_wide_code_per_mv=2.2355, gain_narrow_code_per_mv=8.9747, gain_ratio=4.0147, slope_wide_v_per_us=0.014358, slope_narrow_v_per_us=0.0035818, reset_residual_wide_mv=0.37426, reset_residual_narrow_mv=0.092269, reset_settle_err_wide_mv=0.0021278, reset_settle_err_narrow_mv=0.00057734, trip_wide_low_clocks=35.518, delay_wide_ns=101.87, delay_wide_high_ns=107.19, delay_narrow_ns=135.33, delay_narrow_high_ns=143.54, static_trip_err_wide_uv=44.5 and 10 more
+startup ss_hot_low_vdd: iref_fast=9.3778e-06, iref_slow=9.3778e-06, irep_fast=8.3311e-06, irep_slow=8.3311e-06, iref_ua=9.3778, irep_ua=8.3311, shift_fast=-0.00027884, shift_slow=-0.00027858, shift_cm_err_mv=-0.27883
+ramp_op ss_hot_low_vdd: istart_t=2.537e-07, iend_t=2.537e-07, zx1k=48621, zx1meg=25280, irep_ua=8.1407, ka_uav2=47.634, irep_ratio=4.2725, vref_v=0.44566, vcmx_v=0.68749, vcmx_err_mv=2.0558, vna_v=0.5556, vnb_v=0.88748, iwide_na=253.7, unit_na=63.425, ramp_err_pct=0.002365, idd_ua=23.8, zcmx_1khz_kohm=48.621, zcmx_1mhz_kohm=25.28
+ramp_ref ss_hot_low_vdd: ifinal=2.5464e-07, iw=4.7877e-08..2.7843e-07, settle_us=5, overshoot_pct=9.3414, unit_na=63.66
+loops ss_hot_low_vdd: vc_dc_gain=4.7881..54.601, fu=73615..1.6311e+07, phu=-117.97..-87.841, vc_pm_deg=62.029..92.159, vc_fu_mhz=6.4475..16.311, replica_dc_gain=-0.47732, replica_peak_gain=0.47732, shift_dm_dc_gain=1166.5, shift_dm_pm_deg=81.038, shift_dm_fu_mhz=0.073615, shift_cm_dc_gain=3491.2, shift_cm_pm_deg=81.701, shift_cm_fu_mhz=0.084216
+yflat ss_hot_low_vdd: k_dc=0.77689, k_1mhz=0.77912, flat_err_pct=0.36815, dc_err_pct=-0.28646
 channel_dc ss_hot_low_vdd: code=127, code_min=127, code_max=127
-bias_op ss_hot_low_vdd: iref_ua=9.3448, ivbn_ua=11.316, bias_idd_ua=139.58, vc_v=0.54382, vcmy_v=0.07272, zvc=314.67, vc_z5mhz_ohm=314.67, vcmax=0.55361, vcmin=0.50974, vc_max_v=0.55361, vc_min_v=0.50974
-comparator_dc ss_hot_low_vdd: vtrip=0.55987..0.65989, trip_err_mv=-0.1258, trip_err_max_mv=0.1276, trip_slope=1.0002, sat_margin_b_mv=331.99, tail_margin_mv=356.92, sat_margin_a_low_mv=110.26, sat_margin_a_035_mv=138.58, idd_ua=17.765
-row square_law_error, met on the schematic: 0.7006 % (at most 3) at ss_hot_low_vdd
-row bandwidth, met on the schematic: 6.0432 MHz (at least 5) at ss_hot_low_vdd
-row fvf_phase_margin, met on the schematic: 61.2134 deg (at least 50) at ss_hot_low_vdd
-row channel_code_typical, met on the schematic: 72 (at least 40, at most 90) at ss_hot_low_vdd
-row channel_code, met on the schematic: 72 (at least 40, at most 90) at ss_hot_low_vdd
-row range_ratio, met on the schematic: 3.99448 (at least 3.84, at most 4.16) at ss_hot_low_vdd
-row bias_startup, met on the schematic: 9.37777 uA (at least 2) at ss_hot_low_vdd
-row replica_startup, met on the schematic: 8.33101 uA (at least 0.2) at ss_hot_low_vdd
+bias_op ss_hot_low_vdd: iref_ua=9.3448, ivbn_ua=11.316, bias_idd_ua=139.3, vc_v=0.54382, vcmy_v=0.097333, zvc=314.67, vc_z5mhz_ohm=314.67, vcmax=0.55361, vcmin=0.50974, vc_max_v=0.55361, vc_min_v=0.50974
+comparator_dc ss_hot_low_vdd: vtrip=0.55975..0.6589, trip_err_mv=-0.055, trip_err_max_mv=1.105, trip_slope=0.989, sat_margin_b_mv=252.65, tail_margin_mv=165.37, tail_margin_035_mv=189.89, sat_margin_a_high_mv=150.03, idd_ua=38.633
+row square_law_error, met on the schematic: 0.6756 % (at most 3) at ss_hot_low_vdd
+row bandwidth, met on the schematic: 6.68864 MHz (at least 5) at ss_hot_low_vdd
+row fvf_phase_margin, met on the schematic: 64.8366 deg (at least 50) at ss_hot_low_vdd
+row channel_code_typical, met on the schematic: 73 (at least 40, at most 90) at ss_hot_low_vdd
+row channel_code, met on the schematic: 73 (at least 40, at most 90) at ss_hot_low_vdd
+row range_ratio, met on the schematic: 4.0147 (at least 3.84, at most 4.16) at ss_hot_low_vdd
+row bias_startup, met on the schematic: 9.37776 uA (at least 2) at ss_hot_low_vdd
+row replica_startup, met on the schematic: 8.33108 uA (at least 0.2) at ss_hot_low_vdd
+row comparator_delay_shift, met on the schematic: 3.737 ns (at most 10.4) at ss_hot_low_vdd
 row x_bias_error, met on the schematic: 2.0558 mV (at least -3, at most 3) at ss_hot_low_vdd
-row ramp_ref_settling, met on the schematic: 4.25 us (at most 5.5) at ss_hot_low_vdd
-row vc_loop_phase_margin, met on the schematic: 61.9766 deg (at least 45) at ss_hot_low_vdd; 3 values from 61.977 to 92.134
+row ramp_ref_settling, met on the schematic: 5 us (at most 5.5) at ss_hot_low_vdd
+row vc_loop_phase_margin, met on the schematic: 62.0295 deg (at least 45) at ss_hot_low_vdd; 3 values from 62.029 to 92.159
 row replica_loop_gain, met on the schematic: 0.477322 (at most 0.6) at ss_hot_low_vdd
-row shift_dm_phase_margin, met on the schematic: 81.7042 deg (at least 45) at ss_hot_low_vdd
-row shift_cm_phase_margin, met on the schematic: 86.322 deg (at least 45) at ss_hot_low_vdd
-row y_flatness, met on the schematic: 0.3473318 % (at most 1.5) at ss_hot_low_vdd
-row shift_startup, met on the schematic: -0.558031 mV (at least -5, at most 5) at ss_hot_low_vdd
+row shift_dm_phase_margin, met on the schematic: 81.0381 deg (at least 45) at ss_hot_low_vdd
+row shift_cm_phase_margin, met on the schematic: 81.701 deg (at least 45) at ss_hot_low_vdd
+row y_flatness, met on the schematic: 0.3681535 % (at most 1.5) at ss_hot_low_vdd
+row shift_startup, met on the schematic: -0.278835 mV (at least -5, at most 5) at ss_hot_low_vdd
 row dc_full_scale, met on the schematic: 127 (at least 120) at ss_hot_low_vdd
 Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ss_hot_low_vdd/spec
 
@@ -225,113 +232,117 @@ Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.7006 | % | ss_hot_low_vdd | 0.7006 | 0.7006 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 6.0432 | MHz | ss_hot_low_vdd | 6.0432 | 6.0432 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 61.213 | deg | ss_hot_low_vdd | 61.213 | 61.213 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 72 |  | ss_hot_low_vdd | 72 | 72 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 72 |  | ss_hot_low_vdd | 72 | 72 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 3.9945 |  | ss_hot_low_vdd | 3.9945 | 3.9945 | met on the schematic |
+| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.6756 | % | ss_hot_low_vdd | 0.6756 | 0.6756 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 6.6886 | MHz | ss_hot_low_vdd | 6.6886 | 6.6886 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 64.837 | deg | ss_hot_low_vdd | 64.837 | 64.837 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 73 |  | ss_hot_low_vdd | 73 | 73 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 73 |  | ss_hot_low_vdd | 73 | 73 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0147 |  | ss_hot_low_vdd | 4.0147 | 4.0147 | met on the schematic |
 | Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 9.3778 | uA | ss_hot_low_vdd | 9.3778 | 9.3778 | met on the schematic |
-| Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 8.331 | uA | ss_hot_low_vdd | 8.331 | 8.331 | met on the schematic |
+| Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 8.3311 | uA | ss_hot_low_vdd | 8.3311 | 8.3311 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 3.737 | ns | ss_hot_low_vdd | 3.737 | 3.737 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 2.0558 | mV | ss_hot_low_vdd | 2.0558 | 2.0558 | met on the schematic |
-| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 4.25 | us | ss_hot_low_vdd | 4.25 | 4.25 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 61.977 | deg | ss_hot_low_vdd | 61.977 | 92.134 | met on the schematic |
+| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 5 | us | ss_hot_low_vdd | 5 | 5 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 62.029 | deg | ss_hot_low_vdd | 62.029 | 92.159 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.47732 |  | ss_hot_low_vdd | 0.47732 | 0.47732 | met on the schematic |
-| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 81.704 | deg | ss_hot_low_vdd | 81.704 | 81.704 | met on the schematic |
-| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 86.322 | deg | ss_hot_low_vdd | 86.322 | 86.322 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.34733 | % | ss_hot_low_vdd | 0.34733 | 0.34733 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.55803 | mV | ss_hot_low_vdd | -0.55803 | -0.55803 | met on the schematic |
+| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 81.038 | deg | ss_hot_low_vdd | 81.038 | 81.038 | met on the schematic |
+| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 81.701 | deg | ss_hot_low_vdd | 81.701 | 81.701 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.36815 | % | ss_hot_low_vdd | 0.36815 | 0.36815 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.27883 | mV | ss_hot_low_vdd | -0.27883 | -0.27883 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ss_hot_low_vdd | 127 | 127 | met on the schematic |
 
 ## ss_rc_low
 
 ```
-sqlaw ss_rc_low: error_pct=11.396, fs_mv=61.389
-bw ss_rc_low: fy=1.2838e+07, f3db_mhz=12.838, peak_y_db=2.4393, fx=1.5711e+06, f3db_x_mhz=1.5711, peak_x_db=11.327
-fvf ss_rc_low: dfvf1_neg_dc_gain=363.97, dfvf1_neg_pm_deg=56.416, dfvf1_neg_fu_mhz=2.5177, dfvf2_neg_dc_gain=433.33, dfvf2_neg_pm_deg=47.5, dfvf2_neg_fu_mhz=6.5578, dfvf1_zero_dc_gain=440.45, dfvf1_zero_pm_deg=51.662, dfvf1_zero_fu_mhz=4.8682, dfvf2_zero_dc_gain=440.44, dfvf2_zero_pm_deg=48.114, dfvf2_zero_fu_mhz=4.9111, dfvf1_pos_dc_gain=273.23, dfvf1_pos_pm_deg=69.65, dfvf1_pos_fu_mhz=4.78, dfvf2_pos_dc_gain=415.82, dfvf2_pos_pm_deg=54.276, dfvf2_pos_fu_mhz=3.2872, pm_deg=47.5
-channel ss_rc_low: code=55, code_min=55, code_max=58
-range ss_rc_low: tstart=8.7503e-06, ttrip=9.535e-06..1.1124e-05, resid=0.00010347..0.00041837, resid0=0.00010419..0.0004173, va=0.0037158..0.049857, tcross=9.3966e-06..1.0962e-05, r1=0.0028959..0.01159, r2=0.019673..0.07866, gain_wide_code_per_mv=1.4373, gain_narrow_code_per_mv=5.7305, gain_ratio=3.9871, slope_wide_v_per_us=0.022357, slope_narrow_v_per_us=0.0055923, reset_residual_wide_mv=0.41837, reset_residual_narrow_mv=0.10369, reset_settle_err_wide_mv=0.0010914, reset_settle_err_narrow_mv=-0.0005027, trip_wide_low_clocks=25.108, delay_wide_ns=137.93, delay_wide_high_ns=144.27, delay_narrow_ns=160.61, delay_narrow_high_ns=163.07
-startup ss_rc_low: iref_fast=8.2384e-06, iref_slow=8.2384e-06, irep_fast=1.3144e-05, irep_slow=1.3144e-05, iref_ua=8.2384, irep_ua=13.144, shift_fast=-0.00024722, shift_slow=-9.5048e-05, shift_cm_err_mv=-0.24722
-ramp_op ss_rc_low: istart_t=3.3835e-07, iend_t=3.3834e-07, zx1k=30316, zx1meg=22333, irep_ua=12.836, ka_uav2=75.199, irep_ratio=4.2675, vref_v=0.44569, vcmx_v=0.76697, vcmx_err_mv=2.0504, vna_v=0.36384, vnb_v=0.96697, iwide_na=338.35, unit_na=84.587, ramp_err_pct=0.0020689, idd_ua=37.933, zcmx_1khz_kohm=30.316, zcmx_1mhz_kohm=22.332
-ramp_ref ss_rc_low: ifinal=3.3848e-07, iw=1.3458e-07..3.9787e-07, settle_us=3.5, overshoot_pct=17.545, unit_na=84.62
-loops ss_rc_low: vc_dc_gain=1.9813..85.836, fu=58921..2.3564e+07, phu=-121.47..-62.834, vc_pm_deg=58.533..117.17, vc_fu_mhz=3.324..23.564, replica_dc_gain=-0.46296, replica_peak_gain=0.46296, shift_dm_dc_gain=225.99, shift_dm_pm_deg=85.313, shift_dm_fu_mhz=0.062149, shift_cm_dc_gain=523.55, shift_cm_pm_deg=85.115, shift_cm_fu_mhz=0.058921
-yflat ss_rc_low: k_dc=0.77414, k_1mhz=0.76691, flat_err_pct=0.64442, dc_err_pct=0.94238
-channel_dc ss_rc_low: code=91, code_min=91, code_max=91
-bias_op ss_rc_low: iref_ua=8.2195, ivbn_ua=10.405, bias_idd_ua=136.03, vc_v=0.58352, vcmy_v=0.031288, zvc=205.11, vc_z5mhz_ohm=205.11, vcmax=0.59275, vcmin=0.55676, vc_max_v=0.59275, vc_min_v=0.55676
-comparator_dc ss_rc_low: vtrip=0.55981..0.65978, trip_err_mv=-0.1851, trip_err_max_mv=0.2153, trip_slope=0.99971, sat_margin_b_mv=506.34, tail_margin_mv=189.16, sat_margin_a_low_mv=283.73, sat_margin_a_035_mv=312.35, idd_ua=15.262
-row square_law_error, missed on the schematic: 11.3955 % (at most 3) at ss_rc_low
-row bandwidth, met on the schematic: 12.8384 MHz (at least 5) at ss_rc_low
-row fvf_phase_margin, missed on the schematic: 47.5001 deg (at least 50) at ss_rc_low
-row channel_code_typical, met on the schematic: 55 (at least 40, at most 90) at ss_rc_low
-row channel_code, met on the schematic: 55 (at least 40, at most 90) at ss_rc_low
-row range_ratio, met on the schematic: 3.98712 (at least 3.84, at most 4.16) at ss_rc_low
-row bias_startup, met on the schematic: 8.23837 uA (at least 2) at ss_rc_low
-row replica_startup, met on the schematic: 13.1439 uA (at least 0.2) at ss_rc_low
+sqlaw ss_rc_low: error_pct=1.1986, fs_mv=75.763
+bw ss_rc_low: fy=1.489e+07, f3db_mhz=14.89, peak_y_db=1.572, fx=1.8037e+06, f3db_x_mhz=1.8037, peak_x_db=12.804
+fvf ss_rc_low: dfvf1_neg_dc_gain=365.06, dfvf1_neg_pm_deg=58.513, dfvf1_neg_fu_mhz=2.5014, dfvf2_neg_dc_gain=419.38, dfvf2_neg_pm_deg=51.257, dfvf2_neg_fu_mhz=6.806, dfvf1_zero_dc_gain=435.4, dfvf1_zero_pm_deg=55.378, dfvf1_zero_fu_mhz=5.085, dfvf2_zero_dc_gain=435.39, dfvf2_zero_pm_deg=51.655, dfvf2_zero_fu_mhz=5.1385, dfvf1_pos_dc_gain=110.92, dfvf1_pos_pm_deg=86.884, dfvf1_pos_fu_mhz=2.0271, dfvf2_pos_dc_gain=423.92, dfvf2_pos_pm_deg=57.967, dfvf2_pos_fu_mhz=3.4526, pm_deg=51.257
+channel ss_rc_low: code=61, code_min=61, code_max=65
+range ss_rc_low: tstart=8.7503e-06, ttrip=9.5868e-06..1.1443e-05, resid=9.5434e-05..0.00038972, resid0=8.9383e-05..0.0003642, va=0.0037428..0.049979, tcross=9.4887e-06..1.1299e-05, fpt=0.58539..0.60852, fnt=0.55851..0.58164, vrt=0.50746..0.50928, vsc=0.5131..0.55784, vsm=0.51302..0.55793, vst=0.51302..0.55793, tstat=9.4985e-06..1.1328e-05, r1=0.002578..0.010254, r2=0.01708..0.06847, gain_wide_code_per_mv=1.6721, gain_narrow_code_per_mv=6.6925, gain_ratio=4.0024, slope_wide_v_per_us=0.019405, slope_narrow_v_per_us=0.0048339, reset_residual_wide_mv=0.38972, reset_residual_narrow_mv=0.095436, reset_settle_err_wide_mv=0.025522, reset_settle_err_narrow_mv=0.0060533, trip_wide_low_clocks=26.768, delay_wide_ns=94.64, delay_wide_high_ns=118.39, delay_narrow_ns=124.35, delay_narrow_high_ns=143.96, static_trip_err_wide_uv=150 and 10 more
+startup ss_rc_low: iref_fast=8.2385e-06, iref_slow=8.2384e-06, irep_fast=1.3144e-05, irep_slow=1.3144e-05, iref_ua=8.2384, irep_ua=13.144, shift_fast=-0.00010491, shift_slow=-9.2333e-05, shift_cm_err_mv=-0.10491
+ramp_op ss_rc_low: istart_t=3.0589e-07, iend_t=3.0588e-07, zx1k=30316, zx1meg=22333, irep_ua=12.836, ka_uav2=75.199, irep_ratio=4.2675, vref_v=0.44569, vcmx_v=0.76697, vcmx_err_mv=2.0504, vna_v=0.36384, vnb_v=0.96697, iwide_na=305.89, unit_na=76.472, ramp_err_pct=0.0026153, idd_ua=36.932, zcmx_1khz_kohm=30.316, zcmx_1mhz_kohm=22.332
+ramp_ref ss_rc_low: ifinal=3.0645e-07, iw=7.5034e-08..3.9932e-07, settle_us=4, overshoot_pct=30.305, unit_na=76.613
+loops ss_rc_low: vc_dc_gain=1.9807..85.8, fu=90314..2.3569e+07, phu=-121.38..-62.824, vc_pm_deg=58.621..117.18, vc_fu_mhz=3.3232..23.569, replica_dc_gain=-0.46296, replica_peak_gain=0.46296, shift_dm_dc_gain=834.57, shift_dm_pm_deg=83.197, shift_dm_fu_mhz=0.090314, shift_cm_dc_gain=2650.7, shift_cm_pm_deg=81.211, shift_cm_fu_mhz=0.10592
+yflat ss_rc_low: k_dc=0.77669, k_1mhz=0.7668, flat_err_pct=0.94504, dc_err_pct=1.2894
+channel_dc ss_rc_low: code=127, code_min=127, code_max=127
+bias_op ss_rc_low: iref_ua=8.2195, ivbn_ua=10.405, bias_idd_ua=135.7, vc_v=0.58352, vcmy_v=0.055974, zvc=205.11, vc_z5mhz_ohm=205.11, vcmax=0.59275, vcmin=0.55676, vc_max_v=0.59275, vc_min_v=0.55676
+comparator_dc ss_rc_low: vtrip=0.55975..0.65741, trip_err_mv=-0.075, trip_err_max_mv=2.585, trip_slope=0.9742, sat_margin_b_mv=326.22, tail_margin_mv=91.262, tail_margin_035_mv=115.68, sat_margin_a_high_mv=221.26, idd_ua=33.421
+row square_law_error, met on the schematic: 1.1986 % (at most 3) at ss_rc_low
+row bandwidth, met on the schematic: 14.8902 MHz (at least 5) at ss_rc_low
+row fvf_phase_margin, met on the schematic: 51.2565 deg (at least 50) at ss_rc_low
+row channel_code_typical, met on the schematic: 61 (at least 40, at most 90) at ss_rc_low
+row channel_code, met on the schematic: 61 (at least 40, at most 90) at ss_rc_low
+row range_ratio, met on the schematic: 4.00238 (at least 3.84, at most 4.16) at ss_rc_low
+row bias_startup, met on the schematic: 8.23843 uA (at least 2) at ss_rc_low
+row replica_startup, met on the schematic: 13.1441 uA (at least 0.2) at ss_rc_low
+row comparator_delay_shift, met on the schematic: 6.837 ns (at most 10.4) at ss_rc_low
 row x_bias_error, met on the schematic: 2.05042 mV (at least -3, at most 3) at ss_rc_low
-row ramp_ref_settling, met on the schematic: 3.5 us (at most 5.5) at ss_rc_low
-row vc_loop_phase_margin, met on the schematic: 58.5333 deg (at least 45) at ss_rc_low; 3 values from 58.533 to 117.17
+row ramp_ref_settling, met on the schematic: 4 us (at most 5.5) at ss_rc_low
+row vc_loop_phase_margin, met on the schematic: 58.621 deg (at least 45) at ss_rc_low; 3 values from 58.621 to 117.18
 row replica_loop_gain, met on the schematic: 0.462955 (at most 0.6) at ss_rc_low
-row shift_dm_phase_margin, met on the schematic: 85.3133 deg (at least 45) at ss_rc_low
-row shift_cm_phase_margin, met on the schematic: 85.1147 deg (at least 45) at ss_rc_low
-row y_flatness, met on the schematic: 0.6444197 % (at most 1.5) at ss_rc_low
-row shift_startup, met on the schematic: -0.247222 mV (at least -5, at most 5) at ss_rc_low
-row dc_full_scale, missed on the schematic: 91 (at least 120) at ss_rc_low
+row shift_dm_phase_margin, met on the schematic: 83.1974 deg (at least 45) at ss_rc_low
+row shift_cm_phase_margin, met on the schematic: 81.2109 deg (at least 45) at ss_rc_low
+row y_flatness, met on the schematic: 0.9450421 % (at most 1.5) at ss_rc_low
+row shift_startup, met on the schematic: -0.104911 mV (at least -5, at most 5) at ss_rc_low
+row dc_full_scale, met on the schematic: 127 (at least 120) at ss_rc_low
 Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ss_rc_low/spec
 
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 11.396 | % | ss_rc_low | 11.396 | 11.396 | missed on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 12.838 | MHz | ss_rc_low | 12.838 | 12.838 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 47.5 | deg | ss_rc_low | 47.5 | 47.5 | missed on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 55 |  | ss_rc_low | 55 | 55 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 55 |  | ss_rc_low | 55 | 55 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 3.9871 |  | ss_rc_low | 3.9871 | 3.9871 | met on the schematic |
+| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 1.1986 | % | ss_rc_low | 1.1986 | 1.1986 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 14.89 | MHz | ss_rc_low | 14.89 | 14.89 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 51.257 | deg | ss_rc_low | 51.257 | 51.257 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 61 |  | ss_rc_low | 61 | 61 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 61 |  | ss_rc_low | 61 | 61 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0024 |  | ss_rc_low | 4.0024 | 4.0024 | met on the schematic |
 | Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 8.2384 | uA | ss_rc_low | 8.2384 | 8.2384 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 13.144 | uA | ss_rc_low | 13.144 | 13.144 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 6.837 | ns | ss_rc_low | 6.837 | 6.837 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 2.0504 | mV | ss_rc_low | 2.0504 | 2.0504 | met on the schematic |
-| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 3.5 | us | ss_rc_low | 3.5 | 3.5 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 58.533 | deg | ss_rc_low | 58.533 | 117.17 | met on the schematic |
+| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 4 | us | ss_rc_low | 4 | 4 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 58.621 | deg | ss_rc_low | 58.621 | 117.18 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.46296 |  | ss_rc_low | 0.46296 | 0.46296 | met on the schematic |
-| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 85.313 | deg | ss_rc_low | 85.313 | 85.313 | met on the schematic |
-| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 85.115 | deg | ss_rc_low | 85.115 | 85.115 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.64442 | % | ss_rc_low | 0.64442 | 0.64442 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.24722 | mV | ss_rc_low | -0.24722 | -0.24722 | met on the schematic |
-| Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 91 |  | ss_rc_low | 91 | 91 | missed on the schematic |
+| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 83.197 | deg | ss_rc_low | 83.197 | 83.197 | met on the schematic |
+| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 81.211 | deg | ss_rc_low | 81.211 | 81.211 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.94504 | % | ss_rc_low | 0.94504 | 0.94504 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.10491 | mV | ss_rc_low | -0.10491 | -0.10491 | met on the schematic |
+| Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ss_rc_low | 127 | 127 | met on the schematic |
 
 ## ff_rc_high
 
 ```
-sqlaw ff_rc_high: error_pct=0.4883, fs_mv=83.174
-bw ff_rc_high: fy=6.2337e+06, f3db_mhz=6.2337, peak_y_db=1.2979, fx=2.9583e+06, f3db_x_mhz=2.9583, peak_x_db=6.0791
-fvf ff_rc_high: dfvf1_neg_dc_gain=252.97, dfvf1_neg_pm_deg=70.229, dfvf1_neg_fu_mhz=1.1607, dfvf2_neg_dc_gain=417.16, dfvf2_neg_pm_deg=68.156, dfvf2_neg_fu_mhz=3.077, dfvf1_zero_dc_gain=379.91, dfvf1_zero_pm_deg=71.587, dfvf1_zero_fu_mhz=2.1734, dfvf2_zero_dc_gain=379.88, dfvf2_zero_pm_deg=70.183, dfvf2_zero_fu_mhz=2.183, dfvf1_pos_dc_gain=492.38, dfvf1_pos_pm_deg=71.429, dfvf1_pos_fu_mhz=3.8532, dfvf2_pos_dc_gain=348.61, dfvf2_pos_pm_deg=72.405, dfvf2_pos_fu_mhz=1.4818, pm_deg=68.156
-channel ff_rc_high: code=62, code_min=62, code_max=66
-range ff_rc_high: tstart=8.7502e-06, ttrip=9.6953e-06..1.1656e-05, resid=5.6809e-05..0.00022816, resid0=5.4552e-05..0.0002186, va=0.0037161..0.049819, tcross=9.5495e-06..1.1457e-05, r1=0.0023436..0.0093807, r2=0.016093..0.064363, gain_wide_code_per_mv=1.7308, gain_narrow_code_per_mv=6.9177, gain_ratio=3.9968, slope_wide_v_per_us=0.018326, slope_narrow_v_per_us=0.0045832, reset_residual_wide_mv=0.22815, reset_residual_narrow_mv=0.056901, reset_settle_err_wide_mv=0.0095596, reset_settle_err_narrow_mv=0.0023492, trip_wide_low_clocks=30.241, delay_wide_ns=145.72, delay_wide_high_ns=129.29, delay_narrow_ns=215.96, delay_narrow_high_ns=198.61
-startup ff_rc_high: iref_fast=9.7571e-06, iref_slow=9.757e-06, irep_fast=8.7238e-06, irep_slow=8.7239e-06, iref_ua=9.757, irep_ua=8.7238, shift_fast=-0.00031121, shift_slow=-0.00030592, shift_cm_err_mv=-0.31121
-ramp_op ff_rc_high: istart_t=3.4669e-07, iend_t=3.4668e-07, zx1k=47223, zx1meg=23199, irep_ua=8.4428, ka_uav2=49.165, irep_ratio=4.2931, vref_v=0.54468, vcmx_v=0.65957, vcmx_err_mv=0.29795, vna_v=0.93421, vnb_v=0.85957, iwide_na=346.69, unit_na=86.672, ramp_err_pct=0.0014422, idd_ua=25.852, zcmx_1khz_kohm=47.223, zcmx_1mhz_kohm=23.199
-ramp_ref ff_rc_high: ifinal=3.4885e-07, iw=8.8663e-08..3.4867e-07, settle_us=5.25, overshoot_pct=0, unit_na=87.213
-loops ff_rc_high: vc_dc_gain=4.8299..62.618, fu=66394..1.4505e+07, phu=-119.75..-86.776, vc_pm_deg=60.252..93.224, vc_fu_mhz=4.7098..14.505, replica_dc_gain=-0.48038, replica_peak_gain=0.48038, shift_dm_dc_gain=1951.6, shift_dm_pm_deg=79.857, shift_dm_fu_mhz=0.066394, shift_cm_dc_gain=3390.5, shift_cm_pm_deg=84.625, shift_cm_fu_mhz=0.069283
-yflat ff_rc_high: k_dc=0.77719, k_1mhz=0.78612, flat_err_pct=0.4322, dc_err_pct=-1.1355
+sqlaw ff_rc_high: error_pct=0.488, fs_mv=83.175
+bw ff_rc_high: fy=7.2133e+06, f3db_mhz=7.2133, peak_y_db=0.96628, fx=5.6554e+06, f3db_x_mhz=5.6554, peak_x_db=8.177
+fvf ff_rc_high: dfvf1_neg_dc_gain=256.5, dfvf1_neg_pm_deg=72.671, dfvf1_neg_fu_mhz=1.1733, dfvf2_neg_dc_gain=418.73, dfvf2_neg_pm_deg=71.947, dfvf2_neg_fu_mhz=3.2994, dfvf1_zero_dc_gain=381.19, dfvf1_zero_pm_deg=75.345, dfvf1_zero_fu_mhz=2.2564, dfvf2_zero_dc_gain=381.17, dfvf2_zero_pm_deg=73.886, dfvf2_zero_fu_mhz=2.2682, dfvf1_pos_dc_gain=492.58, dfvf1_pos_pm_deg=74.633, dfvf1_pos_fu_mhz=4.3022, dfvf2_pos_dc_gain=349.63, dfvf2_pos_pm_deg=75.388, dfvf2_pos_fu_mhz=1.5095, pm_deg=71.947
+channel ff_rc_high: code=62, code_min=62, code_max=65
+range ff_rc_high: tstart=8.7502e-06, ttrip=9.6634e-06..1.1664e-05, resid=5.6711e-05..0.00022839, resid0=4.7077e-05..0.00020452, va=0.003741..0.049967, tcross=9.5913e-06..1.1605e-05, fpt=0.49716..0.52029, fnt=0.47028..0.49341, vrt=0.65023..0.65239, vsc=0.6556..0.69911, vsm=0.65567..0.69918, vst=0.65567..0.69918, tstat=9.5782e-06..1.1558e-05, r1=0.0022543..0.008996, r2=0.015291..0.061326, gain_wide_code_per_mv=1.7973, gain_narrow_code_per_mv=7.2374, gain_ratio=4.0269, slope_wide_v_per_us=0.017443, slope_narrow_v_per_us=0.0043456, reset_residual_wide_mv=0.22838, reset_residual_narrow_mv=0.056715, reset_settle_err_wide_mv=0.023894, reset_settle_err_narrow_mv=0.0096351, trip_wide_low_clocks=29.222, delay_wide_ns=71.496, delay_wide_high_ns=29.86, delay_narrow_ns=94.153, delay_narrow_high_ns=59.2, static_trip_err_wide_uv=-266.5 and 10 more
+startup ff_rc_high: iref_fast=9.757e-06, iref_slow=9.757e-06, irep_fast=8.7239e-06, irep_slow=8.7238e-06, iref_ua=9.757, irep_ua=8.7238, shift_fast=-0.00028697, shift_slow=-0.00028642, shift_cm_err_mv=-0.28697
+ramp_op ff_rc_high: istart_t=3.4127e-07, iend_t=3.4126e-07, zx1k=47223, zx1meg=23199, irep_ua=8.4428, ka_uav2=49.165, irep_ratio=4.2931, vref_v=0.54468, vcmx_v=0.65957, vcmx_err_mv=0.29795, vna_v=0.93421, vnb_v=0.85957, iwide_na=341.26, unit_na=85.316, ramp_err_pct=0.0014651, idd_ua=25.191, zcmx_1khz_kohm=47.223, zcmx_1mhz_kohm=23.199
+ramp_ref ff_rc_high: ifinal=3.4413e-07, iw=4.9618e-08..3.4389e-07, settle_us=5.5, overshoot_pct=0, unit_na=86.033
+loops ff_rc_high: vc_dc_gain=4.8289..62.617, fu=66386..1.4512e+07, phu=-119.74..-86.773, vc_pm_deg=60.26..93.227, vc_fu_mhz=4.7092..14.511, replica_dc_gain=-0.48038, replica_peak_gain=0.48038, shift_dm_dc_gain=1951.9, shift_dm_pm_deg=79.843, shift_dm_fu_mhz=0.066386, shift_cm_dc_gain=3984.2, shift_cm_pm_deg=83.631, shift_cm_fu_mhz=0.081389
+yflat ff_rc_high: k_dc=0.77719, k_1mhz=0.78597, flat_err_pct=0.45153, dc_err_pct=-1.1161
 channel_dc ff_rc_high: code=127, code_min=127, code_max=127
-bias_op ff_rc_high: iref_ua=9.7721, ivbn_ua=10.048, bias_idd_ua=125.68, vc_v=0.49528, vcmy_v=0.44313, zvc=409.09, vc_z5mhz_ohm=409.09, vcmax=0.5119, vcmin=0.45614, vc_max_v=0.5119, vc_min_v=0.45614
-comparator_dc ff_rc_high: vtrip=0.5602..0.65986, trip_err_mv=0.1685, trip_err_max_mv=0.1985, trip_slope=0.99657, sat_margin_b_mv=183.4, tail_margin_mv=886.71, sat_margin_a_low_mv=-27.878, sat_margin_a_035_mv=-3.1656, idd_ua=19.462
-row square_law_error, met on the schematic: 0.4883 % (at most 3) at ff_rc_high
-row bandwidth, met on the schematic: 6.23373 MHz (at least 5) at ff_rc_high
-row fvf_phase_margin, met on the schematic: 68.1565 deg (at least 50) at ff_rc_high
+bias_op ff_rc_high: iref_ua=9.7721, ivbn_ua=10.048, bias_idd_ua=125.65, vc_v=0.49528, vcmy_v=0.44592, zvc=409.09, vc_z5mhz_ohm=409.09, vcmax=0.5119, vcmin=0.45614, vc_max_v=0.5119, vc_min_v=0.45614
+comparator_dc ff_rc_high: vtrip=0.55975..0.65891, trip_err_mv=-0.055, trip_err_max_mv=1.0947, trip_slope=0.9891, sat_margin_b_mv=555.61, tail_margin_mv=195.76, tail_margin_035_mv=220.35, sat_margin_a_high_mv=297.17, idd_ua=41.553
+row square_law_error, met on the schematic: 0.488 % (at most 3) at ff_rc_high
+row bandwidth, met on the schematic: 7.2133 MHz (at least 5) at ff_rc_high
+row fvf_phase_margin, met on the schematic: 71.9472 deg (at least 50) at ff_rc_high
 row channel_code_typical, met on the schematic: 62 (at least 40, at most 90) at ff_rc_high
 row channel_code, met on the schematic: 62 (at least 40, at most 90) at ff_rc_high
-row range_ratio, met on the schematic: 3.99679 (at least 3.84, at most 4.16) at ff_rc_high
-row bias_startup, met on the schematic: 9.75701 uA (at least 2) at ff_rc_high
-row replica_startup, met on the schematic: 8.72382 uA (at least 0.2) at ff_rc_high
+row range_ratio, met on the schematic: 4.02694 (at least 3.84, at most 4.16) at ff_rc_high
+row bias_startup, met on the schematic: 9.75697 uA (at least 2) at ff_rc_high
+row replica_startup, met on the schematic: 8.72384 uA (at least 0.2) at ff_rc_high
+row comparator_delay_shift, met on the schematic: 2.641 ns (at most 10.4) at ff_rc_high
 row x_bias_error, met on the schematic: 0.29795 mV (at least -3, at most 3) at ff_rc_high
-row ramp_ref_settling, met on the schematic: 5.25 us (at most 5.5) at ff_rc_high
-row vc_loop_phase_margin, met on the schematic: 60.2518 deg (at least 45) at ff_rc_high; 3 values from 60.252 to 93.224
+row ramp_ref_settling, met on the schematic: 5.5 us (at most 5.5) at ff_rc_high
+row vc_loop_phase_margin, met on the schematic: 60.2597 deg (at least 45) at ff_rc_high; 3 values from 60.26 to 93.227
 row replica_loop_gain, met on the schematic: 0.480381 (at most 0.6) at ff_rc_high
-row shift_dm_phase_margin, met on the schematic: 79.8566 deg (at least 45) at ff_rc_high
-row shift_cm_phase_margin, met on the schematic: 84.6247 deg (at least 45) at ff_rc_high
-row y_flatness, met on the schematic: 0.4322034 % (at most 1.5) at ff_rc_high
-row shift_startup, met on the schematic: -0.311209 mV (at least -5, at most 5) at ff_rc_high
+row shift_dm_phase_margin, met on the schematic: 79.8431 deg (at least 45) at ff_rc_high
+row shift_cm_phase_margin, met on the schematic: 83.6313 deg (at least 45) at ff_rc_high
+row y_flatness, met on the schematic: 0.4515333 % (at most 1.5) at ff_rc_high
+row shift_startup, met on the schematic: -0.28697 mV (at least -5, at most 5) at ff_rc_high
 row dc_full_scale, met on the schematic: 127 (at least 120) at ff_rc_high
 Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ff_rc_high/spec
 
@@ -339,22 +350,21 @@ Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.4883 | % | ff_rc_high | 0.4883 | 0.4883 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 6.2337 | MHz | ff_rc_high | 6.2337 | 6.2337 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 68.156 | deg | ff_rc_high | 68.156 | 68.156 | met on the schematic |
+| Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.488 | % | ff_rc_high | 0.488 | 0.488 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 7.2133 | MHz | ff_rc_high | 7.2133 | 7.2133 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 71.947 | deg | ff_rc_high | 71.947 | 71.947 | met on the schematic |
 | Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 62 |  | ff_rc_high | 62 | 62 | met on the schematic |
 | Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 62 |  | ff_rc_high | 62 | 62 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 3.9968 |  | ff_rc_high | 3.9968 | 3.9968 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0269 |  | ff_rc_high | 4.0269 | 4.0269 | met on the schematic |
 | Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 9.757 | uA | ff_rc_high | 9.757 | 9.757 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 8.7238 | uA | ff_rc_high | 8.7238 | 8.7238 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 2.641 | ns | ff_rc_high | 2.641 | 2.641 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 0.29795 | mV | ff_rc_high | 0.29795 | 0.29795 | met on the schematic |
-| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 5.25 | us | ff_rc_high | 5.25 | 5.25 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 60.252 | deg | ff_rc_high | 60.252 | 93.224 | met on the schematic |
+| Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 5.5 | us | ff_rc_high | 5.5 | 5.5 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 60.26 | deg | ff_rc_high | 60.26 | 93.227 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.48038 |  | ff_rc_high | 0.48038 | 0.48038 | met on the schematic |
-| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 79.857 | deg | ff_rc_high | 79.857 | 79.857 | met on the schematic |
-| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 84.625 | deg | ff_rc_high | 84.625 | 84.625 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.4322 | % | ff_rc_high | 0.4322 | 0.4322 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.31121 | mV | ff_rc_high | -0.31121 | -0.31121 | met on the schematic |
+| Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 79.843 | deg | ff_rc_high | 79.843 | 79.843 | met on the schematic |
+| Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 83.631 | deg | ff_rc_high | 83.631 | 83.631 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.45153 | % | ff_rc_high | 0.45153 | 0.45153 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.28697 | mV | ff_rc_high | -0.28697 | -0.28697 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ff_rc_high | 127 | 127 | met on the schematic |
-
-signoff sim exited with an error or wrote no table at: ss_cold_rc_typ, ff_hot_low_vdd, ff_cold_high_vdd, ss_rc_low.

@@ -3,8 +3,11 @@
 Before this change, the channel_ms bench read code 71 at tt for 70.7 mV DC and 61 to 66 for the 1
 MHz sine of 100 mV peak, so mean_square_match read 7.04 % against its 3 % (extracted core, the
 other blocks as schematics). It read 0.0 % at ss_cold and 1.43 % at ff_hot. With the smaller YP
-coupling leg below it reads 5.63 % at tt and stays open. Most of the loss is in the FVF loops,
-which we could not speed up without losing phase margin.
+coupling leg below it read 5.63 % at tt. After the comparator and the crossing mends it read
+8.2, 4.3 and 8.0 % at tt, ss_cold and ff_hot (clean-clone CI run), and it stays open. The
+smaller YP leg was undone later for the FVF margin at a crossing, which left the worst corner
+where it was (attempt 1 below). Most of the loss is in the FVF loops, which we could not speed up
+without losing phase margin.
 
 ## The split at tt
 
@@ -67,7 +70,7 @@ ripple and, through its conductance, part of the input's load.
 | attempt | channel_ms, tt / ss_cold / ff_hot | codes at tt, DC / sine | kept |
 |---|---|---|---|
 | first cut | 7.04 / 0.0 / 1.43 % | 71 / 61 to 66 | |
-| 1. YP coupling leg halved | 5.63 / 0.0 / 1.43 % | 71 / 62 to 67 | yes |
+| 1. YP coupling leg halved | 5.63 / 0.0 / 1.43 % | 71 / 62 to 67 | kept, later undone |
 | 2. C_Y halved, R_Z doubled | 0.0 % at tt | 71 / 64 to 73 | no, the FVF phase margin is 30 deg |
 | 3. R_X halved | 0.0 / 0.0 / 0.0 % | 71 / 61 to 71 | no, see below |
 
@@ -91,6 +94,14 @@ schematics), first cut against attempt 1.
 The first cut's figures come from the same benches on a clean copy of the commit before this
 change. The cost is y flatness at ff_hot, where the YP gates take a larger share of the smaller
 leg. It stays inside its limit.
+
+Attempt 1 was undone after the first `make crossings` run on main: with half the leg YP is softer
+at the FVF loops' crossover, and DFVF1 read 48.2 degrees at ff, -20 C, 1.98 V (the FVF margin
+note). By then the comparator and the other mends had moved the row. With the full leg channel_ms
+reads 8.22 % at tt (73 against 64 to 67), 5.80 % at ss_cold (69 against 62 to 65) and 8.0 % at
+ff_hot (74 to 75 against 59 to 69), on a scratch copy of main, against 8.2, 4.3 and 8.0 % with the
+halved leg (clean-clone CI run of the revision before). The worst corner, which the row judges,
+reads the same; ss_cold lost 1.5 points.
 
 Attempt 2 shows what the loop speed is worth. With half of C_Y and twice R_Z (the zero stays near
 7.5 MHz) the FVF loops cross unity about twice as high, node X keeps 0.997 of its DC gain at 1 MHz
