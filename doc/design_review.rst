@@ -159,7 +159,9 @@ Review of the revision
 The revision of the plan after the first cut (a DC-coupled y path, the ramp re-centred, the
 replica narrowed, the comparator's third offset attempt) was read the same way and gave R16 to
 R20. Figures are from `signoff sim signoff/twisq.toml` runs of this revision with the squarer core
-extracted and every other block on its schematic.
+extracted and every other block on its schematic. Each block's shortest bench was also run at the
+six crossings of the supply, temperature and process ranges and of the passives against the
+transistors (`make crossings`, doc/crossings.md), where every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +179,7 @@ extracted and every other block on its schematic.
      - breaks channel_code
      - Pair B's gate load counted in the ramp's centring, the offset budget with its non-input part,
        and the delay between the two levels of a range held to a third of a clock.
-     - Held with the third attempt, native nfet_05v0_nvt pairs of 1200 um2 a device with resistor-loaded stages (the comparator offset note). comparator_dc, 30 seeds at tt: -1.16 to +0.91 mV at 3 sigma (row comparator_offset). Pair B puts 0.70 pF on RAMP (comp_noise), and the ramp was centred with the channel bench, so it is counted. The decision delay moves by 3.8, 5.6 and 2.6 ns between the two levels of a range (row comparator_delay_shift, range, tt, ss_cold, ff_hot). Idle code 0 to 4 and the sine's code 54.1 to 75.1 at 3 sigma over 30 seeds at tt (clean-clone CI run).
+     - Held with the third attempt, native nfet_05v0_nvt pairs of 1200 um2 a device with resistor-loaded stages (the comparator offset note). comparator_dc, 30 seeds at tt: -1.16 to +0.91 mV at 3 sigma (row comparator_offset). Pair B puts 0.70 pF on RAMP (comp_noise), and the ramp was centred with the channel bench, so it is counted. The decision delay moves by 3.8, 5.6 and 2.6 ns between the two levels of a range (row comparator_delay_shift, range, tt, ss_cold, ff_hot). Idle code 0 to 4 and the sine's code 53.5 to 74.3 at 3 sigma over 30 seeds at tt (clean-clone CI run).
    * - R17
      - A level shifter built as a difference amplifier from VCMX and VCMY with 1 MOhm inputs draws
        0.6 to 0.8 uA from VCMX and lowers it by 57 to 80 mV.
@@ -192,14 +194,14 @@ extracted and every other block on its schematic.
      - breaks y flatness
      - R_b of about 6 MOhm puts f_c near 200 Hz. Each y leg's divider is matched to 7/9 on its own,
        because the squarer loads YN with about 46 pF and YP with about 0.45 pF.
-     - Held. yflat, worst deviation from the 1 MHz gain over 100 Hz to 1 MHz: 0.30, 0.38 and 1.17 % (row y_flatness, at most 1.5 %), with the YP leg halved to 50 pF and 13.9 pF for the input's load at 1 MHz. Shifter loops: 81, 86 and 75 degrees differential, 83, 84 and 82 common mode (loops).
+     - Held. yflat, worst deviation from the 1 MHz gain over 100 Hz to 1 MHz: 0.19, 0.45 and 0.75 % (row y_flatness, at most 1.5 %). The YP leg was halved for a while, for the input's load at 1 MHz, and restored to 100 pF and 28.4 pF because one FVF loop then read 48.2 degrees at ff, -20 C and 1.98 V (the FVF margin note). Shifter loops: 81, 86 and 75 degrees differential, 83, 84 and 82 common mode (loops).
    * - R19
      - With y flat at 0.778, 100 mV DC reads about 135 at tt and 171 at ss_cold, so the clamp hides
        a comparison of DC with the sine at full scale.
      - risk to dc_full_scale
      - The ramp is re-centred with 70.7 mV DC (the sine's mean square) as the measure, and the
        ramp current now follows R and C of its own (below), so the corners stay together.
-     - 70.7 mV DC reads 73 at tt, so 100 mV DC would read about 146, and channel_dc reads 127 at tt, ss_cold and ff_hot (124 at ss, -20 C with resistors and capacitors low). The 1 MHz sine of the same mean square reads 64 to 67 at tt (channel_ms): mean_square_match reads 8.2, 4.3 and 8.0 % against its 3 %, which stays open after three recorded attempts (the mean-square match note: the FVF loops' response at 1 MHz, the source into the input's load, an odd part of the transfer).
+     - 70.7 mV DC reads 73 at tt, so 100 mV DC would read about 146, and channel_dc reads 127 at tt, ss_cold and ff_hot (124 at ss, -20 C with resistors and capacitors low). The 1 MHz sine of the same mean square reads 64 to 67 at tt (channel_ms): mean_square_match reads 8.2, 5.8 and 8.0 % against its 3 %, which stays open after three recorded attempts (the mean-square match note: the FVF loops' response at 1 MHz, the source into the input's load, an odd part of the transfer).
    * - R20
      - Replica and VCMX diodes at the squarer's 27 um unit width carry about 41 uA each and push
        the power to about 0.96 mW.
@@ -244,7 +246,7 @@ ngspice and the loop by hand. The cases:
        completely: with tt at 127 for 100 mV DC, ff_hot would read about 120.
      - risk to dc_full_scale
      - The ramp is set so that 100 mV DC would read about 142 at tt, 12 % over the clamp.
-     - With 30 %, 100 mV DC read 116 at ss, -20 C with resistors and capacitors low. R_N now takes 20 % and C_S was re-centred, so that case reads 124 (channel_dc, the ramp reference note), and channel_dc reads 127 at the three corners. The sine reads 63 to 66 (tt), 63 to 66 (ss_cold) and 56 to 70 (ff_hot) on the channel bench.
+     - With 30 %, 100 mV DC read 116 at ss, -20 C with resistors and capacitors low. R_N now takes 20 % and C_S was re-centred, so that case reads 124 (channel_dc, the ramp reference note), and channel_dc reads 127 at the three corners. The sine reads 63 to 66 (tt), 63 to 65 (ss_cold) and 56 to 70 (ff_hot) on the channel bench.
    * - S4
      - The error amplifier's mirror (W = 2, L = 4) adds about 10 mV sigma at its input, since its
        gm is about 3.6 times the degenerated pair's, which is 2.6 % sigma of the ramp current.
@@ -276,7 +278,7 @@ ngspice and the loop by hand. The cases:
        the running value.
      - risk to the model
      - ramp_op averages the current over 2 us of a transient after the reference has settled.
-     - ramp_op: 83 nA a unit at tt.
+     - ramp_op: 82 nA a unit at tt.
    * - S9
      - The ramp current returns through VREF, which steps when the ramp starts.
      - none here

@@ -75,10 +75,10 @@ synchronised comparator output is high, with the synchroniser latency taken off.
 | VOV (bench-set x overdrive) | 0.2 V | design choice, see below |
 | squarer full scale FS, through the y path | 80.5 mV | sqlaw |
 | y gain, DC / 1 MHz | 0.777 / 0.778 | yflat |
-| I_rep, ramp unit current | 10.46 uA / 83 nA | ramp_op |
-| wide / narrow ramp | 19.5 / 4.9 mV/us | range |
-| conversion gain, wide / narrow | 1.65 / 6.57 codes/mV | range |
-| 70.7 mV DC (the sine's mean square) | code 71 | channel_ms |
+| I_rep, ramp unit current | 10.46 uA / 82 nA | ramp_op |
+| wide / narrow ramp | 18.5 / 4.6 mV/us | range |
+| conversion gain, wide / narrow | 1.72 / 6.93 codes/mV | range |
+| 70.7 mV DC (the sine's mean square) | code 73 | channel_ms |
 
 ## Departures from the plan
 
@@ -121,9 +121,9 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 |---|---|---|---|---|---|---|
 | square-law error, % FS | sqlaw | <= 3 | 0.80 | 1.20 | 0.66 | met, extracted core |
 | output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.86 ... +2.86 | | | met, extracted core |
-| bandwidth from y, MHz | bw | >= 5 at ss_cold | 11.4 | 31.1 | 6.9 | met, extracted core |
-| FVF phase margin, worst of six, deg | fvf | >= 50 | 61.1 | 62.3 | 58.0 | met, extracted core |
-| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 63 (63 ... 66) | 63 (63 ... 66) | 56 (56 ... 70) | met |
+| bandwidth from y, MHz | bw | >= 5 at ss_cold | 10.8 | 21.2 | 7.0 | met, extracted core |
+| FVF phase margin, worst of six, deg | fvf | >= 50 | 61.1 | 62.7 | 57.7 | met, extracted core |
+| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 63 (63 ... 66) | 63 (63 ... 65) | 56 (56 ... 70) | met |
 | narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.02 | 4.01 | 4.02 | met |
 | analog power, mW | power | <= 0.8 at tt | 0.68 | | | met |
 | reference current after start-up, uA | startup | >= 2 | 9.8 | 6.6 | 14.3 | met |
@@ -152,8 +152,8 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | code for 100 mV differential DC | channel_dc | >= 120 | 127 | 127 | 127 | met |
-| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 8.2 | 4.3 | 8.0 | open |
-| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.30 | 0.38 | 1.17 | met |
+| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 8.2 | 5.8 | 8.0 | open |
+| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.19 | 0.45 | 0.75 | met |
 | VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met |
 | ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.5 | 2.25 | 5.25 | met |
 | ramp current ratio, wide over narrow, mean +- 3 sigma of 30 seeds | ramp_ratio | 3.84 ... 4.16 | 3.888 ... 4.111 | | | met |
@@ -164,7 +164,7 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 228 | 176 | 282 | met |
 | comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -1.16 ... +0.91 | | | met |
 | comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.8 | 5.6 | 2.6 | met |
-| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 54.1 ... 75.1 (seeds 59 to 71) | | | met |
+| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.5 ... 74.3 (seeds 59 to 71) | | | met |
 | idle code, worst of 30 seeds | channel_zero | <= 6 | 4 | | | met |
 
 Other figures: the x-input response falls 3 dB at 2.9, 1.7 and 1.5 MHz (bw, `signoff sim` runs of
@@ -190,6 +190,8 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin (the
   mean-square match note).
 - The Python model, the OpenROAD flow of the logic and the datasheet are not built yet.
+- CI takes about 71 minutes on 8 cores (its spec group 3935 s in the clean-clone run), against
+  the specification's aim of 30 minutes.
 
 ## Use
 
