@@ -179,7 +179,7 @@ margins are the FVF loops, 51.3 degrees at ss, -20 C, 1.62 V with R and C low an
 and C high. The sine reads 56 (ff, -20 C, 1.98 V) to 73 (ss, 85 C, 1.62 V) in its worst frame,
 and 100 mV DC reads 127 at every crossing. The first run of this revision read 48.2 degrees in
 one FVF loop at ff, -20 C, 1.98 V, and the YP coupling leg was restored to 100 pF for it (the FVF
-margin note); the report is the run after that change.
+margin note); the report is the run after that change, on the netlists of commit 46c6c81.
 
 ## What is open
 

@@ -29,5 +29,4 @@ read 53.5 degrees for that case and 51.8 worst (DFVF2 at -100 mV), as in the run
 The YP leg is back to 100 pF and 28.4 pF. The row mean_square_match keeps its worst corner:
 channel_ms reads 8.22 % at tt, 5.80 % at ss_cold and 8.0 % at ff_hot on the scratch copy with the
 full leg, against 8.2, 4.3 and 8.0 % with the halved leg (the clean-clone CI run of the revision
-before). `make crossings` was run
-again with the full leg, and doc/crossings.md is that run.
+before). `make crossings` was run again with the full leg, and doc/crossings.md is that run.
