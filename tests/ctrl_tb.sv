@@ -11,6 +11,7 @@ module ctrl_tb;
     localparam int HIGH_THROUGH_RESET = -1;
     localparam int HIGH_IN_RESET_ONLY = -2;
     localparam int NEVER = 128;
+    localparam int FROM_LEVEL = 1000;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b1;
@@ -26,6 +27,7 @@ module ctrl_tb;
     int failures = 0;
     int checks = 0;
     logic [10:0] ever_unknown = '0;
+    bit watching = 1'b0;
 
     function automatic logic [10:0] outputs();
         return {RAMP_RST, RANGE_SEL, CODE, VALID, CODE_RANGE};
@@ -53,6 +55,12 @@ module ctrl_tb;
         check(outputs() === {1'b1, 1'b0, 7'd0, 1'b0, 1'b0}, $sformatf("outputs %b not at their reset values %s", outputs(), when));
     endtask
 
+    // Every output change from the first reset on is checked as well, so an X or Z between the
+    // clocked checks still counts.
+    always @(RAMP_RST, RANGE_SEL, CODE, VALID, CODE_RANGE)
+        if (watching)
+            check_known();
+
     // Reference model: the code that a frame's CMP gives. cmp[c] is CMP at the end of frame clock c.
     // CMP at the end of reset clock 5 is what the synchroniser shows on the last reset clock.
     function automatic int model_code(input logic [FRAME-1:0] cmp);
@@ -62,6 +70,15 @@ module ctrl_tb;
             if (cmp[c])
                 return c - RESET_CLOCKS;
         return 127;
+    endfunction
+
+    // Code of a channel frame. The filtered level is in narrow-range ramp steps, and the wide range's
+    // ramp rises 4 steps a clock. A level below the ramp's reset value trips in reset.
+    function automatic int level_code(input int level, input logic narrow);
+        int steps = level / (narrow ? 1 : 4);
+        if (level < 0)
+            return 0;
+        return steps > 127 ? 127 : steps;
     endfunction
 
     // CMP that a case drives in frame clock c; trip is the ramp clock at which CMP rises.
@@ -76,30 +93,51 @@ module ctrl_tb;
     endfunction
 
     // Cases: trips[f] and ranges[f] drive frame f after a reset release. ranges[f] is set up in
-    // frame f - 1, and the first frame after reset always runs on the wide range.
+    // frame f - 1, and the first frame after reset always runs on the wide range. A frame whose trip
+    // is FROM_LEVEL is a channel frame: CMP comes from a ramp that follows the controller's own
+    // RAMP_RST and RANGE_SEL against levels[f], so a range taken at the wrong time moves the code.
     int trips[$];
     logic ranges[$];
+    int levels[$];
 
     // Icarus crashes on queues passed to a task, so run_frames reads the module's own.
     task automatic run_frames();
         logic [FRAME-1:0] cmp = '0;
-        int expected_code = 0;
-        logic expected_range = 1'b0, range_sel = 1'b0, carried = 1'b0;
+        int expected_code = 0, held_code = 0, ramp = 0;
+        logic expected_range = 1'b0, held_range = 1'b0, range_sel = 1'b0, carried = 1'b0;
         logic [6:0] code_before_valid;
+        bit channel;
+        string frame_case;
 
         for (int f = 0; f <= trips.size(); f++) begin
+            channel = f < trips.size() && trips[f] == FROM_LEVEL;
             for (int c = 0; c < FRAME; c++) begin
                 @(posedge CLK);
                 #5000;
 
                 // stimulus
-                if (f < trips.size()) begin
+                ramp = RAMP_RST ? 0 : ramp + (RANGE_SEL ? 1 : 4);
+                if (channel) begin
+                    CMP = ramp > levels[f];
+                    cmp[c] = CMP;
+                end else if (f < trips.size()) begin
                     CMP = case_cmp(trips[f], c, carried);
                     cmp[c] = CMP;
                 end
+
+                // RANGE moves in the middle of the ramp, and a channel frame also has it flip on either
+                // side of the frame start
+                if (channel && c == 1)
+                    RANGE = ~ranges[f];
                 if (f + 1 < trips.size()) begin
-                    if (c == 40) RANGE = ~ranges[f + 1];
-                    if (c == 100) RANGE = ranges[f + 1];
+                    if (channel) begin
+                        if (c == RESET_CLOCKS + 10) RANGE = ranges[f + 1];
+                        if (c == FRAME - 2) RANGE = ~ranges[f + 1];
+                        if (c == FRAME - 1) RANGE = ranges[f + 1];
+                    end else begin
+                        if (c == 40) RANGE = ~ranges[f + 1];
+                        if (c == 100) RANGE = ranges[f + 1];
+                    end
                 end
 
                 // frame timing and range
@@ -108,19 +146,30 @@ module ctrl_tb;
                 if (f < trips.size())
                     check(RANGE_SEL === range_sel, $sformatf("RANGE_SEL %b in frame %0d, expected %b", RANGE_SEL, f, range_sel));
 
-                // result of the frame before
+                // result of the frame before, held until the next one
                 check(VALID === (f > 0 && c == 3), $sformatf("VALID %b in frame %0d clock %0d", VALID, f, c));
-                if (f > 0 && c == 2)
+                if (f > 0 && c == 2) begin
                     code_before_valid = CODE;
+                    held_code = expected_code;
+                    held_range = expected_range;
+                end
                 if (f > 0 && c == 3) begin
-                    check(CODE === 7'(expected_code), $sformatf("code %0d for frame %0d, model %0d (trip %0d)", CODE, f - 1, expected_code, trips[f - 1]));
+                    check(CODE === 7'(expected_code), $sformatf("code %0d for frame %0d, model %0d (%s)", CODE, f - 1, expected_code, frame_case));
                     check(CODE === code_before_valid, $sformatf("CODE changes as VALID rises in frame %0d", f));
                     check(CODE_RANGE === expected_range, $sformatf("CODE_RANGE %b for frame %0d", CODE_RANGE, f - 1));
                 end
+                check(CODE === 7'(held_code) && CODE_RANGE === held_range,
+                      $sformatf("CODE %0d and CODE_RANGE %b in frame %0d clock %0d, held %0d and %b", CODE, CODE_RANGE, f, c, held_code, held_range));
             end
 
             if (f < trips.size()) begin
-                expected_code = model_code(cmp);
+                if (channel) begin
+                    expected_code = level_code(levels[f], range_sel);
+                    frame_case = $sformatf("level %0d", levels[f]);
+                end else begin
+                    expected_code = model_code(cmp);
+                    frame_case = $sformatf("trip %0d", trips[f]);
+                end
                 expected_range = range_sel;
                 carried = cmp[FRAME - 1];
                 if (f + 1 < trips.size())
@@ -155,6 +204,7 @@ module ctrl_tb;
         RST_N = 1'b0;
         #1000;
         check_reset_values("before the first clock edge");
+        watching = 1'b1;
         reset_and_release();
 
         // Cases of R14, then other ramp clocks and the narrow range
@@ -179,6 +229,17 @@ module ctrl_tb;
         reset_and_release();
         trips = '{HIGH_THROUGH_RESET, 90};
         ranges = '{0, 1};
+        run_frames();
+
+        // Channel frames: the range changes in the middle of frames, overload on either range is
+        // held at 127 for several frames, and the frame after an overload reads its true code. Level
+        // 511 trips on the last ramp clock of the wide range and 512 never does.
+        reset_and_release();
+        levels = '{60, 60, 90, 127, 300, 300, 300, 300, 2000, 2000, 511, 512, 3, 3, -1, 100, 100, 100, 1000, 40};
+        ranges = '{0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0};
+        trips = {};
+        foreach (levels[i])
+            trips.push_back(FROM_LEVEL);
         run_frames();
 
         if (checks < 10000) begin
