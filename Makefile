@@ -6,7 +6,7 @@ BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc ch
 	comparator_dc ramp_op ramp_ref ramp_ratio squarer_op yflat bias_op xpath loops
 VVP := build/rtl/twisq_logic.vvp
 
-.PHONY: all rtl lint channel offset test signoff crossings layout $(BENCHES)
+.PHONY: all rtl lint flow channel offset test signoff crossings layout $(BENCHES)
 
 all: channel
 
@@ -17,9 +17,13 @@ $(VVP): rtl/twisq_logic.sv rtl/twisq_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s twisq_logic -o $@ $^
 
+# The RTL through slang and Yosys. Every warning of either counts as an error.
 lint:
-	yosys -q -p "read_verilog -sv rtl/twisq_ctrl.sv; synth -top twisq_ctrl; check -assert"
+	yosys -q -e '.*' -p "read_slang -Weverything -Werror --top twisq_logic rtl/twisq_ctrl.sv rtl/twisq_logic.sv; synth -top twisq_logic; check -assert"
 
+# the conversion control through the stock OpenROAD flow, into build/flow
+flow:
+	sh flow/run.sh
 
 # the drawn squarer core, build/layout/twisq_squarer.gds and .mag
 # The folder is emptied first: Magic reads a device cell of the same name from it in place of the
@@ -41,9 +45,9 @@ $(BENCHES): rtl
 offset: rtl
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
 
-# the tests CI runs: measurement tests, then the sign-off of every configuration
+# the tests CI runs: lint, measurement tests, then the sign-off of every configuration
 # Both configurations simulate the drawn squarer, so the layout is built first.
-test: rtl layout
+test: lint rtl layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
