@@ -111,7 +111,8 @@ replica sets every current of the block, and takes the conversion clock (CLK) fo
 ## Results
 
 The figures below come from the `signoff run` of a clean-clone CI run of this design (bandwidth at tt
-and ff_hot, which CI does not run, from `signoff sim` runs of the same benches), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
+and ff_hot, which CI does not run, and the logic's two benches, from `signoff sim` runs of the same
+benches), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The squarer core is
 drawn, and every bench that holds it simulates its extracted netlist, with the other blocks on their
 schematics with junction areas and estimated wire loads (signoff prints "met on the schematic" for
@@ -130,7 +131,8 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 | replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met |
 | logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met |
 | model agreement, codes | model | <= 2 | | | | open: no model yet |
-| OpenROAD flow: violations and slacks | flow | 0, >= 0 | | | | open: not run yet |
+| OpenROAD flow: routing violations | flow | 0 | 0 | | | met |
+| OpenROAD flow: setup / hold slack, slow and fast libraries, 5 % derate, ns | flow | >= 0 | slow 1.280 / 0.219, fast 1.813 / 0.107 | | | met |
 | feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.53 | 1.19 | 3.42 | missed (stretch, gates nothing), extracted core |
 | comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 152 | 176 | 142 | met |
 
@@ -138,6 +140,27 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 
 The plot is the sqlaw bench of the same runs (extracted core, y through the level shifter), drawn by
 `doc/plots/sqlaw_transfer.py`.
+
+The conversion control goes through the stock OpenROAD flow on sky130_fd_sc_hd by one script,
+`flow/run.sh` (the flow bench, or `make flow` by hand). Yosys reads the RTL through slang, and the
+flow repairs the slow library (ss, -40 C, 1.60 V) and the fast one (ff, -40 C, 1.95 V) together,
+after the clock tree against port budgets counted from the tree's mean arrival. The script then
+extracts the routed layout with the kit's maximum RC rules for the slow library and its minimum
+ones for the fast library, and times it in OpenSTA with a 5 % derate, early and late. The block is
+227 cells on a 76 x 76 um die. In the run of `signoff sim signoff/twisq.toml flow --corner tt` on
+25 December 2026 the detailed router left no violation, and the worst slacks were 1.280 ns setup
+and 0.219 ns hold at the slow library and 1.813 ns and 0.107 ns at the fast one. The setup figure
+is the 2 ns bound that keeps CMP and RST_N close to their synchronisers. Paths inside the clock
+domain keep more than 29 ns, and those through RANGE and the outputs about 19 ns, after a third of
+the period given to the other side.
+Both worst hold paths are the removal of the synchronised reset. These are the kit's libraries
+nearest to the supply and temperature range. At 1.60 V the cold slow library is slower than the
+hot one, and the fast library stops at 1.95 V, 30 mV short of the top of the range.
+
+The ctrl_tb figures come from a `signoff sim` run of the same day. Besides its trip cases, the
+testbench drives channel frames, in which a ramp follows the control's own RAMP_RST and RANGE_SEL,
+the range is changed in the middle of frames, and an overload is held at 127 before the next frame
+reads its true code.
 
 The drawn core has a configuration of its own, `signoff/twisq_squarer.toml` (kind analog), which
 checks DRC in the kit's KLayout deck and Magic's rules, LVS with netgen, and runs sqlaw, bw, fvf
@@ -189,9 +212,10 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   mean_square_match), after three recorded attempts. Most of the loss is the FVF loops' own
   response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin (the
   mean-square match note).
-- The Python model, the OpenROAD flow of the logic and the datasheet are not built yet.
+- The Python model and the datasheet are not built yet.
 - CI takes about 71 minutes on 8 cores (its spec group 3935 s in the clean-clone run), against
-  the specification's aim of 30 minutes.
+  the specification's aim of 30 minutes. That run had no flow bench, which took about a minute
+  on its own.
 
 ## Use
 
@@ -199,21 +223,23 @@ Two commands set up and run everything on a fresh machine with the tools below i
 
 ```
 make channel     # the main job: the whole channel at the typical corner
-make test        # the measurement tests, then the sign-off of every configuration in signoff/
+make test        # lint, the measurement tests, then the sign-off of every configuration in signoff/
 ```
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner. The benches of the rows are sqlaw,
 offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, power, channel,
 channel_zero, channel_dc, channel_ms, channel_lf, comparator_dc, ramp_op, ramp_ref, yflat and
-loops. The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make layout`
-draws the squarer core into `build/layout/` (Magic), and `make crossings` runs the shortest bench
-of each block at the crossings of the supply, temperature and process ranges and writes
-`doc/crossings.md`.
+loops. The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make lint`
+reads the RTL through slang in Yosys and fails on any warning, and `make flow` takes the conversion
+control through the OpenROAD flow into `build/flow/`. `make layout` draws the squarer core into
+`build/layout/` (Magic), and `make crossings` runs the shortest bench of each block at the
+crossings of the supply, temperature and process ranges and writes `doc/crossings.md`.
 
 The project needs `signoff`, the sign-off command installed on the design machine. It runs every
 bench at the typical, slow and fast corners, holds each figure to the specification and prints what
 is still open from `signoff/pending`. Only a run whose last line reads SIGNOFF PASS is signed off.
-It also needs ngspice (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, Magic and netgen,
+It also needs ngspice (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys (with its built-in
+slang front end), OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, Magic and netgen,
 Python 3 with numpy, scipy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Layout of the project
@@ -222,6 +248,7 @@ Python 3 with numpy, scipy, pytest and matplotlib, and the SKY130 PDK under `$PD
 |---|---|
 | `spice/` | one block a file, and `twisq_channel.spice` joining them |
 | `rtl/` | conversion control in SystemVerilog, and its co-simulation top |
+| `flow/` | the conversion control's OpenROAD flow: configuration, constraints, hooks and the script that runs and times it |
 | `layout/` | the Magic Tcl script that draws the squarer core from the kit's device generators |
 | `sim/` | ngspice benches, one a figure |
 | `twisq/` | Python measurement package, run as post scripts of the benches |
