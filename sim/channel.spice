@@ -1,6 +1,6 @@
 twisq channel: 1 MHz sine, 100 mV peak, 1 kOhm differential, wide range
 .include spice/twisq_channel.spice
-.param sig_amp=0.1 sig_freq=1meg sig_dc=0 range_level=0 record_stop=24.5u
+.param sig_amp=0.1 sig_freq=1meg sig_dc=0 range_level=0 record_stop=21.7u
 .include sim/channel_drive.spice
 .include sim/channel_source.spice
 .include sim/channel_record.spice

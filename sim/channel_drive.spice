@@ -1,6 +1,10 @@
 * channel drive: supplies, 32 MHz clock, reset, range and a differential source of 1 kOhm
 * the including deck sets range_level and drives the source legs sigp and sign against cm
 
+* XSPICE cuts TRTOL to 1 once the logic is in, which takes 1.7 times longer at tt and reads the
+* same codes as TRTOL = 7. KLU takes a further fifth off.
+.option xtrtol=7 klu
+
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 VOV vov 0 0.2

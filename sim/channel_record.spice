@@ -3,7 +3,7 @@
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 
 .control
-tran 1n $&record_stop
+tran 2n $&record_stop
 let valid = v(valid)
 let code0 = v(code0)
 let code1 = v(code1)

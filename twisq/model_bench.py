@@ -1,0 +1,356 @@
+"""Model bench: block simulations at the corner, the model's parameters and figures, and at tt the
+model against the transistor channel at three levels of the 1 MHz sine.
+
+Run by the sign-off tool as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_CORNER and SIGNOFF_VDD set. The parameters go to params.json in the run folder.
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from twisq.measure import MeasureError, codes_at_valid, square_law_fit
+from twisq.model import (CLOCK_S, RAMP_CLOCKS, Channel, Squarer, edge_time, fit_filter, fit_ramp)
+from twisq.rawfile import read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+RELEASE_EDGE = 150
+FRONT_BIAS_V = 0.05
+INPUT_FREQUENCY = 1e6
+SETTLED_S = 6e-6
+RECORD_S = 21.7e-6
+MID_CODE = 65
+
+# sine levels (V peak) of the comparison with the transistors, wide range
+LEVELS = (0.1, 0.075, 0.05)
+
+# the front end's tones, at the input frequency
+TONE_FREQUENCIES = (INPUT_FREQUENCY,)
+TONE_AMPLITUDES = (0.025, 0.05, 0.075, 0.1)
+
+# simulations side by side, one thread each
+WORKERS = 4
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or left out what the model needs."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through the sign-off tool")
+    return value
+
+
+def deck_text(title, body_path):
+    """A run deck: the title, the corner's header and netlist, then the deck after its title line."""
+    body = (ROOT / body_path).read_text().splitlines()[1:]
+    lines = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    return "\n".join(lines + body) + "\n"
+
+
+def channel_deck(folder, amplitude):
+    """The channel deck with the logic's co-simulation linked into the run folder."""
+    vvp = ROOT / "build/rtl/twisq_logic.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing: run make rtl first")
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "cosim"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+
+    logic = (ROOT / "spice/twisq_logic.spice").read_text()
+    logic, count = re.subn(r'sim_args=\["[^"]*"\]', 'sim_args=["./cosim"]', logic)
+    if count != 1:
+        raise BenchError("spice/twisq_logic.spice has no single sim_args to point at the run folder")
+    channel = [line for line in (ROOT / "spice/twisq_channel.spice").read_text().splitlines()
+               if not line.lower().startswith(".include")]
+    parts = [
+        f"model comparison: channel, 1 MHz sine of {amplitude * 1000:g} mV peak, wide range",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        logic,
+        "\n".join(channel),
+        f".param sig_amp={amplitude} sig_freq=1meg sig_dc=0 range_level=0 record_stop={RECORD_S}",
+        (ROOT / "sim/channel_drive.spice").read_text(),
+        (ROOT / "sim/channel_source.spice").read_text(),
+        (ROOT / "sim/channel_record.spice").read_text(),
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def start(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(name, process, folder):
+    if process.wait() != 0:
+        raise BenchError(f"the {name} simulation failed, see {folder / 'run.log'}")
+    log = (folder / "run.log").read_text()
+    if re.search(r"^\s*Error", log, re.MULTILINE):
+        raise BenchError(f"the {name} simulation reported an error, see {folder / 'run.log'}")
+    return log
+
+
+def printed(log, name):
+    found = re.findall(rf"^{name} = (\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the log prints {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+# front end
+
+def front_parameters(folder, tone_logs):
+    """The squarer's parabola and tones, the y path and the filter (see twisq.model.Squarer)."""
+    plot = read_raw(folder / "front" / "front_dc.raw")
+    v = np.real(plot[plot.scale])
+    (c2, c1, c0), residuals, full_scale = square_law_fit(v, np.real(plot["out"]), 0.1)
+    square_law_pct = float(np.max(np.abs(residuals)) / full_scale * 100)
+
+    paths = read_raw(folder / "front" / "front_ac_y.raw")
+    probe = read_raw(folder / "front" / "front_ac_z.raw")
+    f = np.real(paths[paths.scale])
+    y_gain = paths["y"] / paths["x"]
+    band = np.real(probe[probe.scale]) <= 5e6
+    low_pass = fit_filter(np.real(probe[probe.scale])[band], probe["filt"][band] / probe["out"][band])
+
+    mean = np.zeros((len(TONE_FREQUENCIES), len(TONE_AMPLITUDES)), dtype=complex)
+    first = np.zeros_like(mean)
+    second = np.zeros_like(mean)
+    for i, frequency in enumerate(TONE_FREQUENCIES):
+        for j, amplitude in enumerate(TONE_AMPLITUDES):
+            log = tone_logs[tone_name(frequency, amplitude)]
+            mean[i, j] = printed(log, "tone_mean") - c0
+            first[i, j] = printed(log, "tone_c1") - 1j * printed(log, "tone_s1")
+            second[i, j] = printed(log, "tone_c2") - 1j * printed(log, "tone_s2")
+    squarer = Squarer(c0=float(c0), c1=float(c1), c2=float(c2), tone_frequencies=np.array(TONE_FREQUENCIES),
+                      tone_amplitudes=np.array(TONE_AMPLITUDES), tone_mean=mean, tone_first=first, tone_second=second)
+
+    _, first_tone, _ = squarer.tones(0.1, INPUT_FREQUENCY)
+    low = f < 1e5
+    figures = {
+        "fs_mv": squarer.full_scale * 1000,
+        "square_law_error_pct": square_law_pct,
+        "y_gain_dc": float(abs(y_gain[0])),
+        "y_gain_1mhz": float(np.interp(np.log10(INPUT_FREQUENCY), np.log10(f), np.abs(y_gain))),
+        "y_crossover_hz": float(f[low][np.argmax(np.abs(np.angle(y_gain[low])))]),
+        "mean_square_gain_1mhz": squarer.mean_square_gain(0.1, INPUT_FREQUENCY),
+        "x_residual_1mhz_pct": float(abs(first_tone) / squarer.full_scale * 100),
+        "filter_pole1_khz": float(low_pass.poles_hz[0] / 1e3),
+        "filter_pole2_khz": float(low_pass.poles_hz[1] / 1e3),
+    }
+    return squarer, low_pass, figures
+
+
+def tone_name(frequency, amplitude):
+    return f"tone_{frequency / 1e3:g}khz_{amplitude * 1000:g}mv"
+
+
+def tone_deck(frequency, amplitude, corner):
+    text = deck_text(f"model tone {amplitude * 1000:g} mV at {frequency / 1e3:g} kHz, {corner}", "sim/model/tones.spice")
+    head, _, rest = text.partition("\n")
+    return f"{head}\n.param tone_amp={amplitude} tone_freq={frequency}\n{rest}"
+
+
+# converter
+
+def converter_parameters(folder, log):
+    ramps = {}
+    offsets = {}
+    release = float(edge_time(RELEASE_EDGE))
+    for range_name in ("wide", "narrow"):
+        plot = read_raw(folder / f"converter_{range_name}.raw")
+        t = np.real(plot[plot.scale])
+        ramp = np.real(plot["dr"])
+        level = np.real(plot["df"])
+        decision = np.real(plot["cmpd"])
+        offset = printed(log, f"offset_{range_name}")
+
+        fit = (t >= release + 50e-9) & (t <= release + RAMP_CLOCKS * CLOCK_S)
+        if np.count_nonzero(fit) < 100:
+            raise BenchError(f"the {range_name} ramp has too few points after its release")
+        shape = fit_ramp(t[fit] - release, ramp[fit])
+
+        half = 0.5 * float(environment("SIGNOFF_VDD"))
+        rising = np.flatnonzero((decision[:-1] < half) & (decision[1:] >= half) & (t[:-1] > release))
+        if rising.size == 0:
+            raise BenchError(f"the comparator never trips on the {range_name} range")
+        i = rising[0]
+        trip = t[i] + (t[i + 1] - t[i]) * (half - decision[i]) / (decision[i + 1] - decision[i])
+        target = float(np.interp(trip, t, level)) + offset
+        crossing = release + _time_at(shape, target)
+        shape.delay = float(trip - crossing)
+        ramps[range_name] = shape
+        offsets[range_name] = offset
+    return ramps, offsets
+
+
+def _time_at(ramp, level):
+    roots = np.roots([ramp.curvature, ramp.slope, ramp.pedestal - level])
+    real = roots[np.abs(roots.imag) < 1e-12].real
+    real = real[(real > 0) & (real < 2 * RAMP_CLOCKS * CLOCK_S)]
+    if real.size == 0:
+        raise BenchError(f"the fitted ramp never reaches {level * 1000:.2f} mV")
+    return float(real.min())
+
+
+# channel runs
+
+def transistor_codes(folder):
+    plot = read_raw(folder / "channel.raw")
+    bits = [plot[f"code{bit}"] for bit in range(7)]
+    times, codes = codes_at_valid(plot["time"], plot["valid"], bits, 0.5 * float(environment("SIGNOFF_VDD")))
+    keep = times >= SETTLED_S
+    return list(zip(times[keep], codes[keep]))
+
+
+def settled(codes):
+    return [(t, c) for t, c in codes if t >= SETTLED_S]
+
+
+def worst(codes):
+    values = np.array([c for _, c in settled(codes)])
+    if values.size == 0:
+        raise BenchError("no frame ends after 6 us")
+    return int(values[np.argmax(np.abs(values - MID_CODE))])
+
+
+def compare(model_codes, channel_codes):
+    """Largest code difference over the frames that both hold, matched by their VALID time."""
+    if len(channel_codes) < 4:
+        raise BenchError(f"the transistor channel gave {len(channel_codes)} frames after 6 us, not 4")
+    errors = []
+    for time, code in channel_codes:
+        match = [c for t, c in model_codes if abs(t - time) < 0.1e-6]
+        if len(match) != 1:
+            raise BenchError(f"the model has no frame ending at {time * 1e6:.2f} us")
+        errors.append(abs(match[0] - int(code)))
+    return max(errors)
+
+
+def simulate(folder, corner):
+    """Every simulation, WORKERS at a time, longest first; returns their logs by name."""
+    decks = []
+    if corner == "tt":
+        decks += [(channel_name(amplitude), lambda path, a=amplitude: channel_deck(path, a)) for amplitude in LEVELS]
+    for name, deck in (("front", "sim/model/front.spice"), ("converter", "sim/model/converter.spice"),
+                       ("comp_noise", "sim/comp_noise.spice")):
+        decks.append((name, lambda path, n=name, d=deck: deck_text(f"model {n} at {corner}", d)))
+    for frequency in TONE_FREQUENCIES:
+        for amplitude in TONE_AMPLITUDES:
+            decks.append((tone_name(frequency, amplitude), lambda path, f=frequency, a=amplitude: tone_deck(f, a, corner)))
+
+    logs, running = {}, []
+    queue = list(decks)
+    while queue or running:
+        while queue and len(running) < WORKERS:
+            name, make = queue.pop(0)
+            path = folder / name
+            path.mkdir(parents=True, exist_ok=True)
+            running.append((name, path, start(path, make(path))))
+        done = [run for run in running if run[2].poll() is not None]
+        if not done:
+            time.sleep(0.5)
+        for run in done:
+            running.remove(run)
+            name, path, process = run
+            logs[name] = finish(name, process, path)
+    return logs
+
+
+def channel_name(amplitude):
+    return f"channel_{amplitude * 1000:g}mv"
+
+
+def evaluate(folder, logs, corner):
+    squarer, low_pass, values = front_parameters(folder, logs)
+    ramps, offsets = converter_parameters(folder / "converter", logs["converter"])
+    noise = printed(logs["comp_noise"], "vn_uv") * 1e-6
+    channel = Channel(squarer=squarer, filter=low_pass, ramps=ramps, offset=offsets["wide"])
+
+    # the model's own figures
+    values.update({
+        "gain_wide_code_per_mv": 1e-3 / channel.lsb("wide"),
+        "gain_narrow_code_per_mv": 1e-3 / channel.lsb("narrow"),
+        "range_ratio": channel.lsb("wide") / channel.lsb("narrow"),
+        "ramp_wide_v_per_us": ramps["wide"].slope * 1e-6,
+        "ramp_narrow_v_per_us": ramps["narrow"].slope * 1e-6,
+        "pedestal_wide_mv": ramps["wide"].pedestal * 1000,
+        "ramp_nonlinearity_wide_pct": ramps["wide"].nonlinearity_pct,
+        "ramp_nonlinearity_narrow_pct": ramps["narrow"].nonlinearity_pct,
+        "comparator_offset_mv": offsets["wide"] * 1000,
+        "comparator_delay_wide_ns": ramps["wide"].delay * 1e9,
+        "comparator_delay_narrow_ns": ramps["narrow"].delay * 1e9,
+        "offset_code": channel.dc_code_real(0.0),
+        "full_scale_code": channel.dc_code_real(0.1),
+        "code_dc": worst(channel.run(0.0, dc=0.1)),
+        "code_sine": worst(channel.run(0.1)),
+        "code_sine_narrow": worst(channel.run(0.05, range_name="narrow")),
+        "noise_code_rms": noise / channel.lsb("wide"),
+    })
+
+    # the transistors at three levels, frame by frame
+    if corner == "tt":
+        worst_error = 0
+        for amplitude in LEVELS:
+            measured = transistor_codes(folder / channel_name(amplitude))
+            modelled = channel.run(amplitude)
+            error = compare(modelled, measured)
+            label = f"{amplitude * 1000:g}mv"
+            values[f"transistor_code_{label}"] = worst(measured)
+            values[f"model_code_{label}"] = worst(modelled)
+            values[f"code_error_{label}"] = error
+            worst_error = max(worst_error, error)
+        values["code_error"] = worst_error
+
+    parameters = {
+        "corner": corner,
+        "squarer": {"c0": squarer.c0, "c1": squarer.c1, "c2": squarer.c2,
+                    "tone_frequencies": list(TONE_FREQUENCIES), "tone_amplitudes": list(TONE_AMPLITUDES),
+                    "tone_mean": _pairs(squarer.tone_mean), "tone_first": _pairs(squarer.tone_first),
+                    "tone_second": _pairs(squarer.tone_second)},
+        "filter": {"a": low_pass.a, "b": low_pass.b},
+        "ramps": {name: vars(ramp) for name, ramp in ramps.items()},
+        "offset": offsets["wide"],
+        "noise": noise,
+        "figures": values,
+    }
+    (folder / "params.json").write_text(json.dumps(parameters, indent=1))
+    return values
+
+
+def _pairs(table):
+    return [[[z.real, z.imag] for z in row] for row in table]
+
+
+def figures():
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner = environment("SIGNOFF_CORNER")
+    return evaluate(folder, simulate(folder, corner), corner)
+
+
+def main():
+    try:
+        values = figures()
+    except (BenchError, MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
