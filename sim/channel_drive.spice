@@ -1,8 +1,8 @@
 * channel drive: supplies, 32 MHz clock, reset, range and a differential source of 1 kOhm
 * the including deck sets range_level and drives the source legs sigp and sign against cm
 
-* XSPICE cuts TRTOL to 1 once the logic is in, which takes 1.7 times longer at tt and reads the
-* same codes as TRTOL = 7. KLU takes a further fifth off.
+* XSPICE cuts TRTOL to 1 once the logic is in. TRTOL = 7 and KLU, with the 2 ns step of
+* channel_record, run the channel at tt in 2.2 minutes against 4.0 and read the same codes.
 .option xtrtol=7 klu
 
 VDDA vdda 0 {vdd}

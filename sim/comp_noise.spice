@@ -35,7 +35,7 @@ set half = $&half
 
 * trip point, coarse then fine
 let vtrip = 0
-dc vramp 0.60 0.62 0.2m
+dc vramp 0.605 0.615 0.2m
 meas dc vtrip when v(cmp)=$half fall=1
 if vtrip > 0
   let flo = vtrip - 0.3m

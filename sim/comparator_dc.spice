@@ -41,8 +41,8 @@ set n = 0
 foreach va 0.01 0.03 0.06 0.11
   let vp = 0.55 + $va / 2
   let vn = 0.55 - $va / 2
-  let lo = 0.55 + $va - 0.03
-  let hi = 0.55 + $va + 0.03
+  let lo = 0.55 + $va - 0.01
+  let hi = 0.55 + $va + 0.01
   set vp = $&vp
   set vn = $&vn
   set lo = $&lo

@@ -1,0 +1,267 @@
+"""Model records too long for CI: code against input level and frequency, over mismatch and noise.
+
+    python3 -m twisq.records BUILD OUT --run "NAME OF RUN"
+
+BUILD holds the model bench's runs (BUILD/model_CORNER, from signoff sim) and the mismatch runs of
+the offset, comparator_dc and ramp_ratio benches (BUILD/BENCH, 30 samples at tt). OUT receives
+level.csv, frequency.csv, mismatch.csv, noise.csv and summary.csv. Every figure is the model's.
+"""
+
+import argparse
+import csv
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from twisq import model_bench
+from twisq.model import Channel, Filter, Ramp, Squarer
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SEED = 20261225
+DRAWS = 1000
+NOISE_FRAMES = 1000
+
+# tones of the front end for the frequency record, at 100 mV peak
+TONE_FREQUENCIES = (50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6)
+RECORD_FREQUENCIES = (100, 300, 1e3, 3e3, 10e3, 30e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6)
+PHASES = 16
+
+
+class RecordError(RuntimeError):
+    """A run that the records need is missing or incomplete."""
+
+
+def model_folder(build, corner):
+    folder = (Path(build) / f"model_{corner}" / "spec" / "model" / corner).resolve()
+    if not (folder / "params.json").is_file():
+        raise RecordError(f"{folder / 'params.json'} is missing: run the model bench at {corner} first")
+    return folder
+
+
+def load_channel(folder):
+    """The model of one corner, from the bench's params.json."""
+    params = json.loads((folder / "params.json").read_text())
+    sq = params["squarer"]
+
+    def table(name):
+        return np.array([[complex(re_, im) for re_, im in row] for row in sq[name]])
+
+    squarer = Squarer(c0=sq["c0"], c1=sq["c1"], c2=sq["c2"],
+                      tone_frequencies=np.array(sq["tone_frequencies"]),
+                      tone_amplitudes=np.array(sq["tone_amplitudes"]),
+                      tone_mean=table("tone_mean"), tone_first=table("tone_first"), tone_second=table("tone_second"))
+    ramps = {name: Ramp(**values) for name, values in params["ramps"].items()}
+    channel = Channel(squarer=squarer, filter=Filter(**params["filter"]), ramps=ramps, offset=params["offset"],
+                      noise=params["noise"])
+    return channel, params
+
+
+def frequency_squarer(folder, channel, corner):
+    """The front end with tones at TONE_FREQUENCIES (100 mV peak), run with the bench's header and netlist.
+
+    ngspice needs the start-up file that the sign-off tool wrote for the bench's run (the kit's
+    compatibility mode among others), which lies three folders up from the run.
+    """
+    start_up = folder.parents[2] / "spice"
+    if not (start_up / ".spiceinit").is_file():
+        raise RecordError(f"{start_up / '.spiceinit'} is missing: the model run is incomplete")
+    os.environ["SPICE_USERINIT_DIR"] = str(start_up)
+    os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
+    os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
+    records = folder / "records"
+    logs = {}
+    queue = [(model_bench.tone_name(f, 0.1), f) for f in TONE_FREQUENCIES]
+    running = []
+    while queue or running:
+        while queue and len(running) < model_bench.WORKERS:
+            name, frequency = queue.pop(0)
+            path = records / name
+            path.mkdir(parents=True, exist_ok=True)
+            running.append((name, path, model_bench.start(path, model_bench.tone_deck(frequency, 0.1, corner))))
+        name, path, process = running.pop(0)
+        logs[name] = model_bench.finish(name, process, path)
+
+    c0 = channel.squarer.c0
+    mean = np.array([[model_bench.printed(logs[model_bench.tone_name(f, 0.1)], "tone_mean") - c0] for f in TONE_FREQUENCIES])
+    first = np.array([[model_bench.printed(logs[model_bench.tone_name(f, 0.1)], "tone_c1")
+                       - 1j * model_bench.printed(logs[model_bench.tone_name(f, 0.1)], "tone_s1")] for f in TONE_FREQUENCIES])
+    second = np.array([[model_bench.printed(logs[model_bench.tone_name(f, 0.1)], "tone_c2")
+                        - 1j * model_bench.printed(logs[model_bench.tone_name(f, 0.1)], "tone_s2")] for f in TONE_FREQUENCIES])
+    sq = channel.squarer
+    return Squarer(c0=sq.c0, c1=sq.c1, c2=sq.c2, tone_frequencies=np.array(TONE_FREQUENCIES),
+                   tone_amplitudes=np.array([0.1]), tone_mean=mean, tone_first=first, tone_second=second)
+
+
+def settled_codes(codes):
+    return [code for time, code in codes if time >= model_bench.SETTLED_S]
+
+
+# code against input level
+
+def level_rows(channel, corner):
+    rows = []
+    for range_name, full in (("wide", 0.1), ("narrow", 0.05)):
+        for level in np.linspace(0, full, 21):
+            for kind in ("sine", "dc"):
+                if kind == "sine":
+                    codes = settled_codes(channel.run(level, range_name=range_name))
+                else:
+                    codes = settled_codes(channel.run(0.0, range_name=range_name, dc=level))
+                rows.append({"corner": corner, "range": range_name, "input": kind, "level_mv": round(level * 1000, 3),
+                             "code_min": min(codes), "code_max": max(codes)})
+    return rows
+
+
+# code against input frequency
+
+def frequency_rows(channel, squarer, corner):
+    swept = Channel(squarer=squarer, filter=channel.filter, ramps=channel.ramps, offset=channel.offset)
+    rows = []
+    for frequency in RECORD_FREQUENCIES:
+        codes = []
+        for phase in np.arange(PHASES) * 2 * np.pi / PHASES:
+            codes += settled_codes(swept.run(0.1, frequency=frequency, phase=phase))
+        rows.append({"corner": corner, "frequency_hz": frequency, "code_min": min(codes), "code_max": max(codes),
+                     "code_mean": round(float(np.mean(codes)), 2)})
+    return rows
+
+
+# mismatch of the offset terms
+
+def sample_values(build, bench, figure):
+    folder = Path(build) / bench / "spec" / bench
+    values = []
+    for log in sorted(folder.glob("tt_sample_*/run.log")):
+        found = re.findall(rf"^{figure} = (\S+)", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise RecordError(f"{log} prints {figure} {len(found)} times, not once")
+        values.append(float(found[0]))
+    if len(values) < 30:
+        raise RecordError(f"{folder} holds {len(values)} samples of {figure}, not 30")
+    return np.array(values)
+
+
+def mismatch_rows(build, channel):
+    """Codes over DRAWS draws of the squarer's output offset, the comparator's and the ramp ratio."""
+    offset_pct = sample_values(build, "offset", "offset_pct")
+    trip_mv = sample_values(build, "comparator_dc", "trip_err_mv")
+    ratio = sample_values(build, "ramp_ratio", "current_ratio")
+    terms = {
+        "squarer_offset_v": offset_pct.std(ddof=1) / 100 * channel.squarer.full_scale,
+        "comparator_offset_v": trip_mv.std(ddof=1) / 1000,
+        "ramp_ratio": ratio.std(ddof=1),
+    }
+
+    rng = np.random.default_rng(SEED)
+    rows = []
+    for draw in range(DRAWS):
+        squarer_offset = rng.normal(0, terms["squarer_offset_v"])
+        comparator_offset = rng.normal(0, terms["comparator_offset_v"])
+        ratio_error = rng.normal(0, terms["ramp_ratio"]) / 4
+        sq = channel.squarer
+        squarer = Squarer(c0=sq.c0 + squarer_offset, c1=sq.c1, c2=sq.c2, tone_frequencies=sq.tone_frequencies,
+                          tone_amplitudes=sq.tone_amplitudes, tone_mean=sq.tone_mean, tone_first=sq.tone_first,
+                          tone_second=sq.tone_second)
+        narrow = channel.ramps["narrow"]
+        ramps = {"wide": channel.ramps["wide"],
+                 "narrow": Ramp(narrow.pedestal, narrow.slope / (1 + ratio_error), narrow.curvature / (1 + ratio_error),
+                                narrow.delay)}
+        drawn = Channel(squarer=squarer, filter=channel.filter, ramps=ramps, offset=channel.offset + comparator_offset)
+        rows.append({
+            "draw": draw,
+            "squarer_offset_mv": round(squarer_offset * 1000, 4),
+            "comparator_offset_mv": round(comparator_offset * 1000, 4),
+            "ramp_ratio_error": round(ratio_error * 4, 5),
+            "code_idle": max(settled_codes(drawn.run(0.0))),
+            "code_sine": _furthest(settled_codes(drawn.run(0.1))),
+            "code_sine_narrow": _furthest(settled_codes(drawn.run(0.05, range_name="narrow"))),
+        })
+    return rows, terms
+
+
+def _furthest(codes, target=model_bench.MID_CODE):
+    codes = np.array(codes)
+    return int(codes[np.argmax(np.abs(codes - target))])
+
+
+# comparator noise
+
+def noise_rows(channel, corner):
+    """Code spread over NOISE_FRAMES frames with the comparator's noise drawn at each decision."""
+    rng = np.random.default_rng(SEED)
+    noisy = Channel(squarer=channel.squarer, filter=channel.filter, ramps=channel.ramps, offset=channel.offset,
+                    noise=channel.noise, rng=rng)
+    rows = []
+    for range_name, level in (("wide", 0.0), ("wide", 0.05), ("wide", 0.0707), ("narrow", 0.0354)):
+        t, filtered = noisy.filtered(0.0, 1e6, 13e-6, dc=level)
+        codes = []
+        for _ in range(NOISE_FRAMES // 2):
+            codes += [code for _, code in noisy.convert(t, filtered, range_name)][1:3]
+        rows.append({"corner": corner, "range": range_name, "dc_mv": level * 1000, "noise_uv": channel.noise * 1e6,
+                     "code_mean": round(float(np.mean(codes)), 3), "code_sigma": round(float(np.std(codes)), 3),
+                     "code_min": min(codes), "code_max": max(codes)})
+    return rows
+
+
+def write_csv(path, rows):
+    if not rows:
+        raise RecordError(f"no rows for {path}")
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("build")
+    parser.add_argument("out")
+    parser.add_argument("--run", required=True, help="name of the run, written beside every figure")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    levels, frequencies, noise, summary = [], [], [], []
+    models = {}
+    for corner in CORNERS:
+        folder = model_folder(args.build, corner)
+        channel, params = load_channel(folder)
+        models[corner] = channel
+        levels += level_rows(channel, corner)
+        frequencies += frequency_rows(channel, frequency_squarer(folder, channel, corner), corner)
+        noise += noise_rows(channel, corner)
+        for name, value in params["figures"].items():
+            summary.append({"figure": name, "corner": corner, "value": value, "unit": "", "run": args.run})
+
+    mismatch, terms = mismatch_rows(args.build, models["tt"])
+    for name, value in terms.items():
+        summary.append({"figure": f"mismatch_sigma_{name}", "corner": "tt", "value": value, "unit": "", "run": args.run})
+    for column in ("code_idle", "code_sine", "code_sine_narrow"):
+        values = np.array([row[column] for row in mismatch])
+        for stat, value in (("mean", values.mean()), ("sigma", values.std(ddof=1)), ("min", values.min()),
+                            ("max", values.max())):
+            summary.append({"figure": f"mismatch_{column}_{stat}", "corner": "tt", "value": float(value), "unit": "",
+                            "run": args.run})
+    for row in noise:
+        summary.append({"figure": f"noise_code_sigma_{row['range']}_{row['dc_mv']:g}mv", "corner": row["corner"],
+                        "value": row["code_sigma"], "unit": "", "run": args.run})
+
+    write_csv(out / "level.csv", levels)
+    write_csv(out / "frequency.csv", frequencies)
+    write_csv(out / "mismatch.csv", mismatch)
+    write_csv(out / "noise.csv", noise)
+    write_csv(out / "summary.csv", summary)
+    print(f"records of the model in {out}: {len(levels)} levels, {len(frequencies)} frequencies, "
+          f"{len(mismatch)} mismatch draws, {len(noise)} noise cases")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, model_bench.BenchError, OSError, ValueError, KeyError) as error:
+        print(f"records: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
