@@ -29,6 +29,9 @@ TYPICAL = "tt"
 NAMED_SOURCES = {"model": "model", "ctrl_tb": "RTL", "flow": "OpenROAD"}
 
 QUANTITIES = {
+    "model_channel_code": "Model: code for a 1 MHz sine of 100 mV peak, wide range",
+    "model_range_ratio": "Model: narrow-to-wide conversion-gain ratio",
+    "model_square_law": "Model: front end's square-law error, of FS",
     "square_law_error": "Square-law error from the best-fit parabola, DC sweep of the wide range, of FS",
     "output_offset": "Output offset at zero input, of FS, before trim",
     "bandwidth": "-3 dB bandwidth from one input, the other at 50 mV DC",
@@ -196,19 +199,24 @@ def parse_number(text, where):
     return value
 
 
-def read_values(path, config):
-    rows = {row["name"]: row for row in config["spec"]}
-    corners = {corner["name"] for corner in config["corner"]}
+def read_table(path, header, what):
+    """The lines of a CSV file after its header, which must be header; none at all is an error."""
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise DatasheetError(f"cannot read the values file: {error}") from None
-
+        raise DatasheetError(f"cannot read the {what}: {error}") from None
     lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
+    if not lines or lines[0] != header:
+        raise DatasheetError(f"{path}: the first line is not {','.join(header)}")
     if len(lines) == 1:
-        raise DatasheetError(f"{path}: no figures")
+        raise DatasheetError(f"{path}: no {what}")
+    return lines
+
+
+def read_values(path, config):
+    rows = {row["name"]: row for row in config["spec"]}
+    corners = {corner["name"] for corner in config["corner"]}
+    lines = read_table(path, VALUES_HEADER, "values file")
 
     values = {}
     for line_number, fields in enumerate(lines[1:], start=2):
@@ -316,14 +324,7 @@ def read_records(folder, rows):
     path = Path(folder) / "summary.csv"
     if not path.exists():
         return None
-    try:
-        lines = list(csv.reader(path.read_text().splitlines()))
-    except OSError as error:
-        raise DatasheetError(f"cannot read the model records: {error}") from None
-    if not lines or lines[0] != RECORDS_HEADER:
-        raise DatasheetError(f"{path}: the first line is not {','.join(RECORDS_HEADER)}")
-    if len(lines) == 1:
-        raise DatasheetError(f"{path}: no records")
+    lines = read_table(path, RECORDS_HEADER, "model records")
 
     figures = {}
     for line_number, fields in enumerate(lines[1:], start=2):

@@ -73,7 +73,7 @@ specification's ranges and the extracted core are owed to the next step.
        single pole leaves up to 9 codes of phase-dependent error.
      - breaks model_agreement
      - Two RC sections in the filter. The channel reads four consecutive frames (see C3 below).
-     - Held. The filter has two sections, and the direct x path now has a gate resistor on M2 and M3 that matches the loop's lag: xpath 1 MHz residual 7.8 % of FS at tt (66.8 % without it). channel at tt over four frames: 65 to 69. The comparison with the model is owed to the model.
+     - Held. The filter has two sections, and the direct x path now has a gate resistor on M2 and M3 that matches the loop's lag: xpath 1 MHz residual 7.8 % of FS at tt (66.8 % without it). channel at tt over four frames: 65 to 69. The model carries the residual as the tone at f of the front end's transients and the filter's two poles, and at tt it agrees with the transistors within one code over four frames (four input phases) at each of 100, 75 and 50 mV peak (model_agreement, clean-clone CI run of ba52233).
    * - R9
      - From the x input with y at 50 mV DC the response rises before it falls, so a -3 dB search
        from x passes while the product is wrong.
@@ -108,7 +108,7 @@ specification's ranges and the extracted core are owed to the next step.
      - risk to the AGC, no locked row
      - Code 0 when the synchronised CMP is high on the last reset clock, count clamped, window
        lengthened by the synchroniser latency.
-     - Held for the logic: ctrl_tb passes every case (CMP high through reset, rising at ramp clocks 0, 1, 2, 125, 126, 127, never rising), 0 failures and no unknown output. channel_zero at tt with four mismatch seeds reads 0, 0, 24 and 24. The two 24s are the comparator's own mismatch offset (comparator_offset, 7.5 mV sigma, still open).
+     - Held for the logic: ctrl_tb passes every case (CMP high through reset, rising at ramp clocks 0, 1, 2, 125, 126, 127, never rising), 0 failures and no unknown output. The testbench now also drives channel frames from a ramp that follows RAMP_RST and RANGE_SEL, with RANGE changed in the middle of frames and next to the frame start, overloads held at 127 on either range and the frame after each read at its true code (45,557 checks, 0 failures, signoff sim of the ctrl_tb bench). channel_zero at tt with four mismatch seeds reads 0, 0, 24 and 24. The two 24s are the comparator's own mismatch offset (comparator_offset, 7.5 mV sigma, still open).
    * - R15
      - A long-L reset switch injects a pedestal of about 5 mV (5 codes wide, 21 narrow).
      - breaks range_ratio if not cancelled
@@ -240,7 +240,7 @@ ngspice and the loop by hand. The cases:
      - risk to model agreement
      - R_N holds N near its level while the clock stands still, so the start is short. The row
        ramp_ref_settling holds the 2 % settling time to 5.5 us.
-     - ramp_ref: 3.5, 2.25 and 5.25 us (tt, ss_cold, ff_hot) with R_N at 20 % of the current (3.25, 2.0 and 4.75 us at 30 %). The model comparison of the next step should skip the first frame.
+     - ramp_ref: 3.5, 2.25 and 5.25 us (tt, ss_cold, ff_hot) with R_N at 20 % of the current (3.25, 2.0 and 4.75 us at 30 %). The model bench compares only the frames that end after 6 us.
    * - S3
      - R_N's share of the current (about 30 %) follows R but not C, so the corners do not cancel
        completely: with tt at 127 for 100 mV DC, ff_hot would read about 120.
@@ -278,7 +278,7 @@ ngspice and the loop by hand. The cases:
        the running value.
      - risk to the model
      - ramp_op averages the current over 2 us of a transient after the reference has settled.
-     - ramp_op: 82 nA a unit at tt.
+     - ramp_op: 82 nA a unit at tt. The model takes its ramp from a transient after the reference has settled (4.7 us from the clock's first edge).
    * - S9
      - The ramp current returns through VREF, which steps when the ramp starts.
      - none here

@@ -1,9 +1,4 @@
-"""Behavioural model of the twisq channel.
-
-The squarer is its DC parabola with one complex response at the input frequency, the filter is two
-real poles, the ramp is a parabola in time from its release, and the conversion control is the
-frame of twisq_ctrl. Every parameter comes from a block simulation at the corner (twisq.model_bench).
-"""
+"""Behavioural model of the twisq channel, with its parameters from block simulations."""
 
 from dataclasses import dataclass, field
 

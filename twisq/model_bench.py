@@ -1,9 +1,4 @@
-"""Model bench: block simulations at the corner, the model's parameters and figures, and at tt the
-model against the transistor channel at three levels of the 1 MHz sine.
-
-Run by the sign-off tool as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_CORNER and SIGNOFF_VDD set. The parameters go to params.json in the run folder.
-"""
+"""The model bench: block simulations at the corner, the model's figures, and at tt the transistor channel."""
 
 import json
 import os
@@ -20,12 +15,13 @@ from twisq.model import (CLOCK_S, RAMP_CLOCKS, Channel, Squarer, edge_time, fit_
 from twisq.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-RELEASE_EDGE = 150
-FRONT_BIAS_V = 0.05
 INPUT_FREQUENCY = 1e6
 SETTLED_S = 6e-6
 RECORD_S = 21.7e-6
 MID_CODE = 65
+
+# sim/model/converter.spice releases the ramp 300 ps after this clock edge, as the logic would
+RELEASE_EDGE = 150
 
 # sine levels (V peak) of the comparison with the transistors, wide range
 LEVELS = (0.1, 0.075, 0.05)

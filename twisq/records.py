@@ -1,11 +1,4 @@
-"""Model records too long for CI: code against input level and frequency, over mismatch and noise.
-
-    python3 -m twisq.records BUILD OUT --run "NAME OF RUN"
-
-BUILD holds the model bench's runs (BUILD/model_CORNER, from signoff sim) and the mismatch runs of
-the offset, comparator_dc and ramp_ratio benches (BUILD/BENCH, 30 samples at tt). OUT receives
-level.csv, frequency.csv, mismatch.csv, noise.csv and summary.csv. Every figure is the model's.
-"""
+"""Model records too long for CI: code against level and frequency, over mismatch and with noise."""
 
 import argparse
 import csv
@@ -156,30 +149,29 @@ def mismatch_rows(build, channel):
         "ramp_ratio": ratio.std(ddof=1),
     }
 
+    # An offset only shifts the filter output or the trip, so each input is filtered once.
+    records = {
+        "code_idle": (channel.filtered(0.0, 1e6, model_bench.RECORD_S), "wide", max),
+        "code_sine": (channel.filtered(0.1, 1e6, model_bench.RECORD_S), "wide", _furthest),
+        "code_sine_narrow": (channel.filtered(0.05, 1e6, model_bench.RECORD_S), "narrow", _furthest),
+    }
     rng = np.random.default_rng(SEED)
     rows = []
     for draw in range(DRAWS):
         squarer_offset = rng.normal(0, terms["squarer_offset_v"])
         comparator_offset = rng.normal(0, terms["comparator_offset_v"])
         ratio_error = rng.normal(0, terms["ramp_ratio"]) / 4
-        sq = channel.squarer
-        squarer = Squarer(c0=sq.c0 + squarer_offset, c1=sq.c1, c2=sq.c2, tone_frequencies=sq.tone_frequencies,
-                          tone_amplitudes=sq.tone_amplitudes, tone_mean=sq.tone_mean, tone_first=sq.tone_first,
-                          tone_second=sq.tone_second)
         narrow = channel.ramps["narrow"]
         ramps = {"wide": channel.ramps["wide"],
                  "narrow": Ramp(narrow.pedestal, narrow.slope / (1 + ratio_error), narrow.curvature / (1 + ratio_error),
                                 narrow.delay)}
-        drawn = Channel(squarer=squarer, filter=channel.filter, ramps=ramps, offset=channel.offset + comparator_offset)
-        rows.append({
-            "draw": draw,
-            "squarer_offset_mv": round(squarer_offset * 1000, 4),
-            "comparator_offset_mv": round(comparator_offset * 1000, 4),
-            "ramp_ratio_error": round(ratio_error * 4, 5),
-            "code_idle": max(settled_codes(drawn.run(0.0))),
-            "code_sine": _furthest(settled_codes(drawn.run(0.1))),
-            "code_sine_narrow": _furthest(settled_codes(drawn.run(0.05, range_name="narrow"))),
-        })
+        drawn = Channel(squarer=channel.squarer, filter=channel.filter, ramps=ramps,
+                        offset=channel.offset + comparator_offset)
+        row = {"draw": draw, "squarer_offset_mv": round(squarer_offset * 1000, 4),
+               "comparator_offset_mv": round(comparator_offset * 1000, 4), "ramp_ratio_error": round(ratio_error * 4, 5)}
+        for name, ((t, level), range_name, pick) in records.items():
+            row[name] = pick(settled_codes(drawn.convert(t, level + squarer_offset, range_name)))
+        rows.append(row)
     return rows, terms
 
 
@@ -207,6 +199,18 @@ def noise_rows(channel, corner):
     return rows
 
 
+UNITS = (("_code_per_mv", "codes/mV"), ("_pct", "%"), ("_mv", "mV"), ("_khz", "kHz"), ("_hz", "Hz"), ("_ns", "ns"),
+         ("_v_per_us", "V/us"), ("_offset_v", "V"))
+
+
+def unit(figure):
+    """The unit that a figure's name ends in; codes and ratios have none."""
+    for suffix, name in UNITS:
+        if figure.endswith(suffix):
+            return name
+    return ""
+
+
 def write_csv(path, rows):
     if not rows:
         raise RecordError(f"no rows for {path}")
@@ -218,8 +222,8 @@ def write_csv(path, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("build")
-    parser.add_argument("out")
+    parser.add_argument("build", help="folder of the model runs (model_CORNER) and the 30-sample runs (BENCH)")
+    parser.add_argument("out", help="folder for the records")
     parser.add_argument("--run", required=True, help="name of the run, written beside every figure")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -235,11 +239,12 @@ def main(argv=None):
         frequencies += frequency_rows(channel, frequency_squarer(folder, channel, corner), corner)
         noise += noise_rows(channel, corner)
         for name, value in params["figures"].items():
-            summary.append({"figure": name, "corner": corner, "value": value, "unit": "", "run": args.run})
+            summary.append({"figure": name, "corner": corner, "value": value, "unit": unit(name), "run": args.run})
 
     mismatch, terms = mismatch_rows(args.build, models["tt"])
     for name, value in terms.items():
-        summary.append({"figure": f"mismatch_sigma_{name}", "corner": "tt", "value": value, "unit": "", "run": args.run})
+        summary.append({"figure": f"mismatch_sigma_{name}", "corner": "tt", "value": value, "unit": unit(name),
+                        "run": args.run})
     for column in ("code_idle", "code_sine", "code_sine_narrow"):
         values = np.array([row[column] for row in mismatch])
         for stat, value in (("mean", values.mean()), ("sigma", values.std(ddof=1)), ("min", values.min()),

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 
 from recordfile import RecordError, read_records
 
-COLUMNS = ["corner", "frequency_hz", "code_min", "code_max"]
+COLUMNS = ["corner", "frequency_hz", "code_min", "code_max", "code_mean"]
 
 
 def main():
@@ -25,7 +25,7 @@ def main():
     options = parser.parse_args()
 
     try:
-        rows = read_records(options.records, COLUMNS, ["frequency_hz", "code_min", "code_max"])
+        rows = read_records(options.records, COLUMNS, ["frequency_hz", "code_min", "code_max", "code_mean"])
     except RecordError as error:
         sys.exit(f"error: {error}")
     if any(row["frequency_hz"] <= 0 for row in rows):
@@ -40,10 +40,11 @@ def main():
         band = axis.fill_between(frequency, low, high, alpha=0.25, linewidth=0)
         axis.plot(frequency, low, color=band.get_facecolor()[0][:3], marker=".", label=corner)
         axis.plot(frequency, high, color=band.get_facecolor()[0][:3], marker=".")
+        axis.plot(frequency, [row["code_mean"] for row in chosen], color=band.get_facecolor()[0][:3], linestyle="--")
 
     axis.set_xscale("log")
     axis.set_xlabel("input frequency (Hz)")
-    axis.set_ylabel("code, least and greatest frame")
+    axis.set_ylabel("code: least, mean (dashed), greatest")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     axis.set_title(options.run, fontsize=8)

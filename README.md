@@ -110,11 +110,54 @@ replica sets every current of the block, and takes the conversion clock (CLK) fo
 | RANGE | in | 0 wide (100 mV peak), 1 narrow (50 mV peak), sampled at frame start |
 | CODE[6:0], VALID, CODE_RANGE | out | code, one-clock valid pulse, range of the code |
 
+## Model
+
+The Python model (`twisq/model.py`) follows the channel block by block, and every parameter comes
+from a block simulation at the same corner.
+
+| block | model | parameters from |
+|---|---|---|
+| input, y path and squarer | DC: out = c0 + c1 v + c2 v^2. For a sine: the mean and the tones at f and 2f of the squarer output, interpolated in amplitude | a DC sweep of the channel's front end, and transients of it at 25, 50, 75 and 100 mV peak at the input frequency |
+| filter | two real poles | its AC response from the squarer output, driven by a current probe |
+| ramp, per range | pedestal + slope t + curvature t^2 from its release | a transient of twisq_ramp and the comparator at a mid-scale level |
+| comparator | static offset, decision delay at the ramp's slope, input noise | a DC sweep of a copy at the trip, the same transient, and comp_noise's .noise estimate |
+| twisq_ctrl | release 12 clocks after RST_N, frames of 136 clocks, a trip in ramp clock k reads k, 127 with no trip, 0 with CMP high in reset | the RTL |
+
+The front end's sine response is taken from transients because the product's loss at 1 MHz is a
+large-signal one. A 100 mV peak sine reads 0.91 of the DC level of the same mean square at tt (0.95
+at ss_cold, 0.85 at ff_hot), while small-signal runs at 50 mV DC put it above 1 (the model note).
+The y path's gain k, its crossover, the x path's residual at 1 MHz and the filter's poles are
+printed as figures too.
+
+The model bench (`twisq/model_bench.py`, bench `model`) runs these block simulations at each corner
+through the sign-off tool, prints the model's figures (conversion gain, code for 100 mV DC and for
+the sine, offset and noise in codes, range ratio), and at tt runs the transistor channel at 100, 75
+and 50 mV peak and compares the codes frame by frame, with the same input phase and conversion
+timing. In the CI run of ba52233 the transistors read 63, 36 and 17 in their worst frames and the
+model 63, 36 and 17, and no frame differs by more than one code.
+
+| model figure (CI run of ba52233) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| conversion gain, wide / narrow, codes per mV at the filter | 1.75 / 7.01 | 1.33 / 5.36 | 2.26 / 8.89 |
+| range ratio | 4.013 | 4.028 | 3.928 |
+| code for 100 mV DC (unclamped) | 127 (141.6) | 127 (134.6) | 127 (144.9) |
+| code for the 1 MHz sine of 100 mV peak, wide / 50 mV peak, narrow | 63 / 68 | 63 / 70 | 56 / 49 |
+| offset at zero input, codes (before any trim) | 0.81 | 0.86 | 0.07 |
+| comparator noise, codes rms (from the .noise estimate) | 0.27 | 0.23 | 0.32 |
+| ramp nonlinearity, wide / narrow, % of the span | 0.13 / 0.10 | 0.14 / 0.16 | 0.40 / 0.77 |
+| comparator offset, mV, and delay, wide, ns | -0.27, 80 | -0.20, 94 | -0.34, 78 |
+
+Records too long for CI are `make model-records`, which runs the model bench at the three corners,
+the offset, comparator_dc and ramp_ratio benches with 30 mismatch samples at tt, and writes
+`doc/records/` (all figures there are the model's): the code against input level on both ranges,
+the code against input frequency from 100 Hz to 5 MHz, 1000 draws of the offset terms, and the
+spread that the comparator's noise gives. The datasheet summarises them.
+
 ## Results
 
-The figures below come from the `signoff run` of a clean-clone CI run of this design (bandwidth at tt
-and ff_hot, which CI does not run, and the logic's two benches, from `signoff sim` runs of the same
-benches), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
+The figures below come from the `signoff run` of the clean-clone CI run of commit ba52233
+(bandwidth at tt and ff_hot, which CI does not run, from `signoff sim` runs of the same circuit at
+commit 46c6c81), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The squarer core is
 drawn, and every bench that holds it simulates its extracted netlist, with the other blocks on their
 schematics with junction areas and estimated wire loads (signoff prints "met on the schematic" for
@@ -132,7 +175,7 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 | reference current after start-up, uA | startup | >= 2 | 9.8 | 6.6 | 14.3 | met |
 | replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met |
 | logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met |
-| model agreement, codes | model | <= 2 | | | | open: no model yet |
+| model against transistors, largest code difference, 1 MHz sine at 100, 75 and 50 mV peak | model | <= 2 | 1 | | | met, extracted core |
 | OpenROAD flow: routing violations | flow | 0 | 0 | | | met |
 | OpenROAD flow: setup / hold slack, slow and fast libraries, 5 % derate, ns | flow | >= 0 | slow 1.280 / 0.219, fast 1.813 / 0.107 | | | met |
 | feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.53 | 1.19 | 3.42 | missed (stretch, gates nothing), extracted core |
@@ -149,8 +192,7 @@ flow repairs the slow library (ss, -40 C, 1.60 V) and the fast one (ff, -40 C, 1
 after the clock tree against port budgets counted from the tree's mean arrival. The script then
 extracts the routed layout with the kit's maximum RC rules for the slow library and its minimum
 ones for the fast library, and times it in OpenSTA with a 5 % derate, early and late. The block is
-227 cells on a 76 x 76 um die. In the run of `signoff sim signoff/twisq.toml flow --corner tt` on
-25 December 2026 the detailed router left no violation, and the worst slacks were 1.280 ns setup
+227 cells on a 76 x 76 um die. In the CI run of ba52233 the detailed router left no violation, and the worst slacks were 1.280 ns setup
 and 0.219 ns hold at the slow library and 1.813 ns and 0.107 ns at the fast one. The setup figure
 is the 2 ns bound that keeps CMP and RST_N close to their synchronisers. Paths inside the clock
 domain keep more than 29 ns, and those through RANGE and the outputs about 19 ns, after a third of
@@ -159,7 +201,7 @@ Both worst hold paths are the removal of the synchronised reset. These are the k
 nearest to the supply and temperature range. At 1.60 V the cold slow library is slower than the
 hot one, and the fast library stops at 1.95 V, 30 mV short of the top of the range.
 
-The ctrl_tb figures come from a `signoff sim` run of the same day. Besides its trip cases, the
+The ctrl_tb and flow figures are those of the same CI run. Besides its trip cases, the
 testbench drives channel frames, in which a ramp follows the control's own RAMP_RST and RANGE_SEL,
 the range is changed in the middle of frames, and an overload is held at 127 before the next frame
 reads its true code.
@@ -191,6 +233,9 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.8 | 5.6 | 2.6 | met |
 | channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.5 ... 74.3 (seeds 59 to 71) | | | met |
 | idle code, worst of 30 seeds | channel_zero | <= 6 | 4 | | | met |
+| model: code for the 1 MHz sine of 100 mV peak, worst of 4 frames | model | 40 ... 90 | 63 | 63 | 56 | met |
+| model: narrow-to-wide gain ratio from the ramp slopes | model | 3.84 ... 4.16 | 4.013 | 4.028 | 3.928 | met |
+| model: square-law error of the front end's DC transfer, % FS | model | <= 3 | 0.80 | 1.20 | 0.66 | met |
 
 Other figures: the x-input response falls 3 dB at 2.9, 1.7 and 1.5 MHz (bw, `signoff sim` runs of
 this revision). The xpath and channel_narrow benches, which have no rows, were not run again on
@@ -214,10 +259,10 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   mean_square_match), after three recorded attempts. Most of the loss is the FVF loops' own
   response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin (the
   mean-square match note).
-- The Python model and the datasheet are not built yet.
-- CI takes about 71 minutes on 8 cores (its spec group 3935 s in the clean-clone run), against
-  the specification's aim of 30 minutes. That run had no flow bench, which took about a minute
-  on its own.
+- CI takes 44 minutes on 8 cores (clean-clone run of ba52233: spec group 2184 s, faults 348 s)
+  against the specification's aim of 30 minutes. It took 71 before this revision. More than half
+  of it is the 60 whole-channel transients of the two mismatch rows, which stay as they are (the
+  CI time note).
 
 ## Use
 
@@ -235,7 +280,9 @@ loops. The others record the design: squarer_op, bias_op, xpath and channel_narr
 reads the RTL through slang in Yosys and fails on any warning, and `make flow` takes the conversion
 control through the OpenROAD flow into `build/flow/`. `make layout` draws the squarer core into
 `build/layout/` (Magic), and `make crossings` runs the shortest bench of each block at the
-crossings of the supply, temperature and process ranges and writes `doc/crossings.md`.
+crossings of the supply, temperature and process ranges and writes `doc/crossings.md`. `make model`
+runs the model bench at one corner, and `make model-records` writes the model's records to
+`doc/records/` (about 15 minutes).
 
 The project needs `signoff`, the sign-off command installed on the design machine. It runs every
 bench at the typical, slow and fast corners, holds each figure to the specification and prints what
@@ -253,8 +300,8 @@ Python 3 with numpy, scipy, pytest and matplotlib, and the SKY130 PDK under `$PD
 | `flow/` | the conversion control's OpenROAD flow: configuration, constraints, hooks and the script that runs and times it |
 | `layout/` | the Magic Tcl script that draws the squarer core from the kit's device generators |
 | `sim/` | ngspice benches, one a figure |
-| `twisq/` | Python measurement package, run as post scripts of the benches |
+| `twisq/` | Python package: the measurements run as post scripts of the benches, the model (`model.py`), its bench (`model_bench.py`) and its records (`records.py`) |
 | `tests/` | pytest tests of the measurements (their inputs are written by the generators in `tests/cases/` at the start of each run, or kept there as small hand-made files), the logic testbench and the planted faults |
 | `signoff/` | sign-off configurations (the channel, and the drawn squarer core alone), the copy of the locked limits, and the pending list |
 | `crossings/` | the configuration and script of `make crossings` |
-| `doc/` | datasheet (its figures table generated by `doc/datasheet_table.py`), design review, notes on design failures, the crossings report (generated), and plots with the scripts that draw them |
+| `doc/` | datasheet (its figures table generated by `doc/datasheet_table.py`), design review, notes on design failures, the crossings report (generated), the model records (`doc/records/`, generated by `make model-records`), and plots with the scripts that draw them |
