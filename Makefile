@@ -61,12 +61,15 @@ model: rtl layout
 # Records too long for CI, all from the model: code against level and frequency, over 1000
 # mismatch draws and with the comparator's noise. The model runs at each corner, then the offset,
 # comparator and ramp benches give their 30-sample spreads at tt. RUN names the run in the records.
+# Away from tt, signoff sim exits non-zero because model_agreement, a tt row, has no figure there,
+# so the bench's params.json, which it writes last, shows that the run went through.
 RECORDS := build/records
 RUN ?= make model-records
 model-records: rtl layout
 	rm -rf $(RECORDS)
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(RECORDS)/model_$$corner || exit 1; done
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(RECORDS)/model_$$corner \
+	  || test -s $(RECORDS)/model_$$corner/spec/model/$$corner/params.json || exit 1; done
 	for bench in offset comparator_dc ramp_ratio; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 30 --out $(RECORDS)/$$bench || exit 1; done
 	python3 -m twisq.records $(RECORDS) doc/records --run "$(RUN)"

@@ -169,17 +169,17 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 | output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.86 ... +2.86 | | | met, extracted core |
 | bandwidth from y, MHz | bw | >= 5 at ss_cold | 10.8 | 21.2 | 7.0 | met, extracted core |
 | FVF phase margin, worst of six, deg | fvf | >= 50 | 61.1 | 62.7 | 57.7 | met, extracted core |
-| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 63 (63 ... 66) | 63 (63 ... 65) | 56 (56 ... 70) | met |
-| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.02 | 4.01 | 4.02 | met |
-| analog power, mW | power | <= 0.8 at tt | 0.68 | | | met |
-| reference current after start-up, uA | startup | >= 2 | 9.8 | 6.6 | 14.3 | met |
-| replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met |
-| logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met |
-| model against transistors, largest code difference, 1 MHz sine at 100, 75 and 50 mV peak | model | <= 2 | 1 | | | met, extracted core |
-| OpenROAD flow: routing violations | flow | 0 | 0 | | | met |
-| OpenROAD flow: setup / hold slack, slow and fast libraries, 5 % derate, ns | flow | >= 0 | slow 1.280 / 0.219, fast 1.813 / 0.107 | | | met |
+| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 63 (63 ... 66) | 63 (63 ... 65) | 56 (56 ... 70) | met, extracted core |
+| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.02 | 4.01 | 4.02 | met, schematic |
+| analog power, mW | power | <= 0.8 at tt | 0.68 | | | met, extracted core |
+| reference current after start-up, uA | startup | >= 2 | 9.8 | 6.6 | 14.3 | met, extracted core |
+| replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met, extracted core |
+| logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met, RTL in Icarus |
+| model against transistors, largest code difference, 1 MHz sine at 100, 75 and 50 mV peak | model | <= 2 | 1 | | | met, model against the channel with the extracted core |
+| OpenROAD flow: routing violations | flow | 0 | 0 | | | met, OpenROAD |
+| OpenROAD flow: setup / hold slack, slow and fast libraries, 5 % derate, ns | flow | >= 0 | slow 1.280 / 0.219, fast 1.813 / 0.107 | | | met, OpenROAD |
 | feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.53 | 1.19 | 3.42 | missed (stretch, gates nothing), extracted core |
-| comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 152 | 176 | 142 | met |
+| comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 152 | 176 | 142 | met, schematic |
 
 ![Squarer DC transfer and residual from the best-fit parabola at three corners](doc/plots/sqlaw_transfer.png)
 
@@ -218,24 +218,24 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| code for 100 mV differential DC | channel_dc | >= 120 | 127 | 127 | 127 | met |
-| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 8.2 | 5.8 | 8.0 | open |
-| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.19 | 0.45 | 0.75 | met |
-| VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met |
-| ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.5 | 2.25 | 5.25 | met |
-| ramp current ratio, wide over narrow, mean +- 3 sigma of 30 seeds | ramp_ratio | 3.84 ... 4.16 | 3.888 ... 4.111 | | | met |
-| VC driver loop phase margin, worst, deg | loops | >= 45 | 59.1 | 54.3 | 63.8 | met |
-| overdrive replica peak loop gain | loops | <= 0.6 | 0.48 | 0.46 | 0.48 | met |
-| level shifter phase margin, differential / common mode, deg | loops | >= 45 | 81 / 83 | 86 / 84 | 75 / 82 | met |
-| level shifter common mode after start-up, mV from VCMY | startup | +-5 | -0.16 | -1.03 | -0.31 | met |
-| comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 228 | 176 | 282 | met |
-| comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -1.16 ... +0.91 | | | met |
-| comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.8 | 5.6 | 2.6 | met |
-| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.5 ... 74.3 (seeds 59 to 71) | | | met |
-| idle code, worst of 30 seeds | channel_zero | <= 6 | 4 | | | met |
-| model: code for the 1 MHz sine of 100 mV peak, worst of 4 frames | model | 40 ... 90 | 63 | 63 | 56 | met |
-| model: narrow-to-wide gain ratio from the ramp slopes | model | 3.84 ... 4.16 | 4.013 | 4.028 | 3.928 | met |
-| model: square-law error of the front end's DC transfer, % FS | model | <= 3 | 0.80 | 1.20 | 0.66 | met |
+| code for 100 mV differential DC | channel_dc | >= 120 | 127 | 127 | 127 | met, extracted core |
+| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 8.2 | 5.8 | 8.0 | open, extracted core |
+| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.19 | 0.45 | 0.75 | met, extracted core |
+| VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met, schematic |
+| ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.5 | 2.25 | 5.25 | met, schematic |
+| ramp current ratio, wide over narrow, mean +- 3 sigma of 30 seeds | ramp_ratio | 3.84 ... 4.16 | 3.888 ... 4.111 | | | met, schematic |
+| VC driver loop phase margin, worst, deg | loops | >= 45 | 59.1 | 54.3 | 63.8 | met, extracted core |
+| overdrive replica peak loop gain | loops | <= 0.6 | 0.48 | 0.46 | 0.48 | met, extracted core |
+| level shifter phase margin, differential / common mode, deg | loops | >= 45 | 81 / 83 | 86 / 84 | 75 / 82 | met, extracted core |
+| level shifter common mode after start-up, mV from VCMY | startup | +-5 | -0.16 | -1.03 | -0.31 | met, extracted core |
+| comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 228 | 176 | 282 | met, extracted core |
+| comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -1.16 ... +0.91 | | | met, schematic |
+| comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.8 | 5.6 | 2.6 | met, schematic |
+| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.5 ... 74.3 (seeds 59 to 71) | | | met, extracted core |
+| idle code, worst of 30 seeds | channel_zero | <= 6 | 4 | | | met, extracted core |
+| model: code for the 1 MHz sine of 100 mV peak, worst of 4 frames | model | 40 ... 90 | 63 | 63 | 56 | met, model |
+| model: narrow-to-wide gain ratio from the ramp slopes | model | 3.84 ... 4.16 | 4.013 | 4.028 | 3.928 | met, model |
+| model: square-law error of the front end's DC transfer, % FS | model | <= 3 | 0.80 | 1.20 | 0.66 | met, model |
 
 Other figures: the x-input response falls 3 dB at 2.9, 1.7 and 1.5 MHz (bw, `signoff sim` runs of
 this revision). The xpath and channel_narrow benches, which have no rows, were not run again on
