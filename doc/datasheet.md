@@ -164,9 +164,9 @@ Figures from the clean-clone CI run of commit ba52233, channel configuration (`s
 | `dc_full_scale` | Code for 100 mV differential DC, wide range | tt, ss_cold, ff_hot | 127 | 127 | 127 |  | ≥ 120 | extracted core | clean-clone CI run of commit ba52233 |
 | `mean_square_match` | 70.7 mV DC against a 1 MHz sine of the same mean square, of the DC code | tt, ss_cold, ff_hot | 5.80 | 8.22 | 8.22 | % | ≤ 3 | extracted core | clean-clone CI run of commit ba52233 |
 | `comparator_cm_headroom` | Comparator pair A tail margin under a 50 kHz full-scale tone | tt, ss_cold, ff_hot | 176 | 228 | 281 | mV | ≥ 100 | extracted core | clean-clone CI run of commit ba52233 |
-| `model_channel_code` | Model | tt, ss_cold, ff_hot | 56 | 63 | 63 |  | 40 to 90 | model | clean-clone CI run of commit ba52233 |
-| `model_range_ratio` | Model | tt, ss_cold, ff_hot | 3.93 | 4.01 | 4.03 |  | 3.84 to 4.16 | model | clean-clone CI run of commit ba52233 |
-| `model_square_law` | Model | tt, ss_cold, ff_hot | 0.660 | 0.802 | 1.20 | % | ≤ 3 | model | clean-clone CI run of commit ba52233 |
+| `model_channel_code` | Model: code for a 1 MHz sine of 100 mV peak, wide range | tt, ss_cold, ff_hot | 56 | 63 | 63 |  | 40 to 90 | model | clean-clone CI run of commit ba52233 |
+| `model_range_ratio` | Model: narrow-to-wide conversion-gain ratio | tt, ss_cold, ff_hot | 3.93 | 4.01 | 4.03 |  | 3.84 to 4.16 | model | clean-clone CI run of commit ba52233 |
+| `model_square_law` | Model: front end's square-law error, of FS | tt, ss_cold, ff_hot | 0.660 | 0.802 | 1.20 | % | ≤ 3 | model | clean-clone CI run of commit ba52233 |
 
 The drawn core alone, in its own configuration (`signoff/twisq_squarer.toml`), from the same run.
 
@@ -181,61 +181,61 @@ Model records (doc/records), run outside CI.
 
 | row | quantity | corners | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| `fs_mv` | fs_mv | tt, ss_cold, ff_hot | 62.9 | 81.1 | 101 | mV |  | model | make model-records on ba52233, 2026-12-25 |
-| `square_law_error_pct` | Model | tt, ss_cold, ff_hot | 0.660 | 0.802 | 1.20 | % | ≤ 3 | model | make model-records on ba52233, 2026-12-25 |
-| `y_gain_dc` | y_gain_dc | tt, ss_cold, ff_hot | 0.777 | 0.777 | 0.777 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `y_gain_1mhz` | y_gain_1mhz | tt, ss_cold, ff_hot | 0.770 | 0.778 | 0.784 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `y_crossover_hz` | y_crossover_hz | tt, ss_cold, ff_hot | 79.5 | 79.5 | 178 | Hz |  | model | make model-records on ba52233, 2026-12-25 |
-| `mean_square_gain_1mhz` | mean_square_gain_1mhz | tt, ss_cold, ff_hot | 0.852 | 0.906 | 0.955 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `x_residual_1mhz_pct` | x_residual_1mhz_pct | tt, ss_cold, ff_hot | 7.67 | 7.67 | 35.0 | % |  | model | make model-records on ba52233, 2026-12-25 |
-| `filter_pole1_khz` | filter_pole1_khz | tt, ss_cold, ff_hot | 137 | 163 | 195 | kHz |  | model | make model-records on ba52233, 2026-12-25 |
-| `filter_pole2_khz` | filter_pole2_khz | tt, ss_cold, ff_hot | 502 | 606 | 751 | kHz |  | model | make model-records on ba52233, 2026-12-25 |
-| `gain_wide_code_per_mv` | gain_wide_code_per_mv | tt, ss_cold, ff_hot | 1.33 | 1.75 | 2.26 | mV |  | model | make model-records on ba52233, 2026-12-25 |
-| `gain_narrow_code_per_mv` | gain_narrow_code_per_mv | tt, ss_cold, ff_hot | 5.36 | 7.01 | 8.89 | mV |  | model | make model-records on ba52233, 2026-12-25 |
-| `range_ratio` | Model | tt, ss_cold, ff_hot | 3.93 | 4.01 | 4.03 |  | 3.84 to 4.16 | model | make model-records on ba52233, 2026-12-25 |
-| `ramp_wide_v_per_us` | ramp_wide_v_per_us | tt, ss_cold, ff_hot | 0.0141 | 0.0183 | 0.0240 | V/us |  | model | make model-records on ba52233, 2026-12-25 |
-| `ramp_narrow_v_per_us` | ramp_narrow_v_per_us | tt, ss_cold, ff_hot | 0.00360 | 0.00457 | 0.00597 | V/us |  | model | make model-records on ba52233, 2026-12-25 |
-| `pedestal_wide_mv` | pedestal_wide_mv | tt, ss_cold, ff_hot | 0.243 | 0.243 | 0.801 | mV |  | model | make model-records on ba52233, 2026-12-25 |
-| `ramp_nonlinearity_wide_pct` | ramp_nonlinearity_wide_pct | tt, ss_cold, ff_hot | 0.134 | 0.134 | 0.396 | % |  | model | make model-records on ba52233, 2026-12-25 |
-| `ramp_nonlinearity_narrow_pct` | ramp_nonlinearity_narrow_pct | tt, ss_cold, ff_hot | 0.0978 | 0.0978 | 0.766 | % |  | model | make model-records on ba52233, 2026-12-25 |
-| `comparator_offset_mv` | comparator_offset_mv | tt, ss_cold, ff_hot | -0.336 | -0.267 | -0.198 | mV |  | model | make model-records on ba52233, 2026-12-25 |
-| `comparator_delay_wide_ns` | comparator_delay_wide_ns | tt, ss_cold, ff_hot | 77.8 | 80.4 | 93.9 | ns |  | model | make model-records on ba52233, 2026-12-25 |
-| `comparator_delay_narrow_ns` | comparator_delay_narrow_ns | tt, ss_cold, ff_hot | 96.8 | 102 | 117 | ns |  | model | make model-records on ba52233, 2026-12-25 |
-| `offset_code` | offset_code | tt, ss_cold, ff_hot | 0.0747 | 0.806 | 0.862 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `full_scale_code` | full_scale_code | tt, ss_cold, ff_hot | 135 | 142 | 145 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `code_dc` | code_dc | tt, ss_cold, ff_hot | 127 | 127 | 127 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `code_sine` | Model | tt, ss_cold, ff_hot | 56 | 63 | 63 |  | 40 to 90 | model | make model-records on ba52233, 2026-12-25 |
-| `code_sine_narrow` | code_sine_narrow | tt, ss_cold, ff_hot | 49 | 68 | 70 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `noise_code_rms` | noise_code_rms | tt, ss_cold, ff_hot | 0.234 | 0.265 | 0.321 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `transistor_code_100mv` | transistor_code_100mv | tt | 63 | 63 | 63 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `model_code_100mv` | model_code_100mv | tt | 63 | 63 | 63 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `code_error_100mv` | code_error_100mv | tt | 1 | 1 | 1 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `transistor_code_75mv` | transistor_code_75mv | tt | 36 | 36 | 36 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `model_code_75mv` | model_code_75mv | tt | 36 | 36 | 36 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `code_error_75mv` | code_error_75mv | tt | 1 | 1 | 1 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `transistor_code_50mv` | transistor_code_50mv | tt | 17 | 17 | 17 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `model_code_50mv` | model_code_50mv | tt | 17 | 17 | 17 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `code_error_50mv` | code_error_50mv | tt | 0 | 0 | 0 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `code_error` | Model against transistors, largest code difference at three levels | tt | 1 | 1 | 1 |  | ≤ 2 | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_sigma_squarer_offset_v` | mismatch_sigma_squarer_offset_v | tt | 0.000773 | 0.000773 | 0.000773 | V |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_sigma_comparator_offset_v` | mismatch_sigma_comparator_offset_v | tt | 0.000345 | 0.000345 | 0.000345 | V |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_sigma_ramp_ratio` | mismatch_sigma_ramp_ratio | tt | 0.0372 | 0.0372 | 0.0372 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_idle_mean` | mismatch_code_idle_mean | tt | 1.07 | 1.07 | 1.07 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_idle_sigma` | mismatch_code_idle_sigma | tt | 1.41 | 1.41 | 1.41 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_idle_min` | mismatch_code_idle_min | tt | 0 | 0 | 0 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_idle_max` | mismatch_code_idle_max | tt | 6 | 6 | 6 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_sine_mean` | mismatch_code_sine_mean | tt | 65.1 | 65.1 | 65.1 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_sine_sigma` | mismatch_code_sine_sigma | tt | 3.30 | 3.30 | 3.30 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_sine_min` | mismatch_code_sine_min | tt | 59 | 59 | 59 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_sine_max` | mismatch_code_sine_max | tt | 71 | 71 | 71 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_sine_narrow_mean` | mismatch_code_sine_narrow_mean | tt | 65.5 | 65.5 | 65.5 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_sine_narrow_sigma` | mismatch_code_sine_narrow_sigma | tt | 8.05 | 8.05 | 8.05 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_sine_narrow_min` | mismatch_code_sine_narrow_min | tt | 42 | 42 | 42 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `mismatch_code_sine_narrow_max` | mismatch_code_sine_narrow_max | tt | 86 | 86 | 86 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `noise_code_sigma_wide_0mv` | noise_code_sigma_wide_0mv | tt, ss_cold, ff_hot | 0.382 | 0.578 | 1.45 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `noise_code_sigma_wide_50mv` | noise_code_sigma_wide_50mv | tt, ss_cold, ff_hot | 0.196 | 0.283 | 0.509 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `noise_code_sigma_wide_70.7mv` | noise_code_sigma_wide_70.7mv | tt, ss_cold, ff_hot | 0.249 | 0.249 | 0.474 |  |  | model | make model-records on ba52233, 2026-12-25 |
-| `noise_code_sigma_narrow_35.4mv` | noise_code_sigma_narrow_35.4mv | tt, ss_cold, ff_hot | 0.940 | 1.11 | 1.30 |  |  | model | make model-records on ba52233, 2026-12-25 |
+| `fs_mv` | fs_mv | tt, ss_cold, ff_hot | 62.9 | 81.1 | 101 | mV |  | model | make model-records on 9852a74, 2026-12-25 |
+| `square_law_error_pct` | Model: front end's square-law error, of FS | tt, ss_cold, ff_hot | 0.660 | 0.802 | 1.20 | % | ≤ 3 | model | make model-records on 9852a74, 2026-12-25 |
+| `y_gain_dc` | y_gain_dc | tt, ss_cold, ff_hot | 0.777 | 0.777 | 0.777 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `y_gain_1mhz` | y_gain_1mhz | tt, ss_cold, ff_hot | 0.770 | 0.778 | 0.784 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `y_crossover_hz` | y_crossover_hz | tt, ss_cold, ff_hot | 79.5 | 79.5 | 178 | Hz |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mean_square_gain_1mhz` | mean_square_gain_1mhz | tt, ss_cold, ff_hot | 0.852 | 0.906 | 0.955 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `x_residual_1mhz_pct` | x_residual_1mhz_pct | tt, ss_cold, ff_hot | 7.67 | 7.67 | 35.0 | % |  | model | make model-records on 9852a74, 2026-12-25 |
+| `filter_pole1_khz` | filter_pole1_khz | tt, ss_cold, ff_hot | 137 | 163 | 195 | kHz |  | model | make model-records on 9852a74, 2026-12-25 |
+| `filter_pole2_khz` | filter_pole2_khz | tt, ss_cold, ff_hot | 502 | 606 | 751 | kHz |  | model | make model-records on 9852a74, 2026-12-25 |
+| `gain_wide_code_per_mv` | gain_wide_code_per_mv | tt, ss_cold, ff_hot | 1.33 | 1.75 | 2.26 | codes/mV |  | model | make model-records on 9852a74, 2026-12-25 |
+| `gain_narrow_code_per_mv` | gain_narrow_code_per_mv | tt, ss_cold, ff_hot | 5.36 | 7.01 | 8.89 | codes/mV |  | model | make model-records on 9852a74, 2026-12-25 |
+| `range_ratio` | Model: narrow-to-wide conversion-gain ratio | tt, ss_cold, ff_hot | 3.93 | 4.01 | 4.03 |  | 3.84 to 4.16 | model | make model-records on 9852a74, 2026-12-25 |
+| `ramp_wide_v_per_us` | ramp_wide_v_per_us | tt, ss_cold, ff_hot | 0.0141 | 0.0183 | 0.0240 | V/us |  | model | make model-records on 9852a74, 2026-12-25 |
+| `ramp_narrow_v_per_us` | ramp_narrow_v_per_us | tt, ss_cold, ff_hot | 0.00360 | 0.00457 | 0.00597 | V/us |  | model | make model-records on 9852a74, 2026-12-25 |
+| `pedestal_wide_mv` | pedestal_wide_mv | tt, ss_cold, ff_hot | 0.243 | 0.243 | 0.801 | mV |  | model | make model-records on 9852a74, 2026-12-25 |
+| `ramp_nonlinearity_wide_pct` | ramp_nonlinearity_wide_pct | tt, ss_cold, ff_hot | 0.134 | 0.134 | 0.396 | % |  | model | make model-records on 9852a74, 2026-12-25 |
+| `ramp_nonlinearity_narrow_pct` | ramp_nonlinearity_narrow_pct | tt, ss_cold, ff_hot | 0.0978 | 0.0978 | 0.766 | % |  | model | make model-records on 9852a74, 2026-12-25 |
+| `comparator_offset_mv` | comparator_offset_mv | tt, ss_cold, ff_hot | -0.336 | -0.267 | -0.198 | mV |  | model | make model-records on 9852a74, 2026-12-25 |
+| `comparator_delay_wide_ns` | comparator_delay_wide_ns | tt, ss_cold, ff_hot | 77.8 | 80.4 | 93.9 | ns |  | model | make model-records on 9852a74, 2026-12-25 |
+| `comparator_delay_narrow_ns` | comparator_delay_narrow_ns | tt, ss_cold, ff_hot | 96.8 | 102 | 117 | ns |  | model | make model-records on 9852a74, 2026-12-25 |
+| `offset_code` | offset_code | tt, ss_cold, ff_hot | 0.0747 | 0.806 | 0.862 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `full_scale_code` | full_scale_code | tt, ss_cold, ff_hot | 135 | 142 | 145 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `code_dc` | code_dc | tt, ss_cold, ff_hot | 127 | 127 | 127 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `code_sine` | Model: code for a 1 MHz sine of 100 mV peak, wide range | tt, ss_cold, ff_hot | 56 | 63 | 63 |  | 40 to 90 | model | make model-records on 9852a74, 2026-12-25 |
+| `code_sine_narrow` | code_sine_narrow | tt, ss_cold, ff_hot | 49 | 68 | 70 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `noise_code_rms` | noise_code_rms | tt, ss_cold, ff_hot | 0.234 | 0.265 | 0.321 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `transistor_code_100mv` | transistor_code_100mv | tt | 63 | 63 | 63 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `model_code_100mv` | model_code_100mv | tt | 63 | 63 | 63 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `code_error_100mv` | code_error_100mv | tt | 1 | 1 | 1 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `transistor_code_75mv` | transistor_code_75mv | tt | 36 | 36 | 36 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `model_code_75mv` | model_code_75mv | tt | 36 | 36 | 36 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `code_error_75mv` | code_error_75mv | tt | 1 | 1 | 1 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `transistor_code_50mv` | transistor_code_50mv | tt | 17 | 17 | 17 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `model_code_50mv` | model_code_50mv | tt | 17 | 17 | 17 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `code_error_50mv` | code_error_50mv | tt | 0 | 0 | 0 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `code_error` | Model against transistors, largest code difference at three levels | tt | 1 | 1 | 1 |  | ≤ 2 | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_sigma_squarer_offset_v` | mismatch_sigma_squarer_offset_v | tt | 0.000773 | 0.000773 | 0.000773 | V |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_sigma_comparator_offset_v` | mismatch_sigma_comparator_offset_v | tt | 0.000345 | 0.000345 | 0.000345 | V |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_sigma_ramp_ratio` | mismatch_sigma_ramp_ratio | tt | 0.0372 | 0.0372 | 0.0372 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_idle_mean` | mismatch_code_idle_mean | tt | 1.07 | 1.07 | 1.07 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_idle_sigma` | mismatch_code_idle_sigma | tt | 1.41 | 1.41 | 1.41 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_idle_min` | mismatch_code_idle_min | tt | 0 | 0 | 0 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_idle_max` | mismatch_code_idle_max | tt | 6 | 6 | 6 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_sine_mean` | mismatch_code_sine_mean | tt | 65.1 | 65.1 | 65.1 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_sine_sigma` | mismatch_code_sine_sigma | tt | 3.30 | 3.30 | 3.30 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_sine_min` | mismatch_code_sine_min | tt | 59 | 59 | 59 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_sine_max` | mismatch_code_sine_max | tt | 71 | 71 | 71 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_sine_narrow_mean` | mismatch_code_sine_narrow_mean | tt | 65.5 | 65.5 | 65.5 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_sine_narrow_sigma` | mismatch_code_sine_narrow_sigma | tt | 8.05 | 8.05 | 8.05 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_sine_narrow_min` | mismatch_code_sine_narrow_min | tt | 42 | 42 | 42 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `mismatch_code_sine_narrow_max` | mismatch_code_sine_narrow_max | tt | 86 | 86 | 86 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `noise_code_sigma_wide_0mv` | noise_code_sigma_wide_0mv | tt, ss_cold, ff_hot | 0.382 | 0.578 | 1.45 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `noise_code_sigma_wide_50mv` | noise_code_sigma_wide_50mv | tt, ss_cold, ff_hot | 0.196 | 0.283 | 0.509 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `noise_code_sigma_wide_70.7mv` | noise_code_sigma_wide_70.7mv | tt, ss_cold, ff_hot | 0.249 | 0.249 | 0.474 |  |  | model | make model-records on 9852a74, 2026-12-25 |
+| `noise_code_sigma_narrow_35.4mv` | noise_code_sigma_narrow_35.4mv | tt, ss_cold, ff_hot | 0.940 | 1.11 | 1.30 |  |  | model | make model-records on 9852a74, 2026-12-25 |
 <!-- end of figures -->
 
 ## Model
@@ -306,7 +306,7 @@ The drawn squarer core, drawn by `doc/plots/twisq_squarer_layout.py` from the la
 
 The code against input level, DC and the 1 MHz sine, on both ranges at the three corners, with the
 band between the least and the greatest of four frames. It comes from the model
-(`doc/records/level.csv` of `make model-records` on commit ba52233), drawn by
+(`doc/records/level.csv` of `make model-records` on commit 9852a74), drawn by
 `doc/plots/code_vs_level.py`.
 
 ![Code against input frequency, 100 mV peak, wide range, three corners (model)](plots/code_vs_frequency.png)
