@@ -11,9 +11,10 @@ the code depends on ratios of like resistors and capacitors.
 
 The datasheet for designers who use the block is [doc/datasheet.md](doc/datasheet.md).
 
-A 100 mV differential DC input reads full scale (127, clamped from about 146 at tt), and a 100 mV
-peak sine at 1 MHz reads about 62 on the wide range at the typical corner. The narrow range has four
-times the conversion gain.
+A 100 mV differential DC input reads full scale (127, clamped from about 142 at tt by the model),
+and a 100 mV peak sine at 1 MHz reads 63 to 66 on the wide range at the typical corner (channel
+bench, clean-clone CI run of ba52233, extracted core). The narrow range has four times the
+conversion gain.
 
 ## Block diagram
 
