@@ -45,10 +45,11 @@ $(BENCHES): rtl
 offset: rtl
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
 
-# the tests CI runs: lint, measurement tests, then the sign-off of every configuration
+# the tests CI runs: lint, measurement tests, the open items, then the sign-off of every configuration
 # Both configurations simulate the drawn squarer, so the layout is built first.
 test: lint rtl layout
 	python3 -m pytest -q tests
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 signoff: rtl layout

@@ -193,14 +193,14 @@ flow repairs the slow library (ss, -40 C, 1.60 V) and the fast one (ff, -40 C, 1
 after the clock tree against port budgets counted from the tree's mean arrival. The script then
 extracts the routed layout with the kit's maximum RC rules for the slow library and its minimum
 ones for the fast library, and times it in OpenSTA with a 5 % derate, early and late. The block is
-227 cells on a 76 x 76 um die. In the CI run of ba52233 the detailed router left no violation, and the worst slacks were 1.280 ns setup
-and 0.219 ns hold at the slow library and 1.813 ns and 0.107 ns at the fast one. The setup figure
-is the 2 ns bound that keeps CMP and RST_N close to their synchronisers. Paths inside the clock
-domain keep more than 29 ns, and those through RANGE and the outputs about 19 ns, after a third of
-the period given to the other side.
-Both worst hold paths are the removal of the synchronised reset. These are the kit's libraries
-nearest to the supply and temperature range. At 1.60 V the cold slow library is slower than the
-hot one, and the fast library stops at 1.95 V, 30 mV short of the top of the range.
+227 cells on a 76 x 76 um die. In the CI run of ba52233 the detailed router left no violation, and
+the worst slacks were 1.280 ns setup and 0.219 ns hold at the slow library and 1.813 ns and 0.107
+ns at the fast one. The setup figure is the 2 ns bound that keeps CMP and RST_N close to their
+synchronisers. Paths inside the clock domain keep more than 29 ns, and those through RANGE and the
+outputs about 19 ns, after a third of the period given to the other side. Both worst hold paths are
+the removal of the synchronised reset. These are the kit's libraries nearest to the supply and
+temperature range. At 1.60 V the cold slow library is slower than the hot one, and the fast library
+stops at 1.95 V, 30 mV short of the top of the range.
 
 The ctrl_tb and flow figures are those of the same CI run. Besides its trip cases, the
 testbench drives channel frames, in which a ramp follows the control's own RAMP_RST and RANGE_SEL,
@@ -260,8 +260,9 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   mean_square_match), after three recorded attempts. Most of the loss is the FVF loops' own
   response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin (the
   mean-square match note).
-- CI takes 44 minutes on 8 cores (clean-clone run of ba52233: spec group 2184 s, faults 348 s)
-  against the specification's aim of 30 minutes. It took 71 before this revision. More than half
+- CI takes 39 to 44 minutes on 8 cores (clean-clone runs of 8db225b and ba52233; spec group 1947
+  and 2184 s, faults 335 and 348 s) against the specification's aim of 30 minutes. It took 71
+  before this revision. More than half
   of it is the 60 whole-channel transients of the two mismatch rows, which stay as they are (the
   CI time note).
 
