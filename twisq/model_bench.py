@@ -45,11 +45,12 @@ def environment(name):
     return value
 
 
-def deck_text(title, body_path):
-    """A run deck: the title, the corner's header and netlist, then the deck after its title line."""
-    body = (ROOT / body_path).read_text().splitlines()[1:]
+def deck_text(title, *body_paths):
+    """A run deck: the title, the corner's header and netlist, then each deck after its title line."""
     lines = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    return "\n".join(lines + body) + "\n"
+    for path in body_paths:
+        lines += (ROOT / path).read_text().splitlines()[1:]
+    return "\n".join(lines) + "\n"
 
 
 def channel_deck(folder, amplitude):
@@ -156,7 +157,8 @@ def tone_name(frequency, amplitude):
 
 
 def tone_deck(frequency, amplitude, corner):
-    text = deck_text(f"model tone {amplitude * 1000:g} mV at {frequency / 1e3:g} kHz, {corner}", "sim/model/tones.spice")
+    text = deck_text(f"model tone {amplitude * 1000:g} mV at {frequency / 1e3:g} kHz, {corner}",
+                     "sim/model/front_end.spice", "sim/model/tones.spice")
     head, _, rest = text.partition("\n")
     return f"{head}\n.param tone_amp={amplitude} tone_freq={frequency}\n{rest}"
 
@@ -242,13 +244,17 @@ def simulate(folder, corner):
     decks = []
     if corner == "tt":
         decks += [(channel_name(amplitude), lambda path, a=amplitude: channel_deck(path, a)) for amplitude in LEVELS]
-    for name, deck in (("front", "sim/model/front.spice"), ("converter", "sim/model/converter.spice"),
-                       ("comp_noise", "sim/comp_noise.spice")):
-        decks.append((name, lambda path, n=name, d=deck: deck_text(f"model {n} at {corner}", d)))
+    for name, bodies in (("front", ("sim/model/front_end.spice", "sim/model/front.spice")),
+                         ("converter", ("sim/model/converter.spice",)), ("comp_noise", ("sim/comp_noise.spice",))):
+        decks.append((name, lambda path, n=name, b=bodies: deck_text(f"model {n} at {corner}", *b)))
     for frequency in TONE_FREQUENCIES:
         for amplitude in TONE_AMPLITUDES:
             decks.append((tone_name(frequency, amplitude), lambda path, f=frequency, a=amplitude: tone_deck(f, a, corner)))
+    return run_all(folder, decks)
 
+
+def run_all(folder, decks):
+    """Run (name, deck maker) pairs in folder/name, WORKERS at a time; returns their logs by name."""
     logs, running = {}, []
     queue = list(decks)
     while queue or running:

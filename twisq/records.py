@@ -65,18 +65,9 @@ def frequency_squarer(folder, channel, corner):
     os.environ["SPICE_USERINIT_DIR"] = str(start_up)
     os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
     os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
-    records = folder / "records"
-    logs = {}
-    queue = [(model_bench.tone_name(f, 0.1), f) for f in TONE_FREQUENCIES]
-    running = []
-    while queue or running:
-        while queue and len(running) < model_bench.WORKERS:
-            name, frequency = queue.pop(0)
-            path = records / name
-            path.mkdir(parents=True, exist_ok=True)
-            running.append((name, path, model_bench.start(path, model_bench.tone_deck(frequency, 0.1, corner))))
-        name, path, process = running.pop(0)
-        logs[name] = model_bench.finish(name, process, path)
+    decks = [(model_bench.tone_name(f, 0.1), lambda path, f=f: model_bench.tone_deck(f, 0.1, corner))
+             for f in TONE_FREQUENCIES]
+    logs = model_bench.run_all(folder / "records", decks)
 
     c0 = channel.squarer.c0
     mean = np.array([[model_bench.printed(logs[model_bench.tone_name(f, 0.1)], "tone_mean") - c0] for f in TONE_FREQUENCIES])
@@ -151,9 +142,9 @@ def mismatch_rows(build, channel):
 
     # An offset only shifts the filter output or the trip, so each input is filtered once.
     records = {
-        "code_idle": (channel.filtered(0.0, 1e6, model_bench.RECORD_S), "wide", max),
-        "code_sine": (channel.filtered(0.1, 1e6, model_bench.RECORD_S), "wide", _furthest),
-        "code_sine_narrow": (channel.filtered(0.05, 1e6, model_bench.RECORD_S), "narrow", _furthest),
+        "code_idle": (channel.filtered(0.0, 1e6, model_bench.RECORD_S), "wide", _highest),
+        "code_sine": (channel.filtered(0.1, 1e6, model_bench.RECORD_S), "wide", model_bench.worst),
+        "code_sine_narrow": (channel.filtered(0.05, 1e6, model_bench.RECORD_S), "narrow", model_bench.worst),
     }
     rng = np.random.default_rng(SEED)
     rows = []
@@ -170,14 +161,13 @@ def mismatch_rows(build, channel):
         row = {"draw": draw, "squarer_offset_mv": round(squarer_offset * 1000, 4),
                "comparator_offset_mv": round(comparator_offset * 1000, 4), "ramp_ratio_error": round(ratio_error * 4, 5)}
         for name, ((t, level), range_name, pick) in records.items():
-            row[name] = pick(settled_codes(drawn.convert(t, level + squarer_offset, range_name)))
+            row[name] = pick(drawn.convert(t, level + squarer_offset, range_name))
         rows.append(row)
     return rows, terms
 
 
-def _furthest(codes, target=model_bench.MID_CODE):
-    codes = np.array(codes)
-    return int(codes[np.argmax(np.abs(codes - target))])
+def _highest(codes):
+    return max(settled_codes(codes))
 
 
 # comparator noise

@@ -83,6 +83,9 @@ synchronised comparator output is high, with the synchroniser latency taken off.
 | conversion gain, wide / narrow | 1.72 / 6.93 codes/mV | range |
 | 70.7 mV DC (the sine's mean square) | code 73 | channel_ms |
 
+The table's figures are those of the clean-clone CI runs of b150257 and c687610, which read the
+same, on the extracted core where the bench holds it.
+
 ## Departures from the plan
 
 | item | plan | here | reason |
@@ -260,9 +263,9 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   mean_square_match), after three recorded attempts. Most of the loss is the FVF loops' own
   response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin (the
   mean-square match note).
-- CI takes 39 to 44 minutes on 8 cores (clean-clone runs of 8db225b and ba52233; spec group 1947
-  and 2184 s, faults 335 and 348 s) against the specification's aim of 30 minutes. It took 71
-  before this revision. More than half
+- CI takes 37 to 44 minutes on 8 cores (clean-clone runs of c687610, 8db225b and ba52233; spec
+  group 1831 to 2184 s, faults 335 to 348 s) against the specification's aim of 30 minutes. It
+  took 71 before this revision. More than half
   of it is the 60 whole-channel transients of the two mismatch rows, which stay as they are (the
   CI time note).
 

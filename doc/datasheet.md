@@ -323,6 +323,6 @@ within 3 %. After three recorded attempts its best figure is 8.2 % at tt (5.8 % 
 % at ff_hot), in the clean-clone CI runs of commits 46c6c81 and ba52233. Most of the loss is the
 FVF loops' response at 1 MHz, and loops twice as fast held only 30 degrees of phase margin (the
 mean-square match note). The model carries the same loss as its mean-square gain at 1 MHz (0.91 at
-tt). CI takes 39 to 44 minutes on 8 cores against the specification's aim of 30, more than half of
+tt). CI takes 37 to 44 minutes on 8 cores against the specification's aim of 30, more than half of
 it in the 60 whole-channel transients of the two mismatch rows (the CI time note). The feedthrough
 row is a stretch row and gates nothing, and it is over its 1 % in the figures table.

@@ -4,7 +4,8 @@ The specification aims CI at 30 minutes. The clean-clone run of commit b150257 t
 minutes on the 8 cores, and the clean-clone run of commit ba52233, with the model and the flow
 added, took 44 minutes (spec group 2184 s, faults 348 s, the drawn core's configuration about a
 minute). The clean-clone run of 8db225b, with the same circuits and benches, took 39 minutes (spec
-group 1947 s, faults 335 s). It stays open in the pending list.
+group 1947 s, faults 335 s), and that of c687610 37 minutes (spec group 1831 s, faults 337 s). It
+stays open in the pending list.
 
 ## Where the time goes
 
@@ -40,6 +41,6 @@ model at every corner again, and at tt that is three more channel transients.
    gmin stepping. comparator_dc went from 52 to 39 s at tt and read the same trips under
    mismatch.
 
-Together these took CI from 71 minutes to between 39 and 44. Meeting the aim would take fewer
+Together these took CI from 71 minutes to between 37 and 44. Meeting the aim would take fewer
 whole-channel transients, which means fewer mismatch samples or frames in rows that are already
 met, and those gates stay as they are.
