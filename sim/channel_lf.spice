@@ -7,14 +7,14 @@ twisq channel_lf: 50 kHz sine, 100 mV peak, wide range, comparator common-mode h
 .save v(xch.xcmp.sa) @m.xch.xcmp.xta.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-tran 2n 46u
+tran 2n 26.5u
 let cm = (v(xch.filtp) + v(xch.filtn)) / 2
-meas tran cm_max_v max cm from=6u to=46u
-meas tran cm_min_v min cm from=6u to=46u
+meas tran cm_max_v max cm from=6u to=26.5u
+meas tran cm_min_v min cm from=6u to=26.5u
 
-* pair A's tail device, V_DS less V_dsat, over the whole tone
+* pair A's tail device, V_DS less V_dsat, over one whole period of the tone once the filter has settled
 let margin = v(xch.xcmp.sa) - abs(@m.xch.xcmp.xta.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran mmin min margin from=6u to=46u
+meas tran mmin min margin from=6u to=26.5u
 let tail_margin_mv = mmin * 1000
 echo "tail_margin_mv = $&tail_margin_mv"
 let valid = v(valid)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from twisq.measure import (MeasureError, codes_at_valid, consecutive_frames, furthest_from,
-                           mean_square_error_pct, square_law_error, square_law_fit)
+                           mean_square_error_pct, square_law_error, square_law_fit, steady_code)
 from twisq.rawfile import read_raw
 from tests.casefiles import CASES
 
@@ -169,3 +169,18 @@ def test_dc_code_of_zero_raises():
 def test_no_codes_raise():
     with pytest.raises(MeasureError):
         mean_square_error_pct([], [60])
+
+
+def test_steady_code_returns_the_one_code():
+    assert steady_code([4, 4]) == 4
+
+
+@pytest.mark.parametrize("codes", [[4, 5], [5, 4], [4, 4, 3]])
+def test_steady_code_refuses_frames_that_differ(codes):
+    with pytest.raises(MeasureError):
+        steady_code(codes)
+
+
+def test_steady_code_refuses_no_frames():
+    with pytest.raises(MeasureError):
+        steady_code([])

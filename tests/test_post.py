@@ -42,16 +42,29 @@ def test_channel(tmp_path):
     assert figures == {"code": "58", "code_min": "58", "code_max": "66"}
 
 
-def test_idle_channel_takes_the_highest_code(tmp_path):
+def test_channel_dc_reads_its_steady_code(tmp_path):
+    shutil.copy(CASES / "counter_steady.raw", tmp_path / "channel.raw")
+    code, figures, _ = post("channel", tmp_path, arguments=["--dc"])
+    assert code == 0
+    assert figures == {"code": "3", "code_min": "3", "code_max": "3"}
+
+
+def test_channel_dc_fails_when_its_frames_differ(tmp_path):
+    # frames after 6 us read 58 and 63 (then 66 and 61)
+    shutil.copy(CASES / "counter.raw", tmp_path / "channel.raw")
+    code, figures, message = post("channel", tmp_path, arguments=["--dc"])
+    assert code != 0 and not figures and "not one code" in message
+
+
+def test_channel_dc_needs_two_frames(tmp_path):
+    shutil.copy(CASES / "counter_one_frame.raw", tmp_path / "channel.raw")
+    code, figures, message = post("channel", tmp_path, arguments=["--dc"])
+    assert code != 0 and not figures and "2 are needed" in message
+
+
+def test_channel_refuses_an_unknown_argument(tmp_path):
     shutil.copy(CASES / "counter.raw", tmp_path / "channel.raw")
     code, figures, _ = post("channel", tmp_path, arguments=["0"])
-    assert code == 0
-    assert figures["code"] == "66"
-
-
-def test_channel_refuses_a_target_that_is_no_number(tmp_path):
-    shutil.copy(CASES / "counter.raw", tmp_path / "channel.raw")
-    code, figures, _ = post("channel", tmp_path, arguments=["zero"])
     assert code != 0 and not figures
 
 

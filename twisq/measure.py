@@ -104,6 +104,14 @@ def furthest_from(values, target):
     return array[int(np.argmax(np.abs(array - target)))].item()
 
 
+def steady_code(codes):
+    """The one code that every frame reads; raises if any two frames differ."""
+    array = _vector(codes, "codes")
+    if np.ptp(array) != 0:
+        raise MeasureError(f"the frames read {array.astype(int).tolist()}, not one code")
+    return int(array[0])
+
+
 def consecutive_frames(times, period, tolerance=0.05):
     """Raise unless every gap between the times is one period, within a share tolerance."""
     gaps = np.diff(_vector(times, "edge times"))

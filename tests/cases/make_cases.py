@@ -20,6 +20,8 @@ SWEEP_VOD = 12.0 * SWEEP_V**2 + 0.05 * SWEEP_V + 0.004
 FRAME = 136 / 32e6
 FIRST_VALID = 0.5e-6
 CODES_AT_RISE = [90, 12, 58, 63, 66, 61]
+# a DC input: its two frames after 6 us read the same code
+STEADY_AT_RISE = [90, 12, 3, 3]
 VDD = 1.8
 
 
@@ -96,6 +98,10 @@ def main(folder):
     write_raw(folder / "counter.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
     time, waves = counter_waveforms(CODES_AT_RISE[:5])
     write_raw(folder / "counter_short.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
+    time, waves = counter_waveforms(STEADY_AT_RISE)
+    write_raw(folder / "counter_steady.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
+    time, waves = counter_waveforms(STEADY_AT_RISE[:3])
+    write_raw(folder / "counter_one_frame.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
 
     # damaged files
     whole = (folder / "sweep_binary.raw").read_bytes()

@@ -187,8 +187,9 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 
 ![Squarer DC transfer and residual from the best-fit parabola at three corners](doc/plots/sqlaw_transfer.png)
 
-The plot is the sqlaw bench of the same runs (extracted core, y through the level shifter), drawn by
-`doc/plots/sqlaw_transfer.py`.
+The plot is drawn by `doc/plots/sqlaw_transfer.py` from the sqlaw runs of the clean-clone CI run
+of commit 46c6c81 (extracted core, y through the level shifter). The squarer and its bench have not
+changed since, and the sqlaw rows of the later CI runs read the same.
 
 The conversion control goes through the stock OpenROAD flow on sky130_fd_sc_hd by one script,
 `flow/run.sh` (the flow bench, or `make flow` by hand). Yosys reads the RTL through slang, and the
@@ -241,9 +242,12 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | model: narrow-to-wide gain ratio from the ramp slopes | model | 3.84 ... 4.16 | 4.013 | 4.028 | 3.928 | met, model |
 | model: square-law error of the front end's DC transfer, % FS | model | <= 3 | 0.80 | 1.20 | 0.66 | met, model |
 
-Other figures: the x-input response falls 3 dB at 2.9, 1.7 and 1.5 MHz (bw, `signoff sim` runs of
-this revision). The xpath and channel_narrow benches, which have no rows, were not run again on
-this revision.
+Other figures: driven from the x input with y at 50 mV DC, the response rises by 3 dB at 2.9, 1.7
+and 1.5 MHz and peaks 10.5, 16.1 and 8.4 dB above its low-frequency level at tt, ss_cold and ff_hot
+(bw, `signoff sim` runs on commit 68b4371, extracted core). That rise is the linear term of the
+direct x path that the FVF loop does not cancel at high frequency (the design review's R9), so the
+bandwidth row drives y. The xpath and channel_narrow benches, which have no rows, were not run again
+on this revision.
 
 Crossings (`make crossings`, doc/crossings.md, generated): each block's shortest bench at ss and
 ff with 1.62 V or 1.98 V and -20 C or 85 C, and with the resistors and capacitors low at ss and
@@ -259,10 +263,12 @@ margin note); the report is the run after that change, on the netlists of commit
 
 Everything still open is a row of `signoff/pending`, which CI prints. In short:
 
-- A 1 MHz sine reads 8 % below the DC level of the same mean square at tt (channel_ms,
-  mean_square_match), after three recorded attempts. Most of the loss is the FVF loops' own
-  response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin (the
-  mean-square match note).
+- At tt the mean code of a 1 MHz sine over four frames is about 10 % below the code of the DC level
+  of the same mean square (65.25 against 73, channel_ms on commit 68b4371). The row
+  mean_square_match reads 8.2 %, which is the distance from the DC code to the sine's highest
+  frame (67), and it stays open after three recorded attempts. Most of the loss is the FVF loops'
+  own response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin
+  (the mean-square match note).
 - CI takes 37 to 44 minutes on 8 cores (clean-clone runs of c687610, 8db225b and ba52233; spec
   group 1831 to 2184 s, faults 335 to 348 s) against the specification's aim of 30 minutes. It
   took 71 before this revision. More than half

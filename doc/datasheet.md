@@ -238,6 +238,27 @@ Model records (doc/records), run outside CI.
 | `noise_code_sigma_narrow_35.4mv` | noise_code_sigma_narrow_35.4mv | tt, ss_cold, ff_hot | 0.940 | 1.11 | 1.30 |  |  | model | make model-records on 9852a74, 2026-12-25 |
 <!-- end of figures -->
 
+The `bandwidth` row is the squarer's small-signal response from its y input. The detector's
+response to the mean square of a sine falls well before that, because the product of a large
+signal is lost in the FVF loops at a few MHz. The table gives the model's code for a sine of 100 mV
+peak on the wide range, as the mean over 16 input phases and four frames each, against the code of
+70.7 mV DC (the same mean square), which is interpolated in the square of the level between the
+records' 70 and 75 mV DC codes. Both come from the model records (`make model-records` on commit
+9852a74).
+
+| input | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 70.7 mV DC, code | 72.4 | 67.4 | 73.4 |
+| 100 kHz sine, mean code (ratio to DC) | 67.2 (0.93) | 69.6 (1.03) | 62.2 (0.85) |
+| 500 kHz | 69.9 (0.97) | 69.4 (1.03) | 66.1 (0.90) |
+| 1 MHz | 65.4 (0.90) | 64.6 (0.96) | 62.3 (0.85) |
+| 2 MHz | 51.6 (0.71) | 52.2 (0.77) | 45.3 (0.62) |
+| 5 MHz | 21.3 (0.30) | 29.3 (0.44) | 4.6 (0.06) |
+
+The mean-square response is down to half (3 dB of power) between 2 and 5 MHz at every corner, near
+3 MHz at tt. At 100 kHz the filter passes part of the 200 kHz ripple, so the frames spread widely
+and their mean moves by a few codes from corner to corner.
+
 ## Model
 
 A Python model (`twisq/model.py`) follows the channel block by block, with every parameter taken
@@ -318,9 +339,12 @@ greatest over 16 input phases of four frames each. It comes from the model
 ## Limits not met
 
 Two items of the pending list are unmet. Our own `mean_square_match` row compares 70.7 mV DC with
-the 1 MHz sine of 100 mV peak, which has the same mean square, and asks that their codes agree
-within 3 %. After three recorded attempts its best figure is 8.2 % at tt (5.8 % at ss_cold and 8.0
-% at ff_hot), in the clean-clone CI runs of commits 46c6c81 and ba52233. Most of the loss is the
+the 1 MHz sine of 100 mV peak, which has the same mean square, and asks that the DC code lie within
+3 % of the span of the sine's codes over four frames. After three recorded attempts its best figure
+is 8.2 % at tt (5.8 % at ss_cold and 8.0 % at ff_hot), in the clean-clone CI runs of commits 46c6c81
+and ba52233. At tt that is the distance from the DC code (73) to the sine's highest frame (67). The
+sine's mean code over the four frames, 65.25, is about 10 % below the DC code (channel_ms, `signoff
+sim` on commit 68b4371, extracted core). Most of the loss is the
 FVF loops' response at 1 MHz, and loops twice as fast held only 30 degrees of phase margin (the
 mean-square match note). The model carries the same loss as its mean-square gain at 1 MHz (0.91 at
 tt). CI takes 37 to 44 minutes on 8 cores against the specification's aim of 30, more than half of
