@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/twisq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_ms channel_lf channel_zero channel_narrow \
-	comparator_dc ramp_op ramp_ref ramp_ratio squarer_op yflat bias_op xpath loops
+	comparator_dc ramp_op ramp_ref ramp_startup ramp_ratio squarer_op yflat bias_op xpath loops
 VVP := build/rtl/twisq_logic.vvp
 
 .PHONY: all rtl lint flow channel offset test signoff crossings layout model model-records $(BENCHES)

@@ -1,9 +1,9 @@
 startup: supply ramps of 1 us and 100 us from all nodes at zero
 * Two copies of the analog channel, one for each ramp. Each figure is read 20 us after its ramp
-* ends, from bench copies of the reference diodes: a W=2 L=2 pfet on VBP gives I_ref, and four
-* copies of the VCMX diode (nfet W=7 L=12) give I_rep.
+* ends. I_ref is the drain current of XMN2 in the beta multiplier itself, and four bench copies of
+* the VCMX diode (nfet W=7 L=12) give I_rep.
 
-.subckt analog VDD VOV IREF_OUT IREP_OUT
+.subckt analog VDD VOV IREP_OUT
 XBIAS VDD 0 VCMY VC VBP VBN twisq_bias
 XRAMP VDD 0 VOV VBP 0 0 VCMX VREF RAMP 0 twisq_ramp
 XCMP VDD 0 FILTP FILTN RAMP VREF VBP CMP twisq_comparator
@@ -18,8 +18,7 @@ RXN CM XN 500
 XFILT OUTP OUTN FILTP FILTN 0 twisq_filter
 XINV CMP 0 0 VDD VDD CMPD sky130_fd_sc_hd__inv_1
 
-* reference copies into the probe pins
-XPREF IREF_OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica copies into the probe pin
 XNREP1 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XNREP2 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XNREP3 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -29,25 +28,26 @@ XNREP4 IREP_OUT VCMX 0 0 sky130_fd_pr__nfet_01v8 L=12 W=7 nf=1 ad=2.03 as=2.03 p
 * fast ramp
 VDDF vddf 0 pwl(0 0 1u {vdd})
 VOVF vovf 0 pwl(0 0 1u 0.2)
-XFAST vddf vovf reff repf analog
-VREFF reff 0 pwl(0 0 1u {vdd/2})
+XFAST vddf vovf repf analog
 VREPF vddf repp 0
 RREPF repp repf 1
 
 * slow ramp
 VDDS vdds 0 pwl(0 0 100u {vdd})
 VOVS vovs 0 pwl(0 0 100u 0.2)
-XSLOW vdds vovs refs reps analog
-VREFS refs 0 pwl(0 0 100u {vdd/2})
+XSLOW vdds vovs reps analog
 VREPS vdds repq 0
 RREPS repq reps 1
 
 .control
-save i(vreff) i(vrefs) i(vrepf) i(vreps)
+save i(vrepf) i(vreps)
+save @m.xfast.xbias.xcore.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xslow.xbias.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
 save v(xfast.ydcp) v(xfast.ydcn) v(xfast.vcmy) v(xslow.ydcp) v(xslow.ydcn) v(xslow.vcmy)
 tran 20n 120u uic
-meas tran iref_fast find i(vreff) at=21u
-meas tran iref_slow find i(vrefs) at=120u
+let mn2_fast = @m.xfast.xbias.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
+let mn2_slow = @m.xslow.xbias.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
+meas tran iref_fast find mn2_fast at=21u
+meas tran iref_slow find mn2_slow at=120u
 meas tran irep_fast find i(vrepf) at=21u
 meas tran irep_slow find i(vreps) at=120u
 let iref_ua = abs(iref_fast) * 1e6
