@@ -290,3 +290,46 @@ ngspice and the loop by hand. The cases:
      - minor
      - None. The clock is the fixed 32 MHz bench clock.
      - Not run.
+
+Start-up with the supply
+------------------------
+
+Two more cases came up while the start-up benches were extended, not from a reviewer's reading.
+Both are covered by rows run at tt, ss_cold and ff_hot with `signoff sim` at commit 90bda9e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - P1
+     - No bench started the ramp reference together with the supply. ramp_ref starts from an
+       operating point with the clock stopped, and startup holds CLK and RAMP_RST low. From all
+       nodes at zero, G starts at VSS, so the unit pfets stay off while the error amplifier's tail
+       charges CG at about 0.1 V/us. The datasheet's 6 us from the first clock edge, which ramp_ref
+       supports, does not hold at power-up.
+     - risk to the 20 us start-up allowance
+     - None to the circuit, since the start meets the allowance. A bench of its own (ramp_startup)
+       ramps the supply in 1 us and in 100 us with twisq_bias, twisq_ramp and the comparator, CLK
+       and RAMP_RST reaching the block through kit buffers from the start, and the row
+       ramp_startup_settling holds the 2 % settling of the unit current to 20 us after the ramp.
+     - ramp_startup (schematic): 9.73, 7.23 and 12.98 us after the 1 us ramp (tt, ss_cold,
+       ff_hot), 0 us after the 100 us ramp at all three. Both ramps end within 0.01 % of the same
+       unit current (81.76, 119.05 and 55.40 nA). In a copy of the deck that also saves G, the
+       8-clock average first reaches half its final value 6.5 us (tt) and 8.2 us (ff_hot) after
+       the 1 us ramp, and then overshoots by 123 % and 75 %.
+   * - P2
+     - bias_startup read I_ref from a bench copy of the VBP diode (a W=2 L=2 pfet on VBP). VBP's
+       own branch is starved at ss_cold (XMBP2 in triode), so the copy read 6.60 uA there and
+       could not tell a partly started beta multiplier from the starvation.
+     - risk to bias_startup
+     - The row reads the drain current of XMN2, the beta multiplier's own branch, and the bench
+       copy is gone.
+     - startup (squarer extracted): 10.31, 7.35 and 14.74 uA (tt, ss_cold, ff_hot) after both
+       ramps, against 9.79, 6.60 and 14.3 uA from the copy (CI run of 68b4371). Each
+       equals XMN2's current in an operating point of twisq_bias alone at the same corner (a
+       scratch deck), so the reference has fully started 20 us after either ramp.
