@@ -294,8 +294,8 @@ ngspice and the loop by hand. The cases:
 Start-up with the supply
 ------------------------
 
-Two more cases came up while the start-up benches were extended, not from a reviewer's reading.
-Both are covered by rows run at tt, ss_cold and ff_hot with `signoff sim` at commit 90bda9e.
+A review of the landed channel found two start-up runs that did not show what their rows claimed.
+Both are now covered by rows run at tt, ss_cold and ff_hot with `signoff sim` at commit 90bda9e.
 
 .. list-table::
    :header-rows: 1

@@ -63,12 +63,18 @@ extreme), and the crossings report (doc/crossings.md) keeps what they printed.
 
 ## Operation
 
-The start-up rows below are measured 20 us after supply ramps of 1 us and 100 us, so we allow 20 us
-after the supplies are up before the codes are used. CLK must run whenever the block is in use,
-because the ramp reference holds its loop only with the clock switching. With the clock stopped, the
-ramp current falls to about a fifth of its running value. Codes from frames that end within 6 us of
-the first clock edge should be discarded, because the ramp reference settles in that time (the
-`ramp_ref_settling` row).
+We allow 20 us after the supplies are up before the codes are used. With CLK running and the ramp
+reset cycling as the supplies come up, the ramp current settles within 2 % in 9.7, 7.2 and 13.0 us
+after the end of a 1 us supply ramp at tt, ss_cold and ff_hot, and by the end of a 100 us ramp (the
+`ramp_startup_settling` row, `signoff sim` runs on commit 90bda9e). The bias reference, the
+overdrive replica and the level shifter are measured 20 us after the same ramps (the start-up rows
+below). CLK must run whenever the block is in use, because the ramp reference holds its loop only
+with the clock switching. With the clock stopped, the ramp current falls to about a fifth of its
+running value. If CLK starts after the block has been powered with the clock stopped, the reference
+settles within 5.5 us of the first clock edge (the `ramp_ref_settling` row), so codes from frames
+that end within 6 us of that edge should be discarded. The next frame can still read one code low
+at ff_hot, because its ramp starts before the reference has settled (70.7 mV DC reads 74 in the
+frame that ends 8.7 us after the first clock edge and 75 after it, channel_ms on commit 68b4371).
 
 Holding RST_N low stops the converter, holds the ramp in reset and clears CODE, VALID and
 CODE_RANGE. The first frame starts two clocks after RST_N rises, and it always runs on the wide
