@@ -6,7 +6,7 @@ BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc ch
 	comparator_dc ramp_op ramp_ref ramp_ratio squarer_op yflat bias_op xpath loops
 VVP := build/rtl/twisq_logic.vvp
 
-.PHONY: all rtl lint flow channel offset test signoff crossings layout model model-records $(BENCHES)
+.PHONY: all rtl lint flow channel offset test signoff crossings layout model model-blocks model-records $(BENCHES)
 
 all: channel
 
@@ -55,22 +55,25 @@ test: lint rtl layout
 signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the model's bench at one corner (at tt it also runs the channel at three sine levels)
+# the model's block runs and own figures at one corner
+model-blocks: rtl layout
+	signoff sim $(CONFIG) model_blocks --corner $(CORNER)
+
+# the model against the transistor channel at three sine levels
 model: rtl layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Records too long for CI, all from the model: code against level and frequency, over 1000
-# mismatch draws and with the comparator's noise. The model runs at each corner, then the offset,
-# comparator and ramp benches give their 30-sample spreads at tt. RUN names the run in the records.
-# Away from tt, signoff sim exits non-zero because model_agreement, a tt row, has no figure there,
-# so the bench's params.json, which it writes last, shows that the run went through.
+# mismatch draws and with the comparator's noise. The model's block runs go at each corner and its
+# comparison with the channel at tt, then the offset, comparator and ramp benches give their
+# 30-sample spreads at tt. RUN names the run in the records.
 RECORDS := build/records
 RUN ?= make model-records
 model-records: rtl layout
 	rm -rf $(RECORDS)
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(RECORDS)/model_$$corner \
-	  || test -s $(RECORDS)/model_$$corner/spec/model/$$corner/params.json || exit 1; done
+	  signoff sim $(CONFIG) model_blocks --corner $$corner --out $(RECORDS)/model_blocks_$$corner || exit 1; done
+	signoff sim $(CONFIG) model --corner tt --out $(RECORDS)/model
 	for bench in offset comparator_dc ramp_ratio; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 30 --out $(RECORDS)/$$bench || exit 1; done
 	python3 -m twisq.records $(RECORDS) doc/records --run "$(RUN)"

@@ -26,7 +26,7 @@ RECORDS_HEADER = ["figure", "corner", "value", "unit", "run"]
 TYPICAL = "tt"
 
 # sources that no netlist decides
-NAMED_SOURCES = {"model": "model", "ctrl_tb": "RTL", "flow": "OpenROAD"}
+NAMED_SOURCES = {"model": "model", "model_blocks": "model", "ctrl_tb": "RTL", "flow": "OpenROAD"}
 
 QUANTITIES = {
     "model_channel_code": "Model: code for a 1 MHz sine of 100 mV peak, wide range",
@@ -344,7 +344,7 @@ def read_records(folder, rows):
     by_figure = {row["figure"]: row for row in rows}
     table = []
     for figure, record in figures.items():
-        row = by_figure.get(figure) or by_figure.get(f"model.{figure}")
+        row = by_figure.get(figure) or by_figure.get(f"model.{figure}") or by_figure.get(f"model_blocks.{figure}")
         numbers = list(record["corners"].values())
         typical = record["corners"].get(TYPICAL)
         table.append([f"`{figure}`", quantity(row) if row else figure, ", ".join(record["corners"]),

@@ -82,6 +82,7 @@ def test_sources(tmp_path):
     assert rows["range_ratio"]["source"] == "schematic"
     assert rows["comparator_offset"]["source"] == "schematic"
     assert rows["model_agreement"]["source"] == "model"
+    assert rows["model_range_ratio"]["source"] == "model"
     assert rows["logic_bench"]["source"] == "RTL"
     assert rows["flow_route"]["source"] == "OpenROAD"
 
@@ -103,6 +104,8 @@ def test_records(tmp_path):
     assert (row["min"], row["typ"], row["max"], row["source"], row["run"]) == \
         ("1", "1", "2", "model", "model records of a test")
     assert row["limit"] == "≤ 2"
+    row = table_rows(tables[3])["range_ratio"]
+    assert (row["typ"], row["limit"]) == ("4.01", "3.84 to 4.16")
 
 
 def test_missing_records_are_said_to_be_not_run(tmp_path):

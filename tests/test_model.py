@@ -121,9 +121,30 @@ def test_worst_frame_is_the_one_furthest_from_mid_scale_in_either_order():
     assert model_bench.worst(list(reversed(codes))) == 72
 
 
+def test_only_the_channel_switch_adds_the_channel_runs():
+    blocks = [name for name, _ in model_bench.decks("tt", channel=False)]
+    full = [name for name, _ in model_bench.decks("tt", channel=True)]
+    channels = [model_bench.channel_name(amplitude) for amplitude in model_bench.LEVELS]
+    assert not set(channels) & set(blocks)
+    assert full == channels + blocks
+    assert model_bench.arguments(["--channel"]).channel and not model_bench.arguments([]).channel
+
+
 def test_records_need_the_model_run(tmp_path):
     with pytest.raises(records.RecordError):
         records.model_folder(tmp_path, "tt")
+
+
+def test_records_need_the_comparison_with_the_channel(tmp_path):
+    folder = tmp_path / "model" / "spec" / "model" / "tt"
+    with pytest.raises(records.RecordError):
+        records.comparison_figures(tmp_path)
+    folder.mkdir(parents=True)
+    (folder / "params.json").write_text('{"figures": {"range_ratio": 4.0}}')
+    with pytest.raises(records.RecordError):
+        records.comparison_figures(tmp_path)
+    (folder / "params.json").write_text('{"comparison": {"code_error": 1}}')
+    assert records.comparison_figures(tmp_path) == {"code_error": 1}
 
 
 def test_garbled_bench_log_fails():

@@ -1,5 +1,6 @@
-"""The model bench: block simulations at the corner, the model's figures, and at tt the transistor channel."""
+"""The model's bench: block simulations and the model's figures, or with --channel its comparison with the transistors."""
 
+import argparse
 import json
 import os
 import re
@@ -239,18 +240,18 @@ def compare(model_codes, channel_codes):
     return max(errors)
 
 
-def simulate(folder, corner):
-    """Every simulation, WORKERS at a time, longest first; returns their logs by name."""
-    decks = []
-    if corner == "tt":
-        decks += [(channel_name(amplitude), lambda path, a=amplitude: channel_deck(path, a)) for amplitude in LEVELS]
+def decks(corner, channel):
+    """(name, deck maker) pairs of every simulation, longest first."""
+    made = []
+    if channel:
+        made += [(channel_name(amplitude), lambda path, a=amplitude: channel_deck(path, a)) for amplitude in LEVELS]
     for name, bodies in (("front", ("sim/model/front_end.spice", "sim/model/front.spice")),
                          ("converter", ("sim/model/converter.spice",)), ("comp_noise", ("sim/comp_noise.spice",))):
-        decks.append((name, lambda path, n=name, b=bodies: deck_text(f"model {n} at {corner}", *b)))
+        made.append((name, lambda path, n=name, b=bodies: deck_text(f"model {n} at {corner}", *b)))
     for frequency in TONE_FREQUENCIES:
         for amplitude in TONE_AMPLITUDES:
-            decks.append((tone_name(frequency, amplitude), lambda path, f=frequency, a=amplitude: tone_deck(f, a, corner)))
-    return run_all(folder, decks)
+            made.append((tone_name(frequency, amplitude), lambda path, f=frequency, a=amplitude: tone_deck(f, a, corner)))
+    return made
 
 
 def run_all(folder, decks):
@@ -277,13 +278,13 @@ def channel_name(amplitude):
     return f"channel_{amplitude * 1000:g}mv"
 
 
-def evaluate(folder, logs, corner):
+def build_model(folder, logs):
+    """The model from the block runs, with its own figures."""
     squarer, low_pass, values = front_parameters(folder, logs)
     ramps, offsets = converter_parameters(folder / "converter", logs["converter"])
     noise = printed(logs["comp_noise"], "vn_uv") * 1e-6
     channel = Channel(squarer=squarer, filter=low_pass, ramps=ramps, offset=offsets["wide"])
 
-    # the model's own figures
     values.update({
         "gain_wide_code_per_mv": 1e-3 / channel.lsb("wide"),
         "gain_narrow_code_per_mv": 1e-3 / channel.lsb("narrow"),
@@ -303,33 +304,44 @@ def evaluate(folder, logs, corner):
         "code_sine_narrow": worst(channel.run(0.05, range_name="narrow")),
         "noise_code_rms": noise / channel.lsb("wide"),
     })
+    return channel, noise, values
 
-    # the transistors at three levels, frame by frame
-    if corner == "tt":
-        worst_error = 0
-        for amplitude in LEVELS:
-            measured = transistor_codes(folder / channel_name(amplitude))
-            modelled = channel.run(amplitude)
-            error = compare(modelled, measured)
-            label = f"{amplitude * 1000:g}mv"
-            values[f"transistor_code_{label}"] = worst(measured)
-            values[f"model_code_{label}"] = worst(modelled)
-            values[f"code_error_{label}"] = error
-            worst_error = max(worst_error, error)
-        values["code_error"] = worst_error
 
+def comparison(folder, channel):
+    """The transistor channel against the model at each level, frame by frame."""
+    values = {}
+    worst_error = 0
+    for amplitude in LEVELS:
+        measured = transistor_codes(folder / channel_name(amplitude))
+        modelled = channel.run(amplitude)
+        error = compare(modelled, measured)
+        label = f"{amplitude * 1000:g}mv"
+        values[f"transistor_code_{label}"] = worst(measured)
+        values[f"model_code_{label}"] = worst(modelled)
+        values[f"code_error_{label}"] = error
+        worst_error = max(worst_error, error)
+    values["code_error"] = worst_error
+    return values
+
+
+def evaluate(folder, logs, corner, with_channel):
+    """The figures to print: the model's own, or with the channel its comparison with the transistors."""
+    channel, noise, values = build_model(folder, logs)
+    squarer = channel.squarer
     parameters = {
         "corner": corner,
         "squarer": {"c0": squarer.c0, "c1": squarer.c1, "c2": squarer.c2,
                     "tone_frequencies": list(TONE_FREQUENCIES), "tone_amplitudes": list(TONE_AMPLITUDES),
                     "tone_mean": _pairs(squarer.tone_mean), "tone_first": _pairs(squarer.tone_first),
                     "tone_second": _pairs(squarer.tone_second)},
-        "filter": {"a": low_pass.a, "b": low_pass.b},
-        "ramps": {name: vars(ramp) for name, ramp in ramps.items()},
-        "offset": offsets["wide"],
+        "filter": {"a": channel.filter.a, "b": channel.filter.b},
+        "ramps": {name: vars(ramp) for name, ramp in channel.ramps.items()},
+        "offset": channel.offset,
         "noise": noise,
         "figures": values,
     }
+    if with_channel:
+        values = parameters["comparison"] = comparison(folder, channel)
     (folder / "params.json").write_text(json.dumps(parameters, indent=1))
     return values
 
@@ -338,15 +350,24 @@ def _pairs(table):
     return [[[z.real, z.imag] for z in row] for row in table]
 
 
-def figures():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--channel", action="store_true",
+                        help="also run the transistor channel at three sine levels and print the comparison")
+    return parser.parse_args(argv)
+
+
+def figures(with_channel):
     folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
-    return evaluate(folder, simulate(folder, corner), corner)
+    logs = run_all(folder, decks(corner, with_channel))
+    return evaluate(folder, logs, corner, with_channel)
 
 
-def main():
+def main(argv=None):
+    options = arguments(argv)
     try:
-        values = figures()
+        values = figures(options.channel)
     except (BenchError, MeasureError, OSError, ValueError, KeyError) as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

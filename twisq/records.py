@@ -29,10 +29,21 @@ class RecordError(RuntimeError):
 
 
 def model_folder(build, corner):
-    folder = (Path(build) / f"model_{corner}" / "spec" / "model" / corner).resolve()
+    folder = (Path(build) / f"model_blocks_{corner}" / "spec" / "model_blocks" / corner).resolve()
     if not (folder / "params.json").is_file():
-        raise RecordError(f"{folder / 'params.json'} is missing: run the model bench at {corner} first")
+        raise RecordError(f"{folder / 'params.json'} is missing: run the model_blocks bench at {corner} first")
     return folder
+
+
+def comparison_figures(build):
+    """The model against the transistor channel, from the model bench's run at tt."""
+    path = (Path(build) / "model" / "spec" / "model" / "tt" / "params.json").resolve()
+    if not path.is_file():
+        raise RecordError(f"{path} is missing: run the model bench at tt first")
+    figures = json.loads(path.read_text()).get("comparison")
+    if not figures:
+        raise RecordError(f"{path} holds no comparison with the channel")
+    return figures
 
 
 def load_channel(folder):
@@ -212,7 +223,7 @@ def write_csv(path, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("build", help="folder of the model runs (model_CORNER) and the 30-sample runs (BENCH)")
+    parser.add_argument("build", help="folder of the model runs (model_blocks_CORNER, model) and the 30-sample runs (BENCH)")
     parser.add_argument("out", help="folder for the records")
     parser.add_argument("--run", required=True, help="name of the run, written beside every figure")
     args = parser.parse_args(argv)
@@ -228,7 +239,8 @@ def main(argv=None):
         levels += level_rows(channel, corner)
         frequencies += frequency_rows(channel, frequency_squarer(folder, channel, corner), corner)
         noise += noise_rows(channel, corner)
-        for name, value in params["figures"].items():
+        figures = params["figures"] | (comparison_figures(args.build) if corner == "tt" else {})
+        for name, value in figures.items():
             summary.append({"figure": name, "corner": corner, "value": value, "unit": unit(name), "run": args.run})
 
     mismatch, terms = mismatch_rows(args.build, models["tt"])
