@@ -26,8 +26,16 @@ The two mismatch rows of the whole channel (channel_code_mismatch and idle_code_
 transients of 21.7 us, more than half of the total. One channel transient takes 113 s on one
 thread with nothing else running. ngspice's own count puts 68 % of that in device evaluation, over
 39,700 accepted time points (about 57 a clock period, set by the clock, the two non-overlapping
-phases of the ramp reference and their buffers) at 4.7 iterations each. The faults group runs the
-model at every corner again, and at tt that is three more channel transients.
+phases of the ramp reference and their buffers) at 4.7 iterations each.
+
+The faults group reruns the model's planted fault at every corner. Up to 68b4371 that was the whole
+model bench, and at tt that meant three more channel transients. The model's block runs and own
+figures are now a bench of their own (model_blocks), which the fault reruns, and the comparison
+with the transistor channel (model) runs once, at tt, in the spec group. In `signoff sim` runs on
+the design machine, with other runs beside them, the old model bench at tt took 563 s (1652 CPU
+seconds, 68b4371), and model_blocks took 388 s at tt, 456 s at ss_cold and 316 s at ff_hot (597,
+687 and 426 CPU seconds, e4fc8ec). The converter deck of the model takes nearly all of that time
+at every corner, so at ss_cold it now sets how long the fault takes.
 
 ## What was tried
 

@@ -10,4 +10,5 @@ not 0.75, so the ratio fell from 4.028 by only 3.9 %, just inside the row's wind
 The fault now draws the first unit, which feeds RAMP on both ranges, at W = 1.5. The narrow range
 then loses about a sixth of its current and the wide range about 4 %, and the model's ratio read
 4.587 at ss_cold on a scratch copy, well outside the limits. The sign-off's faults group catches it
-at every corner.
+at every corner. It reruns model_blocks, the model bench without the channel transients, which read
+the same 4.587 at ss_cold on a patched copy of e4fc8ec.
