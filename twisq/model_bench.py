@@ -166,17 +166,26 @@ def tone_deck(frequency, amplitude, corner):
 
 # converter
 
-def converter_parameters(folder, log):
+CONVERTER_RANGES = ("wide", "narrow")
+
+
+def converter_deck(range_name, corner):
+    text = deck_text(f"model converter, {range_name} range, {corner}", "sim/model/converter.spice")
+    head, _, rest = text.partition("\n")
+    return f"{head}\n.param converter_range={CONVERTER_RANGES.index(range_name)}\n{rest}"
+
+
+def converter_parameters(folder, logs):
     ramps = {}
     offsets = {}
     release = float(edge_time(RELEASE_EDGE))
-    for range_name in ("wide", "narrow"):
-        plot = read_raw(folder / f"converter_{range_name}.raw")
+    for range_name in CONVERTER_RANGES:
+        plot = read_raw(folder / f"converter_{range_name}" / f"converter_{range_name}.raw")
         t = np.real(plot[plot.scale])
         ramp = np.real(plot["dr"])
         level = np.real(plot["df"])
         decision = np.real(plot["cmpd"])
-        offset = printed(log, f"offset_{range_name}")
+        offset = printed(logs[f"converter_{range_name}"], f"offset_{range_name}")
 
         fit = (t >= release + 50e-9) & (t <= release + RAMP_CLOCKS * CLOCK_S)
         if np.count_nonzero(fit) < 100:
@@ -245,8 +254,11 @@ def decks(corner, channel):
     made = []
     if channel:
         made += [(channel_name(amplitude), lambda path, a=amplitude: channel_deck(path, a)) for amplitude in LEVELS]
+    # one converter run a range, since they are the longest block runs
+    for range_name in CONVERTER_RANGES:
+        made.append((f"converter_{range_name}", lambda path, r=range_name: converter_deck(r, corner)))
     for name, bodies in (("front", ("sim/model/front_end.spice", "sim/model/front.spice")),
-                         ("converter", ("sim/model/converter.spice",)), ("comp_noise", ("sim/comp_noise.spice",))):
+                         ("comp_noise", ("sim/comp_noise.spice",))):
         made.append((name, lambda path, n=name, b=bodies: deck_text(f"model {n} at {corner}", *b)))
     for frequency in TONE_FREQUENCIES:
         for amplitude in TONE_AMPLITUDES:
@@ -281,7 +293,7 @@ def channel_name(amplitude):
 def build_model(folder, logs):
     """The model from the block runs, with its own figures."""
     squarer, low_pass, values = front_parameters(folder, logs)
-    ramps, offsets = converter_parameters(folder / "converter", logs["converter"])
+    ramps, offsets = converter_parameters(folder, logs)
     noise = printed(logs["comp_noise"], "vn_uv") * 1e-6
     channel = Channel(squarer=squarer, filter=low_pass, ramps=ramps, offset=offsets["wide"])
 

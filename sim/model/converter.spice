@@ -1,4 +1,7 @@
-model converter: ramp from its release and the comparator's decision, at one DC level per range
+model converter: ramp from its release and the comparator's decision, at one DC level on one range
+
+* the bench sets converter_range, 0 for the wide range and 1 for the narrow one
+.csparam converter_range={converter_range}
 
 * supplies, overdrive, the bias on its own supply
 VDDA vdda 0 {vdd}
@@ -56,9 +59,8 @@ let half = v(vdda) / 2
 set half = $&half
 set vddv = $&v(vdda)
 
-* wide range at about code 64, then narrow at the same code
-foreach run 1 2
-  if $run = 1
+* about code 64 on either range
+  if converter_range = 0
     set level = 0.037
     set selv = 0
     set record = converter_wide.raw
@@ -118,6 +120,5 @@ foreach run 1 2
     let offset = vst - $vrt - $dft
     echo "offset_$name = $&offset"
   end
-end
 .endc
 .end
