@@ -1,9 +1,10 @@
 * channel drive: supplies, 32 MHz clock, reset, range and a differential source of 1 kOhm
 * the including deck sets range_level and drives the source legs sigp and sign against cm
 
-* XSPICE cuts TRTOL to 1 once the logic is in. TRTOL = 7 and KLU, with the 2 ns step of
-* channel_record, run the channel at tt in 2.2 minutes against 4.0 and read the same codes.
-.option xtrtol=7 klu
+* XSPICE cuts TRTOL to 1 once the logic is in. TRTOL = 7 and KLU, with a 2 ns step, ran the
+* channel at tt in 2.2 minutes against 4.0 and read the same codes.
+* CHGTOL = 0.1 pC keeps the small device charges switched at each clock edge from setting the step.
+.option xtrtol=7 klu chgtol=1e-13
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}

@@ -3,7 +3,8 @@
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 
 .control
-tran 2n $&record_stop
+* print step 2 ns, step cap 10 ns
+tran 2n $&record_stop 0 10n
 let valid = v(valid)
 let code0 = v(code0)
 let code1 = v(code1)
