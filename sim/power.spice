@@ -6,7 +6,8 @@ twisq power: analog supply current while converting, 1 MHz sine, wide range
 .save i(vdda) v(vdda)
 
 .control
-tran 1n 10.5u
+* print step 1 ns, step cap 10 ns
+tran 1n 10.5u 0 10n
 * one whole frame after the input has settled
 meas tran idda avg i(vdda) from=6.2u to=10.45u
 meas tran vsupply avg v(vdda) from=6.2u to=10.45u
