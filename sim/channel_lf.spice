@@ -7,7 +7,8 @@ twisq channel_lf: 50 kHz sine, 100 mV peak, wide range, comparator common-mode h
 .save v(xch.xcmp.sa) @m.xch.xcmp.xta.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-tran 2n 26.5u
+* print step 2 ns, step cap 10 ns
+tran 2n 26.5u 0 10n
 let cm = (v(xch.filtp) + v(xch.filtn)) / 2
 meas tran cm_max_v max cm from=6u to=26.5u
 meas tran cm_min_v min cm from=6u to=26.5u

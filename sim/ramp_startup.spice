@@ -1,6 +1,8 @@
 twisq ramp: the switched-capacitor reference started with the supply, ramps of 1 us and 100 us
 
-.option klu
+* CHGTOL = 0.1 pC and a 10 ns step cap, as in the channel decks, take about a quarter off the run.
+* At ff_hot the figure then reads one 8-clock window later (13.23 against 12.98 us).
+.option klu chgtol=1e-13
 .param tramp=1u
 
 * supply and overdrive ramp from zero
@@ -46,7 +48,7 @@ foreach ramp 1e-6 1e-4
   save @m.xramp.xcore.xpu1.msky130_fd_pr__pfet_01v8[id]
   let tstop = $ramp + 25e-6
   set tstop = $&tstop
-  tran 5n $tstop uic
+  tran 5n $tstop 0 10n uic
   let unit = abs(@m.xramp.xcore.xpu1.msky130_fd_pr__pfet_01v8[id])
 
   * last frame (136 clocks)

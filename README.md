@@ -133,11 +133,12 @@ at ss_cold, 0.85 at ff_hot), while small-signal runs at 50 mV DC put it above 1 
 The y path's gain k, its crossover, the x path's residual at 1 MHz and the filter's poles are
 printed as figures too.
 
-The model bench (`twisq/model_bench.py`, bench `model`) runs these block simulations at each corner
-through the sign-off tool, prints the model's figures (conversion gain, code for 100 mV DC and for
-the sine, offset and noise in codes, range ratio), and at tt runs the transistor channel at 100, 75
-and 50 mV peak and compares the codes frame by frame, with the same input phase and conversion
-timing. In the CI run of ba52233 the transistors read 63, 36 and 17 in their worst frames and the
+The model's bench script (`twisq/model_bench.py`) serves two benches. `model_blocks` runs these
+block simulations at each corner through the sign-off tool and prints the model's figures
+(conversion gain, code for 100 mV DC and for the sine, offset and noise in codes, range ratio).
+`model` does the same block runs at tt, then runs the transistor channel at 100, 75 and 50 mV peak
+and compares the codes frame by frame, with the same input phase and conversion timing. The model's
+planted fault therefore reruns only the block runs. In the CI run of ba52233 the transistors read 63, 36 and 17 in their worst frames and the
 model 63, 36 and 17, and no frame differs by more than one code.
 
 | model figure (CI run of ba52233) | tt | ss_cold | ff_hot |
@@ -151,7 +152,8 @@ model 63, 36 and 17, and no frame differs by more than one code.
 | ramp nonlinearity, wide / narrow, % of the span | 0.13 / 0.10 | 0.14 / 0.16 | 0.40 / 0.77 |
 | comparator offset, mV, and delay, wide, ns | -0.27, 80 | -0.20, 94 | -0.34, 78 |
 
-Records too long for CI are `make model-records`, which runs the model bench at the three corners,
+Records too long for CI are `make model-records`, which runs model_blocks at the three corners and
+model at tt,
 the offset, comparator_dc and ramp_ratio benches with 30 mismatch samples at tt, and writes
 `doc/records/` (all figures there are the model's): the code against input level on both ranges,
 the code against input frequency from 100 Hz to 5 MHz, 1000 draws of the offset terms, and the
@@ -285,14 +287,15 @@ make test        # lint, the measurement tests, then the sign-off of every confi
 ```
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner. The benches of the rows are sqlaw,
-offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, power, channel,
-channel_zero, channel_dc, channel_ms, channel_lf, comparator_dc, ramp_op, ramp_ref, yflat and
-loops. The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make lint`
+offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, ramp_startup,
+power, channel, channel_zero, channel_dc, channel_ms, channel_lf, comparator_dc, ramp_op, ramp_ref,
+ramp_ratio, yflat and loops. The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make lint`
 reads the RTL through slang in Yosys and fails on any warning, and `make flow` takes the conversion
 control through the OpenROAD flow into `build/flow/`. `make layout` draws the squarer core into
 `build/layout/` (Magic), and `make crossings` runs the shortest bench of each block at the
-crossings of the supply, temperature and process ranges and writes `doc/crossings.md`. `make model`
-runs the model bench at one corner, and `make model-records` writes the model's records to
+crossings of the supply, temperature and process ranges and writes `doc/crossings.md`. `make
+model-blocks` prints the model's figures at one corner, `make model` compares the model with the
+transistor channel (at tt), and `make model-records` writes the model's records to
 `doc/records/` (about 15 minutes).
 
 The project needs `signoff`, the sign-off command installed on the design machine. It runs every

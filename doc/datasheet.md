@@ -64,9 +64,9 @@ extreme), and the crossings report (doc/crossings.md) keeps what they printed.
 ## Operation
 
 We allow 20 us after the supplies are up before the codes are used. With CLK running and the ramp
-reset cycling as the supplies come up, the ramp current settles within 2 % in 9.7, 7.2 and 13.0 us
+reset cycling as the supplies come up, the ramp current settles within 2 % in 9.7, 7.2 and 13.2 us
 after the end of a 1 us supply ramp at tt, ss_cold and ff_hot, and by the end of a 100 us ramp (the
-`ramp_startup_settling` row, `signoff sim` runs on commit 90bda9e). The bias reference, the
+`ramp_startup_settling` row, `signoff sim` runs of the bench as committed with this text). The bias reference, the
 overdrive replica and the level shifter are measured 20 us after the same ramps (the start-up rows
 below). CLK must run whenever the block is in use, because the ramp reference holds its loop only
 with the clock switching. With the clock stopped, the ramp current falls to about a fifth of its
