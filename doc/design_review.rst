@@ -318,7 +318,8 @@ Both are now covered by rows run at tt, ss_cold and ff_hot with `signoff sim` at
        and RAMP_RST reaching the block through kit buffers from the start, and the row
        ramp_startup_settling holds the 2 % settling of the unit current to 20 us after the ramp.
      - ramp_startup (schematic): 9.73, 7.23 and 12.98 us after the 1 us ramp (tt, ss_cold,
-       ff_hot), 0 us after the 100 us ramp at all three. Both ramps end within 0.01 % of the same
+       ff_hot), 0 us after the 100 us ramp at all three. With the channel decks' charge tolerance
+       and step cap, the clean-clone CI run of 8c54073 reads 9.73, 7.23 and 13.23 us. Both ramps end within 0.01 % of the same
        unit current (81.76, 119.05 and 55.40 nA). In a copy of the deck that also saves G, the
        8-clock average first reaches half its final value 6.5 us (tt) and 8.2 us (ff_hot) after
        the 1 us ramp, and then overshoots by 123 % and 75 %.

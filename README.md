@@ -13,7 +13,7 @@ The datasheet for designers who use the block is [doc/datasheet.md](doc/datashee
 
 A 100 mV differential DC input reads full scale (127, clamped from about 142 at tt by the model),
 and a 100 mV peak sine at 1 MHz reads 63 to 66 on the wide range at the typical corner (channel
-bench, clean-clone CI run of ba52233, extracted core). The narrow range has four times the
+bench, clean-clone CI run of 8c54073, extracted core). The narrow range has four times the
 conversion gain.
 
 ## Block diagram
@@ -138,8 +138,9 @@ block simulations at each corner through the sign-off tool and prints the model'
 (conversion gain, code for 100 mV DC and for the sine, offset and noise in codes, range ratio).
 `model` does the same block runs at tt, then runs the transistor channel at 100, 75 and 50 mV peak
 and compares the codes frame by frame, with the same input phase and conversion timing. The model's
-planted fault therefore reruns only the block runs. In the CI run of ba52233 the transistors read 63, 36 and 17 in their worst frames and the
-model 63, 36 and 17, and no frame differs by more than one code.
+planted fault therefore reruns only the block runs. In the CI run of 8c54073 the transistors read
+63, 36 and 17 in their worst frames and the model 63, 36 and 17, and no frame differs by more than
+one code.
 
 | model figure (CI run of ba52233) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -161,9 +162,9 @@ spread that the comparator's noise gives. The datasheet summarises them.
 
 ## Results
 
-The figures below come from the `signoff run` of the clean-clone CI run of commit ba52233
+The figures below come from the `signoff run` of the clean-clone CI run of commit 8c54073
 (bandwidth at tt and ff_hot, which CI does not run, from `signoff sim` runs of the same circuit at
-commit 46c6c81), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
+commit 68b4371), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The squarer core is
 drawn, and every bench that holds it simulates its extracted netlist, with the other blocks on their
 schematics with junction areas and estimated wire loads (signoff prints "met on the schematic" for
@@ -178,7 +179,7 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 | channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 63 (63 ... 66) | 63 (63 ... 65) | 56 (56 ... 70) | met, extracted core |
 | narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.02 | 4.01 | 4.02 | met, schematic |
 | analog power, mW | power | <= 0.8 at tt | 0.68 | | | met, extracted core |
-| reference current after start-up, uA | startup | >= 2 | 9.8 | 6.6 | 14.3 | met, extracted core |
+| beta-multiplier branch current (XMN2) after start-up, uA | startup | >= 2 | 10.3 | 7.35 | 14.7 | met, extracted core |
 | replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met, extracted core |
 | logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met, RTL in Icarus |
 | model against transistors, largest code difference, 1 MHz sine at 100, 75 and 50 mV peak | model | <= 2 | 1 | | | met, model against the channel with the extracted core |
@@ -199,7 +200,7 @@ flow repairs the slow library (ss, -40 C, 1.60 V) and the fast one (ff, -40 C, 1
 after the clock tree against port budgets counted from the tree's mean arrival. The script then
 extracts the routed layout with the kit's maximum RC rules for the slow library and its minimum
 ones for the fast library, and times it in OpenSTA with a 5 % derate, early and late. The block is
-227 cells on a 76 x 76 um die. In the CI run of ba52233 the detailed router left no violation, and
+227 cells on a 76 x 76 um die. In the CI run of 8c54073 the detailed router left no violation, and
 the worst slacks were 1.280 ns setup and 0.219 ns hold at the slow library and 1.813 ns and 0.107
 ns at the fast one. The setup figure is the 2 ns bound that keeps CMP and RST_N close to their
 synchronisers. Paths inside the clock domain keep more than 29 ns, and those through RANGE and the
@@ -226,10 +227,11 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | code for 100 mV differential DC | channel_dc | >= 120 | 127 | 127 | 127 | met, extracted core |
-| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 8.2 | 5.8 | 8.0 | open, extracted core |
+| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 9.6 | 5.8 | 8.0 | open, extracted core |
 | y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.19 | 0.45 | 0.75 | met, extracted core |
 | VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met, schematic |
 | ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.5 | 2.25 | 5.25 | met, schematic |
+| ramp reference settling to 2 % after a 1 us or 100 us supply ramp, clock running, us | ramp_startup | <= 20 | 9.73 | 7.23 | 13.2 | met, schematic |
 | ramp current ratio, wide over narrow, mean +- 3 sigma of 30 seeds | ramp_ratio | 3.84 ... 4.16 | 3.888 ... 4.111 | | | met, schematic |
 | VC driver loop phase margin, worst, deg | loops | >= 45 | 59.1 | 54.3 | 63.8 | met, extracted core |
 | overdrive replica peak loop gain | loops | <= 0.6 | 0.48 | 0.46 | 0.48 | met, extracted core |
@@ -238,11 +240,11 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 228 | 176 | 282 | met, extracted core |
 | comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -1.16 ... +0.91 | | | met, schematic |
 | comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.8 | 5.6 | 2.6 | met, schematic |
-| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.5 ... 74.3 (seeds 59 to 71) | | | met, extracted core |
+| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.6 ... 73.8 (seeds 59 to 71) | | | met, extracted core |
 | idle code, worst of 30 seeds | channel_zero | <= 6 | 4 | | | met, extracted core |
-| model: code for the 1 MHz sine of 100 mV peak, worst of 4 frames | model | 40 ... 90 | 63 | 63 | 56 | met, model |
-| model: narrow-to-wide gain ratio from the ramp slopes | model | 3.84 ... 4.16 | 4.013 | 4.028 | 3.928 | met, model |
-| model: square-law error of the front end's DC transfer, % FS | model | <= 3 | 0.80 | 1.20 | 0.66 | met, model |
+| model: code for the 1 MHz sine of 100 mV peak, worst of 4 frames | model_blocks | 40 ... 90 | 63 | 63 | 56 | met, model |
+| model: narrow-to-wide gain ratio from the ramp slopes | model_blocks | 3.84 ... 4.16 | 4.013 | 4.028 | 3.928 | met, model |
+| model: square-law error of the front end's DC transfer, % FS | model_blocks | <= 3 | 0.80 | 1.20 | 0.66 | met, model |
 
 Other figures: driven from the x input with y at 50 mV DC, the response rises by 3 dB at 2.9, 1.7
 and 1.5 MHz and peaks 10.5, 16.1 and 8.4 dB above its low-frequency level at tt, ss_cold and ff_hot
@@ -266,16 +268,17 @@ margin note); the report is the run after that change, on the netlists of commit
 Everything still open is a row of `signoff/pending`, which CI prints. In short:
 
 - At tt the mean code of a 1 MHz sine over four frames is about 10 % below the code of the DC level
-  of the same mean square (65.25 against 73, channel_ms on commit 68b4371). The row
-  mean_square_match reads 8.2 %, which is the distance from the DC code to the sine's highest
-  frame (67), and it stays open after three recorded attempts. Most of the loss is the FVF loops'
-  own response at 1 MHz, and loops fast enough for the row held only 30 degrees of phase margin
-  (the mean-square match note).
-- CI takes 37 to 44 minutes on 8 cores (clean-clone runs of c687610, 8db225b and ba52233; spec
-  group 1831 to 2184 s, faults 335 to 348 s) against the specification's aim of 30 minutes. It
-  took 71 before this revision. More than half
-  of it is the 60 whole-channel transients of the two mismatch rows, which stay as they are (the
-  CI time note).
+  of the same mean square (65.25 against 73, channel_ms on commit 68b4371, and 64.75 against 73 in
+  the clean-clone CI run of 8c54073). The row mean_square_match is the distance from the DC code to
+  the sine's highest frame, and it stays open after three recorded attempts: 8.2 % at tt before the
+  channel decks' new time steps, 9.6 % with them (one frame reads 66 in place of 67). Most of the
+  loss is the FVF loops' own response at 1 MHz, and loops fast enough for the row held only 30
+  degrees of phase margin (the mean-square match note).
+- CI took 91 minutes and 667 CPU-minutes on this revision's machine (clean-clone run of 8c54073),
+  against the specification's aim of 30 minutes. That machine runs a channel transient about 2.4
+  times slower than the one that ran 68b4371 in 42.5 minutes and 288 CPU-minutes, so the two runs
+  cannot be compared directly. Runs side by side on the same machine put this revision's cuts at
+  about a quarter of the CPU time (the CI time note).
 
 ## Use
 
