@@ -60,65 +60,65 @@ set half = $&half
 set vddv = $&v(vdda)
 
 * about code 64 on either range
-  if converter_range = 0
-    set level = 0.037
-    set selv = 0
-    set record = converter_wide.raw
-    set name = wide
-  else
-    set level = 0.00925
-    set selv = $vddv
-    set record = converter_narrow.raw
-    set name = narrow
-  end
-  let hl = $level / 2
-  set hl = $&hl
-  alter vlp dc = $hl
-  alter vln dc = $hl
-  alter vsel dc = $selv
-  tran 0.5n 8.8u 4.5u 1n
-  let dr = v(ramp) - v(vref)
-  let df = v(filtp) - v(filtn)
-  write $record dr df v(cmpd) v(rst)
+if converter_range = 0
+  set level = 0.037
+  set selv = 0
+  set record = converter_wide.raw
+  set name = wide
+else
+  set level = 0.00925
+  set selv = $vddv
+  set record = converter_narrow.raw
+  set name = narrow
+end
+let hl = $level / 2
+set hl = $&hl
+alter vlp dc = $hl
+alter vln dc = $hl
+alter vsel dc = $selv
+tran 0.5n 8.8u 4.5u 1n
+let dr = v(ramp) - v(vref)
+let df = v(filtp) - v(filtn)
+write $record dr df v(cmpd) v(rst)
 
-  * static trip at the levels of the trip instant, coarse, medium, then fine
-  let ttrip = 0
-  meas tran ttrip when v(cmpd)=$half rise=1 td=4.7u
-  if ttrip > 4.7u
-    meas tran fpt find v(filtp) at=ttrip
-    meas tran fnt find v(filtn) at=ttrip
-    meas tran vrt find v(vref) at=ttrip
-    set fpt = $&fpt
-    set fnt = $&fnt
-    set vrt = $&vrt
-    let dft = fpt - fnt
-    set dft = $&dft
-    let slo = vrt + dft - 0.005
-    let shi = vrt + dft + 0.005
-    set slo = $&slo
-    set shi = $&shi
-    alter vsp dc = $fpt
-    alter vsn dc = $fnt
-    alter vsref dc = $vrt
-    dc vsramp $slo $shi 250u
-    let vsc = 0
-    meas dc vsc when v(cmps)=$half fall=1
-    let mlo = vsc - 300u
-    let mhi = vsc + 300u
-    set mlo = $&mlo
-    set mhi = $&mhi
-    dc vsramp $mlo $mhi 10u
-    let vsm = 0
-    meas dc vsm when v(cmps)=$half fall=1
-    let flo = vsm - 12u
-    let fhi = vsm + 12u
-    set flo = $&flo
-    set fhi = $&fhi
-    dc vsramp $flo $fhi 1u
-    let vst = 0
-    meas dc vst when v(cmps)=$half fall=1
-    let offset = vst - $vrt - $dft
-    echo "offset_$name = $&offset"
-  end
+* static trip at the levels of the trip instant, coarse, medium, then fine
+let ttrip = 0
+meas tran ttrip when v(cmpd)=$half rise=1 td=4.7u
+if ttrip > 4.7u
+  meas tran fpt find v(filtp) at=ttrip
+  meas tran fnt find v(filtn) at=ttrip
+  meas tran vrt find v(vref) at=ttrip
+  set fpt = $&fpt
+  set fnt = $&fnt
+  set vrt = $&vrt
+  let dft = fpt - fnt
+  set dft = $&dft
+  let slo = vrt + dft - 0.005
+  let shi = vrt + dft + 0.005
+  set slo = $&slo
+  set shi = $&shi
+  alter vsp dc = $fpt
+  alter vsn dc = $fnt
+  alter vsref dc = $vrt
+  dc vsramp $slo $shi 250u
+  let vsc = 0
+  meas dc vsc when v(cmps)=$half fall=1
+  let mlo = vsc - 300u
+  let mhi = vsc + 300u
+  set mlo = $&mlo
+  set mhi = $&mhi
+  dc vsramp $mlo $mhi 10u
+  let vsm = 0
+  meas dc vsm when v(cmps)=$half fall=1
+  let flo = vsm - 12u
+  let fhi = vsm + 12u
+  set flo = $&flo
+  set fhi = $&fhi
+  dc vsramp $flo $fhi 1u
+  let vst = 0
+  meas dc vst when v(cmps)=$half fall=1
+  let offset = vst - $vrt - $dft
+  echo "offset_$name = $&offset"
+end
 .endc
 .end
