@@ -4,26 +4,36 @@ CONFIG := signoff/twisq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_ms channel_lf channel_zero channel_narrow \
 	comparator_dc ramp_op ramp_ref ramp_startup ramp_ratio squarer_op yflat bias_op xpath loops
-VVP := build/rtl/twisq_logic.vvp
+VVP := build/rtl/twisq_logic.vvp build/rtl/twisq_logic_iq.vvp
 
-.PHONY: all rtl lint flow channel offset test signoff crossings layout model model-blocks model-records $(BENCHES)
+.PHONY: all rtl lint flow flow-iq channel offset test signoff crossings layout model model-blocks model-records $(BENCHES)
 
 all: channel
 
 # logic for the d_cosim co-simulation
 rtl: $(VVP)
 
-$(VVP): rtl/twisq_logic.sv rtl/twisq_ctrl.sv
+build/rtl/twisq_logic.vvp: rtl/twisq_logic.sv rtl/twisq_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s twisq_logic -o $@ $^
 
-# The RTL through slang and Yosys. Every warning of either counts as an error.
+build/rtl/twisq_logic_iq.vvp: rtl/twisq_logic_iq.sv rtl/twisq_ctrl_iq.sv rtl/twisq_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s twisq_logic_iq -o $@ $^
+
+# The RTL through slang and Yosys, the channel's top and the pair's. Every warning of either counts
+# as an error.
 lint:
 	yosys -q -e '.*' -p "read_slang -Weverything -Werror --top twisq_logic rtl/twisq_ctrl.sv rtl/twisq_logic.sv; synth -top twisq_logic; check -assert"
+	yosys -q -e '.*' -p "read_slang -Weverything -Werror --top twisq_logic_iq rtl/twisq_ctrl.sv rtl/twisq_ctrl_iq.sv rtl/twisq_logic_iq.sv; synth -top twisq_logic_iq; check -assert"
 
 # the conversion control through the stock OpenROAD flow, into build/flow
 flow:
 	sh flow/run.sh
+
+# the I/Q pair's control through the same flow, into build/flow_iq
+flow-iq:
+	sh flow/run.sh twisq_ctrl_iq
 
 # the drawn squarer core, build/layout/twisq_squarer.gds and .mag
 # The folder is emptied first: Magic reads a device cell of the same name from it in place of the

@@ -1,30 +1,38 @@
 #!/bin/sh
-# twisq_ctrl through the stock OpenROAD flow, then timed at the slow and fast corners
+# twisq_ctrl, or the I/Q pair's twisq_ctrl_iq, through the stock OpenROAD flow, then timed at the
+# slow and fast corners
 set -eu
 cd "$(dirname "$0")/.."
 root=$(pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-  work=$SIGNOFF_DIR/flow
-else
-  work=$root/build/flow
-fi
-rm -rf "$work"
-mkdir -p "$work"
-work=$(cd "$work" && pwd)
-logs=$work/logs/sky130hd/twisq_ctrl/base
-reports=$work/reports/sky130hd/twisq_ctrl/base
 
 fail() {
   echo "flow: $*" >&2
   exit 1
 }
 
+design=${1:-twisq_ctrl}
+case $design in
+  twisq_ctrl) config=$root/flow/config.mk; folder=flow ;;
+  twisq_ctrl_iq) config=$root/flow/config_iq.mk; folder=flow_iq ;;
+  *) fail "no flow configuration for $design" ;;
+esac
+
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  work=$SIGNOFF_DIR/$folder
+else
+  work=$root/build/$folder
+fi
+rm -rf "$work"
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+logs=$work/logs/sky130hd/$design/base
+reports=$work/reports/sky130hd/$design/base
+
 [ -f "$flow_home/Makefile" ] || fail "no OpenROAD flow at $flow_home"
 
 flow() {
-  make -f "$flow_home/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@"
+  make -f "$flow_home/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" "$@"
 }
 
 # RTL to GDS

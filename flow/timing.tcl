@@ -1,4 +1,4 @@
-# Routed twisq_ctrl at the slow and fast library corners, 5 % derate
+# Routed control at the slow and fast library corners, 5 % derate
 define_corners slow fast
 foreach corner {slow fast} {
     foreach lib $::env([string toupper $corner]_LIB_FILES) {
@@ -12,8 +12,8 @@ set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 foreach {corner rc} {slow max fast min} {
     define_process_corner -ext_model_index 0 X
     extract_parasitics -ext_model_file $rules.$rc.calibre
-    write_spef $::env(RESULTS_DIR)/twisq_ctrl_$rc.spef
-    read_spef -corner $corner $::env(RESULTS_DIR)/twisq_ctrl_$rc.spef
+    write_spef $::env(RESULTS_DIR)/$::env(DESIGN_NAME)_$rc.spef
+    read_spef -corner $corner $::env(RESULTS_DIR)/$::env(DESIGN_NAME)_$rc.spef
 }
 
 # The SDC sets the same derate for the flow's repairs. It is set again here so that the figures

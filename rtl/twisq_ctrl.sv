@@ -3,21 +3,29 @@
 // code. The synchroniser's 2-clock latency is taken off the count and the window runs 2 clocks into
 // the next frame, so a trip at ramp clock k gives code k (127 when CMP never rises, 0 when it is
 // already high on the last reset clock). VALID is a one-clock pulse that comes one clock after CODE
-// and CODE_RANGE change, so either edge of VALID reads a settled code.
+// and CODE_RANGE change, so either edge of VALID reads a settled code. With COMPARATORS = 2 (the I/Q
+// pair on one ramp) each comparator has its own synchroniser and trip capture, and both codes are
+// latched at the same frame end under one VALID (CMP[0] gives CODE[6:0], CMP[1] gives CODE[13:7]).
 
 `timescale 1ps / 1ps
 
-module twisq_ctrl (
-    input  logic       CLK,
-    input  logic       RST_N,
-    input  logic       CMP,
-    input  logic       RANGE,
-    output logic       RAMP_RST,
-    output logic       RANGE_SEL,
-    output logic [6:0] CODE,
-    output logic       VALID,
-    output logic       CODE_RANGE
+module twisq_ctrl #(
+    parameter int COMPARATORS = 1
+) (
+    input  logic                     CLK,
+    input  logic                     RST_N,
+    input  logic [COMPARATORS-1:0]   CMP,
+    input  logic                     RANGE,
+    output logic                     RAMP_RST,
+    output logic                     RANGE_SEL,
+    output logic [7*COMPARATORS-1:0] CODE,
+    output logic                     VALID,
+    output logic                     CODE_RANGE
 );
+
+    if (COMPARATORS != 1 && COMPARATORS != 2) begin : bad_comparators
+        $error("twisq_ctrl is built for one or two comparators only");
+    end
 
     localparam logic [7:0] RESET_CLOCKS = 8'd8;
     localparam logic [7:0] FRAME_CLOCKS = 8'd136;
@@ -37,13 +45,13 @@ module twisq_ctrl (
         end
     end
 
-    // CMP synchroniser
-    logic cmp_meta, cmp_sync;
+    // CMP synchronisers, one a comparator
+    logic [COMPARATORS-1:0] cmp_meta, cmp_sync;
 
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
-            cmp_meta <= 1'b0;
-            cmp_sync <= 1'b0;
+            cmp_meta <= '0;
+            cmp_sync <= '0;
         end else begin
             cmp_meta <= CMP;
             cmp_sync <= cmp_meta;
@@ -82,39 +90,48 @@ module twisq_ctrl (
     assign in_window = sample_position >= RESET_CLOCKS;
     assign window_end = sample_position == LAST;
 
-    // Trip capture
-    logic       armed, tripped, latched;
-    logic [6:0] trip_code;
-    logic       frame_range;
-    logic [7:0] ramp_clock;
-
-    assign ramp_clock = sample_position - RESET_CLOCKS;
+    // Frame start and range
+    logic armed, latched, frame_range;
 
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             armed <= 1'b0;
-            tripped <= 1'b0;
-            trip_code <= 7'd0;
             frame_range <= 1'b0;
-        end else begin
-            if (sample_position == 8'd0) begin
-                armed <= 1'b1;
-                frame_range <= RANGE_SEL;
-            end
+        end else if (sample_position == 8'd0) begin
+            armed <= 1'b1;
+            frame_range <= RANGE_SEL;
+        end
+    end
 
-            if (window_end) begin
+    // Trip capture, one a comparator
+    logic [7:0] ramp_clock;
+    logic [7*COMPARATORS-1:0] frame_code;
+
+    assign ramp_clock = sample_position - RESET_CLOCKS;
+
+    for (genvar k = 0; k < COMPARATORS; k++) begin : capture
+        logic       tripped;
+        logic [6:0] trip_code;
+
+        always_ff @(posedge CLK or negedge reset_n) begin
+            if (!reset_n) begin
                 tripped <= 1'b0;
-            end else if (!tripped && cmp_sync && (idle_check || in_window)) begin
+                trip_code <= 7'd0;
+            end else if (window_end) begin
+                tripped <= 1'b0;
+            end else if (!tripped && cmp_sync[k] && (idle_check || in_window)) begin
                 tripped <= 1'b1;
                 trip_code <= idle_check ? 7'd0 : ramp_clock[6:0];
             end
         end
+
+        assign frame_code[7*k +: 7] = tripped ? trip_code : 7'd127;
     end
 
     // Result latch
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
-            CODE <= 7'd0;
+            CODE <= '0;
             CODE_RANGE <= 1'b0;
             latched <= 1'b0;
             VALID <= 1'b0;
@@ -122,7 +139,7 @@ module twisq_ctrl (
             latched <= armed && window_end;
             VALID <= latched;
             if (armed && window_end) begin
-                CODE <= tripped ? trip_code : 7'd127;
+                CODE <= frame_code;
                 CODE_RANGE <= frame_range;
             end
         end

@@ -114,6 +114,29 @@ replica sets every current of the block, and takes the conversion clock (CLK) fo
 | RANGE | in | 0 wide (100 mV peak), 1 narrow (50 mV peak), sampled at frame start |
 | CODE[6:0], VALID, CODE_RANGE | out | code, one-clock valid pulse, range of the code |
 
+## Conversion control of the I/Q pair
+
+The I/Q pair shares one ramp, and so one conversion control. twisq_ctrl takes the number of
+comparators as a parameter (`COMPARATORS`, 1 for the channel and 2 for the pair; any other value
+stops elaboration). Frame timing, RAMP_RST, RANGE_SEL and CODE_RANGE are the channel's. Each
+comparator has its own two-stage synchroniser and its own trip capture, and both codes are latched
+at the same frame end, one clock before the one VALID pulse. Overload (127) and idle (0) are decided
+for each code alone, so I can read 127 in a frame where Q reads 40. The channel's build is the
+same logic as before. For the pair, `rtl/twisq_ctrl_iq.sv` gives the ports their pair names and is
+the top of the OpenROAD flow (`make flow-iq`, the flow_iq bench), and `spice/twisq_logic_iq.spice`
+runs it in ngspice through d_cosim as `spice/twisq_logic.spice` does for the channel.
+
+| port | direction | function |
+|---|---|---|
+| CLK, RST_N, RANGE | in | as the channel |
+| CMP_I, CMP_Q | in | comparator outputs of I and Q (CMP[0] and CMP[1] of twisq_ctrl) |
+| RAMP_RST, RANGE_SEL | out | the shared ramp's reset and range |
+| CODE_I[6:0], CODE_Q[6:0] | out | both codes of the frame (CODE[6:0] and CODE[13:7] of twisq_ctrl) |
+| VALID, CODE_RANGE | out | one of each, for both codes |
+
+Example: if CMP_I rises in ramp clock 40 and CMP_Q in ramp clock 41 of the same frame, the pair
+reads CODE_I = 40 and CODE_Q = 41 under one VALID, as `sim/logic_iq_smoke.spice` shows.
+
 ## Model
 
 The Python model (`twisq/model.py`) follows the channel block by block, and every parameter comes
@@ -293,8 +316,9 @@ make test        # lint, the measurement tests, then the sign-off of every confi
 offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, ramp_startup,
 power, channel, channel_zero, channel_dc, channel_ms, channel_lf, comparator_dc, ramp_op, ramp_ref,
 ramp_ratio, yflat and loops. The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make lint`
-reads the RTL through slang in Yosys and fails on any warning, and `make flow` takes the conversion
-control through the OpenROAD flow into `build/flow/`. `make layout` draws the squarer core into
+reads the RTL of the channel's and the pair's tops through slang in Yosys and fails on any warning,
+`make flow` takes the conversion control through the OpenROAD flow into `build/flow/`, and `make
+flow-iq` takes the pair's into `build/flow_iq/`. `make layout` draws the squarer core into
 `build/layout/` (Magic), and `make crossings` runs the shortest bench of each block at the
 crossings of the supply, temperature and process ranges and writes `doc/crossings.md`. `make
 model-blocks` prints the model's figures at one corner, `make model` compares the model with the
