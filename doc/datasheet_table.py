@@ -26,7 +26,7 @@ RECORDS_HEADER = ["figure", "corner", "value", "unit", "run"]
 TYPICAL = "tt"
 
 # sources that no netlist decides
-NAMED_SOURCES = {"model": "model", "model_blocks": "model", "ctrl_tb": "RTL", "flow": "OpenROAD"}
+NAMED_SOURCES = {"model": "model", "model_blocks": "model", "ctrl_tb": "RTL", "flow": "OpenROAD", "flow_iq": "OpenROAD"}
 
 QUANTITIES = {
     "model_channel_code": "Model: code for a 1 MHz sine of 100 mV peak, wide range",
@@ -50,6 +50,11 @@ QUANTITIES = {
     "flow_hold_slow": "Conversion control hold slack, slow library, 5 % derate",
     "flow_setup_fast": "Conversion control setup slack, fast library, 5 % derate",
     "flow_hold_fast": "Conversion control hold slack, fast library, 5 % derate",
+    "flow_iq_route_violations": "I/Q pair's conversion control layout, routing violations",
+    "flow_iq_setup_slack_slow": "I/Q pair's conversion control setup slack, slow library, 5 % derate",
+    "flow_iq_hold_slack_slow": "I/Q pair's conversion control hold slack, slow library, 5 % derate",
+    "flow_iq_setup_slack_fast": "I/Q pair's conversion control setup slack, fast library, 5 % derate",
+    "flow_iq_hold_slack_fast": "I/Q pair's conversion control hold slack, fast library, 5 % derate",
     "feedthrough": "Feedthrough with one input at full scale, of FS",
     "comparator_noise": "Comparator input noise, rms (estimate from .noise)",
     "comparator_delay_shift": "Comparator delay change between two levels of a range",

@@ -25,22 +25,23 @@ module ctrl_tb;
 
     twisq_ctrl dut (.*);
 
-    // The pair's I sees the same frames as the channel's build, each on a ramp that follows its own
-    // build's RAMP_RST and RANGE_SEL.
+    // The pair's build through its own top. Its I sees the same frames as the channel's build, each
+    // on a ramp that follows its own build's RAMP_RST and RANGE_SEL.
     logic [1:0]  PAIR_CMP = 2'bx;
     wire         PAIR_RAMP_RST, PAIR_RANGE_SEL, PAIR_VALID, PAIR_CODE_RANGE;
-    wire  [13:0] PAIR_CODE;
-    wire  [6:0]  CODE_I = PAIR_CODE[6:0];
-    wire  [6:0]  CODE_Q = PAIR_CODE[13:7];
+    wire  [6:0]  CODE_I, CODE_Q;
+    wire  [13:0] PAIR_CODE = {CODE_Q, CODE_I};
 
-    twisq_ctrl #(.COMPARATORS(2)) pair (
+    twisq_ctrl_iq pair (
         .CLK       (CLK),
         .RST_N     (RST_N),
-        .CMP       (PAIR_CMP),
+        .CMP_I     (PAIR_CMP[0]),
+        .CMP_Q     (PAIR_CMP[1]),
         .RANGE     (RANGE),
         .RAMP_RST  (PAIR_RAMP_RST),
         .RANGE_SEL (PAIR_RANGE_SEL),
-        .CODE      (PAIR_CODE),
+        .CODE_I    (CODE_I),
+        .CODE_Q    (CODE_Q),
         .VALID     (PAIR_VALID),
         .CODE_RANGE(PAIR_CODE_RANGE)
     );
