@@ -137,6 +137,15 @@ runs it in ngspice through d_cosim as `spice/twisq_logic.spice` does for the cha
 Example: if CMP_I rises in ramp clock 40 and CMP_Q in ramp clock 41 of the same frame, the pair
 reads CODE_I = 40 and CODE_Q = 41 under one VALID, as `sim/logic_iq_smoke.spice` shows.
 
+The ctrl_tb bench runs the channel's build and the pair's (through twisq_ctrl_iq) side by side on the
+same clock, and its failures and unknown outputs count both builds. In the pair's frames Q trips on
+I's clock, on the clock before or after it, in reset or never, one code overloads while the other
+reads, and RANGE changes within frames. Both figures read 0 in `signoff sim` of ctrl_tb on 2b7d4a1,
+and the planted fault that feeds Q's trip capture from I's synchroniser fails 9854 checks there. In
+`signoff sim` of flow_iq on b0337e8, the pair's control routes with no violations and keeps 1.283 /
+0.352 ns of setup / hold slack at the slow library and 1.813 / 0.112 ns at the fast one. That run
+took 2 min 14 s, with the flow on two cores.
+
 ## Model
 
 The Python model (`twisq/model.py`) follows the channel block by block, and every parameter comes
