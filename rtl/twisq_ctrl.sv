@@ -1,11 +1,10 @@
-// Conversion control of the single-slope converter. Each frame holds the ramp in reset for 8 clocks
-// and lets it run for 128, and the first ramp clock at which the synchronised CMP is high becomes the
-// code. The synchroniser's 2-clock latency is taken off the count and the window runs 2 clocks into
-// the next frame, so a trip at ramp clock k gives code k (127 when CMP never rises, 0 when it is
-// already high on the last reset clock). VALID is a one-clock pulse that comes one clock after CODE
-// and CODE_RANGE change, so either edge of VALID reads a settled code. With COMPARATORS = 2 (the I/Q
-// pair on one ramp) each comparator has its own synchroniser and trip capture, and both codes are
-// latched at the same frame end under one VALID (CMP[0] gives CODE[6:0], CMP[1] gives CODE[13:7]).
+// Conversion control of the single-slope converter, for one comparator or for the I/Q pair's two on
+// one ramp. Each frame holds the ramp in reset for 8 clocks and lets it run for 128, and the first
+// ramp clock at which a comparator's synchronised CMP is high becomes its code (CODE[7n+6:7n] for
+// CMP[n]). The synchroniser's 2-clock latency is taken off the count and the window runs 2 clocks
+// into the next frame, so a trip at ramp clock k gives code k (127 when CMP never rises, 0 when it is
+// already high on the last reset clock). VALID is a one-clock pulse that comes one clock after the
+// codes and CODE_RANGE change, so either edge of VALID reads settled codes.
 
 `timescale 1ps / 1ps
 

@@ -346,7 +346,7 @@ Python 3 with numpy, scipy, pytest and matplotlib, and the SKY130 PDK under `$PD
 | path | contents |
 |---|---|
 | `spice/` | one block a file, and `twisq_channel.spice` joining them |
-| `rtl/` | conversion control in SystemVerilog, and its co-simulation top |
+| `rtl/` | conversion control in SystemVerilog, the pair's top, and the co-simulation tops of the channel and the pair |
 | `flow/` | the conversion control's OpenROAD flow: configuration, constraints, hooks and the script that runs and times it |
 | `layout/` | the Magic Tcl script that draws the squarer core from the kit's device generators |
 | `sim/` | ngspice benches, one a figure |
