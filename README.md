@@ -140,11 +140,12 @@ reads CODE_I = 40 and CODE_Q = 41 under one VALID, as `sim/logic_iq_smoke.spice`
 The ctrl_tb bench runs the channel's build and the pair's (through twisq_ctrl_iq) side by side on the
 same clock, and its failures and unknown outputs count both builds. In the pair's frames Q trips on
 I's clock, on the clock before or after it, in reset or never, one code overloads while the other
-reads, and RANGE changes within frames. Both figures read 0 in `signoff sim` of ctrl_tb on 2b7d4a1,
+reads, and RANGE changes within frames. Both figures read 0 in `signoff sim` of ctrl_tb on 6e90e65,
 and the planted fault that feeds Q's trip capture from I's synchroniser fails 9854 checks there. In
-`signoff sim` of flow_iq on b0337e8, the pair's control routes with no violations and keeps 1.283 /
-0.352 ns of setup / hold slack at the slow library and 1.813 / 0.112 ns at the fast one. That run
-took 2 min 14 s, with the flow on two cores.
+`signoff sim` of flow_iq on 6e90e65, the pair's control (182 cells, 2377 um2 after synthesis, against
+134 cells and 1572 um2 for the channel's) routes with no violations and keeps 1.283 / 0.352 ns of
+setup / hold slack at the slow library and 1.813 / 0.112 ns at the fast one. That run took 2 min 20 s
+with the flow on two cores, and the channel's flow bench took 1 min 54 s after it.
 
 ## Model
 

@@ -14,6 +14,6 @@ The channel's build is the same logic as before the change. A Yosys equivalence 
 twisq_ctrl at COMPARATORS = 1 against the one of b1f2b37 (async2sync, equiv_make with the renamed
 trip registers matched by name, equiv_simple and equiv_induct) proved all 61 of its points. Its
 registers have new names, though (capture[0].tripped), and the flow placed the same cells a little
-differently. The flow bench on b0337e8 read 1.279 / 0.212 ns of setup / hold slack at the slow
-library and 1.813 / 0.105 ns at the fast one, where b1f2b37 reads 1.280 / 0.219 and 1.813 / 0.107 ns
-on the same machine, both with no routing violations.
+differently. The flow bench on b0337e8 and on 6e90e65 read 1.279 / 0.212 ns of setup / hold slack at
+the slow library and 1.813 / 0.105 ns at the fast one, where flow/run.sh on b1f2b37 reads 1.280 /
+0.219 and 1.813 / 0.107 ns on the same machine, both with no routing violations.
