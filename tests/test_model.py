@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from twisq import model_bench, records
-from twisq.model import (CLOCK_S, FIRST_RELEASE_EDGE, FRAME_CLOCKS, Channel, Filter, Ramp, Squarer, edge_time,
-                         fit_filter, fit_ramp)
+from twisq.model import (CLOCK_S, FIRST_RELEASE_EDGE, FRAME_CLOCKS, Channel, Filter, Pair, Ramp, Squarer, code_sum,
+                         edge_time, fit_filter, fit_ramp)
 
 
 def ideal_squarer(c2=8.0, c0=0.0):
@@ -121,12 +121,13 @@ def test_worst_frame_is_the_one_furthest_from_mid_scale_in_either_order():
     assert model_bench.worst(list(reversed(codes))) == 72
 
 
-def test_only_the_channel_switch_adds_the_channel_runs():
+def test_only_the_channel_switch_adds_the_channel_and_pair_runs():
     blocks = [name for name, _ in model_bench.decks("tt", channel=False)]
     full = [name for name, _ in model_bench.decks("tt", channel=True)]
     channels = [model_bench.channel_name(amplitude) for amplitude in model_bench.LEVELS]
     assert not set(channels) & set(blocks)
-    assert full == channels + blocks
+    assert model_bench.PAIR_NAME not in blocks
+    assert full == [model_bench.PAIR_NAME] + channels + blocks
     assert model_bench.arguments(["--channel"]).channel and not model_bench.arguments([]).channel
 
 
@@ -152,3 +153,62 @@ def test_garbled_bench_log_fails():
         model_bench.printed("vn_uv = 150\nvn_uv = 151\n", "vn_uv")
     with pytest.raises(model_bench.BenchError):
         model_bench.printed("nothing here\n", "vn_uv")
+
+
+def test_pair_must_share_one_ramp():
+    channel = linear_channel()
+    with pytest.raises(ValueError):
+        Pair(i=channel, q=linear_channel())
+    assert Pair.matched(channel).q.ramps is channel.ramps
+
+
+def test_matched_pair_reads_alike_at_the_same_input_and_in_quadrature_a_quarter_period_apart():
+    pair = Pair.matched(linear_channel(slope_lsb=0.5e-3))
+    same_i, same_q = pair.run(0.1, quadrature=False)
+    assert same_i == same_q
+    quad_i, quad_q = pair.run(0.1)
+    # the same frames, and Q is I a quarter period (250 ns) later in time
+    assert [t for t, _ in quad_i] == [t for t, _ in quad_q]
+    ahead_i, _ = pair.run(0.1, phase=np.pi / 2, quadrature=False)
+    assert quad_q == ahead_i
+
+
+def test_code_sum_adds_frame_by_frame_and_refuses_frames_that_differ():
+    i = [(8.73e-6, 60), (12.98e-6, 64)]
+    q = [(8.73e-6, 70), (12.98e-6, 61)]
+    assert code_sum(i, q) == [(8.73e-6, 130), (12.98e-6, 125)]
+    with pytest.raises(ValueError):
+        code_sum(i, q[:1])
+    with pytest.raises(ValueError):
+        code_sum(i, [(8.74e-6, 70), (12.98e-6, 61)])
+
+
+def test_pair_draws_with_no_mismatch_read_no_difference(monkeypatch):
+    monkeypatch.setattr(records, "sample_values", lambda build, bench, figure: np.zeros(30))
+    monkeypatch.setattr(records, "DRAWS", 3)
+    rows = records.pair_mismatch_rows("unused", linear_channel(slope_lsb=0.5e-3))
+    assert [row["difference"] for row in rows] == [0, 0, 0]
+    assert rows[0]["code_i"] == rows[0]["code_q"]
+
+
+def test_pair_draws_catch_an_offset_in_one_channel(monkeypatch):
+    # one 30-sample spread, so every draw moves each channel by its own offset
+    spread = np.array([-1.0, 1.0] * 15)
+    monkeypatch.setattr(records, "sample_values", lambda build, bench, figure: spread if figure == "trip_err_mv" else np.zeros(30))
+    monkeypatch.setattr(records, "DRAWS", 20)
+    rows = records.pair_mismatch_rows("unused", linear_channel(slope_lsb=0.5e-3))
+    assert max(abs(row["difference"]) for row in rows) >= 2
+
+
+def test_inlined_deck_puts_project_includes_in_place_and_points_the_logic_at_the_run_folder(tmp_path, monkeypatch):
+    (tmp_path / "sim").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "sim" / "top.spice").write_text("title\n.include spice/logic.spice\n.include /elsewhere/kit.spice\n.end\n")
+    (tmp_path / "spice" / "logic.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/x.vvp"]\n')
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    text = model_bench.inlined("sim/top.spice")
+    assert 'sim_args=["./cosim"]' in text and "$ROOT" not in text
+    assert ".include /elsewhere/kit.spice" in text
+    (tmp_path / "spice" / "logic.spice").write_text('sim_args=["a"]\nsim_args=["b"]\n')
+    with pytest.raises(model_bench.BenchError):
+        model_bench.inlined("sim/top.spice")

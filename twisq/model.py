@@ -255,3 +255,41 @@ def fit_ramp(tau, level, delay=0.0):
     """Pedestal, slope and curvature of RAMP - VREF over tau (s from the release edge)."""
     curvature, slope, pedestal = np.polyfit(tau, level, 2)
     return Ramp(pedestal=float(pedestal), slope=float(slope), curvature=float(curvature), delay=float(delay))
+
+
+@dataclass
+class Pair:
+    """I and Q channels converted on one ramp: the same frames, each with its own front end and comparator.
+
+    Both channels must hold the same ramps, since the ramp and the control are shared.
+    """
+
+    i: Channel
+    q: Channel
+
+    def __post_init__(self):
+        if self.i.ramps is not self.q.ramps:
+            raise ValueError("the I and Q channels of a pair must share one ramp")
+
+    @classmethod
+    def matched(cls, channel):
+        """Two copies of one channel on its ramp, as the pair reads with no mismatch."""
+        twin = Channel(squarer=channel.squarer, filter=channel.filter, ramps=channel.ramps, offset=channel.offset,
+                       noise=channel.noise, step=channel.step, rng=channel.rng)
+        return cls(i=channel, q=twin)
+
+    def run(self, amplitude, frequency=1e6, range_name="wide", stop=21.7e-6, phase=0.0, quadrature=True):
+        """(VALID time, code) of each frame of I and of Q, for I = A sin(wt + phase) and Q a quarter period ahead.
+
+        With quadrature off both channels take the same sine.
+        """
+        q_phase = phase + (np.pi / 2 if quadrature else 0.0)
+        return (self.i.run(amplitude, frequency, range_name, stop, phase=phase),
+                self.q.run(amplitude, frequency, range_name, stop, phase=q_phase))
+
+
+def code_sum(codes_i, codes_q):
+    """CODE_I + CODE_Q a frame, the two lists matched by their VALID times."""
+    if [round(t * 1e9) for t, _ in codes_i] != [round(t * 1e9) for t, _ in codes_q]:
+        raise ValueError("the I and Q frames do not end together")
+    return [(t, ci + cq) for (t, ci), (_, cq) in zip(codes_i, codes_q)]

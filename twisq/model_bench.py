@@ -1,4 +1,5 @@
-"""The model's bench: block simulations and the model's figures, or with --channel its comparison with the transistors."""
+"""The model's bench: block simulations and the model's figures, or with --channel its comparison with the transistors
+(the channel at three sine levels and the I/Q pair in quadrature)."""
 
 import argparse
 import json
@@ -12,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from twisq.measure import MeasureError, codes_at_valid, square_law_fit
-from twisq.model import (CLOCK_S, RAMP_CLOCKS, Channel, Squarer, edge_time, fit_filter, fit_ramp)
+from twisq.model import (CLOCK_S, RAMP_CLOCKS, Channel, Pair, Squarer, code_sum, edge_time, fit_filter,
+                          fit_ramp)
 from twisq.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,14 +58,7 @@ def deck_text(title, *body_paths):
 
 def channel_deck(folder, amplitude):
     """The channel deck with the logic's co-simulation linked into the run folder."""
-    vvp = ROOT / "build/rtl/twisq_logic.vvp"
-    if not vvp.is_file():
-        raise BenchError(f"{vvp} is missing: run make rtl first")
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "cosim"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(vvp)
+    link_logic(folder, "twisq_logic.vvp")
 
     logic = (ROOT / "spice/twisq_logic.spice").read_text()
     logic, count = re.subn(r'sim_args=\["[^"]*"\]', 'sim_args=["./cosim"]', logic)
@@ -83,6 +78,48 @@ def channel_deck(folder, amplitude):
         (ROOT / "sim/channel_record.spice").read_text(),
         ".end",
     ]
+    return "\n".join(parts) + "\n"
+
+
+def link_logic(folder, vvp_name):
+    """Link the logic's co-simulation into the run folder as ./cosim."""
+    vvp = ROOT / "build/rtl" / vvp_name
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing: run make rtl first")
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "cosim"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+
+
+def inlined(path):
+    """A project file with each .include of another project file put in its place.
+
+    The logic's d_cosim is pointed at ./cosim, so the run folder needs no copy of the project.
+    """
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (ROOT / words[1]).is_file():
+            lines += inlined(words[1]).splitlines()
+        else:
+            lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if "sim_args=" in text:
+        text, count = re.subn(r'sim_args=\["[^"]*"\]', 'sim_args=["./cosim"]', text)
+        if count != 1:
+            raise BenchError(f"{path} holds {count} logic models, not one, to point at the run folder")
+    return text
+
+
+def pair_deck(folder):
+    """The pair's quadrature bench, with the pair's logic linked into the run folder."""
+    link_logic(folder, "twisq_logic_iq.vvp")
+    body = inlined(PAIR_DECK).splitlines()[1:]
+    parts = ["model comparison: I/Q pair, quadrature 1 MHz sines of 100 mV peak, wide range",
+             f".include {environment('SIGNOFF_HEADER')}",
+             f".include {environment('SIGNOFF_NETLIST')}"] + body
     return "\n".join(parts) + "\n"
 
 
@@ -217,12 +254,30 @@ def _time_at(ramp, level):
 
 # channel runs
 
+# The pair's comparison runs its quadrature bench, which records iq.raw with both codes.
+PAIR_DECK = "sim/iq_quad.spice"
+PAIR_RAW = "iq.raw"
+PAIR_NAME = "pair_100mv"
+
 def transistor_codes(folder):
     plot = read_raw(folder / "channel.raw")
     bits = [plot[f"code{bit}"] for bit in range(7)]
     times, codes = codes_at_valid(plot["time"], plot["valid"], bits, 0.5 * float(environment("SIGNOFF_VDD")))
     keep = times >= SETTLED_S
     return list(zip(times[keep], codes[keep]))
+
+
+def pair_codes(folder):
+    """(VALID time, code) after 6 us of I and of Q, from the pair's record."""
+    plot = read_raw(folder / PAIR_RAW)
+    half = 0.5 * float(environment("SIGNOFF_VDD"))
+    codes = []
+    for name in ("i", "q"):
+        bits = [plot[f"code_{name}{bit}"] for bit in range(7)]
+        times, values = codes_at_valid(plot["time"], plot["valid"], bits, half)
+        keep = times >= SETTLED_S
+        codes.append(list(zip(times[keep], values[keep])))
+    return codes
 
 
 def settled(codes):
@@ -253,6 +308,7 @@ def decks(corner, channel):
     """(name, deck maker) pairs of every simulation, longest first."""
     made = []
     if channel:
+        made.append((PAIR_NAME, pair_deck))
         made += [(channel_name(amplitude), lambda path, a=amplitude: channel_deck(path, a)) for amplitude in LEVELS]
     # one converter run a range, since they are the longest block runs
     for range_name in CONVERTER_RANGES:
@@ -316,6 +372,12 @@ def build_model(folder, logs):
         "code_sine_narrow": worst(channel.run(0.05, range_name="narrow")),
         "noise_code_rms": noise / channel.lsb("wide"),
     })
+
+    # the pair in quadrature, with no mismatch
+    codes_i, codes_q = Pair.matched(channel).run(0.1)
+    sums = [code for _, code in settled(code_sum(codes_i, codes_q))]
+    values.update({"pair_code_i": worst(codes_i), "pair_code_q": worst(codes_q),
+                   "pair_sum_min": min(sums), "pair_sum_max": max(sums), "pair_sum_spread": max(sums) - min(sums)})
     return channel, noise, values
 
 
@@ -333,6 +395,16 @@ def comparison(folder, channel):
         values[f"code_error_{label}"] = error
         worst_error = max(worst_error, error)
     values["code_error"] = worst_error
+
+    # the pair in quadrature, both codes frame by frame
+    measured_i, measured_q = pair_codes(folder / PAIR_NAME)
+    modelled_i, modelled_q = Pair.matched(channel).run(LEVELS[0])
+    errors = {"i": compare(modelled_i, measured_i), "q": compare(modelled_q, measured_q)}
+    for name, measured, modelled in (("i", measured_i, modelled_i), ("q", measured_q, modelled_q)):
+        values[f"pair_transistor_code_{name}"] = worst(measured)
+        values[f"pair_model_code_{name}"] = worst(modelled)
+        values[f"pair_code_error_{name}"] = errors[name]
+    values["pair_code_error"] = max(errors.values())
     return values
 
 
@@ -365,7 +437,7 @@ def _pairs(table):
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--channel", action="store_true",
-                        help="also run the transistor channel at three sine levels and print the comparison")
+                        help="also run the transistor channel at three sine levels and the pair in quadrature, and print the comparison")
     return parser.parse_args(argv)
 
 

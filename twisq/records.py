@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from twisq import model_bench
-from twisq.model import Channel, Filter, Ramp, Squarer
+from twisq.model import Channel, Filter, Ramp, Squarer, code_sum
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SEED = 20261225
@@ -177,6 +177,42 @@ def mismatch_rows(build, channel):
     return rows, terms
 
 
+def pair_mismatch_rows(build, channel):
+    """I and Q over DRAWS draws: each channel its own squarer and comparator offsets, one ramp for both.
+
+    The ramp-ratio draw is shared, since both codes come from the same ramp units. The squarers'
+    gain mismatch (R_L and K) is not drawn, because no 30-sample bench gives it apart from the offsets.
+    """
+    offset_pct = sample_values(build, "offset", "offset_pct")
+    trip_mv = sample_values(build, "comparator_dc", "trip_err_mv")
+    squarer_sigma = offset_pct.std(ddof=1) / 100 * channel.squarer.full_scale
+    comparator_sigma = trip_mv.std(ddof=1) / 1000
+
+    stop = model_bench.RECORD_S
+    same = channel.filtered(0.1, 1e6, stop)
+    quadrature = channel.filtered(0.1, 1e6, stop, phase=np.pi / 2)
+    rng = np.random.default_rng(SEED + 1)
+    rows = []
+    for draw in range(DRAWS):
+        offsets = rng.normal(0, squarer_sigma, 2)
+        trips = rng.normal(0, comparator_sigma, 2)
+        i, q = (Channel(squarer=channel.squarer, filter=channel.filter, ramps=channel.ramps,
+                        offset=channel.offset + trip) for trip in trips)
+        (t, level), (_, shifted) = same, quadrature
+        same_i = i.convert(t, level + offsets[0], "wide")
+        same_q = q.convert(t, level + offsets[1], "wide")
+        quad_q = q.convert(t, shifted + offsets[1], "wide")
+        differences = [ci - cq for (time, ci), (_, cq) in zip(same_i, same_q) if time >= model_bench.SETTLED_S]
+        sums = settled_codes(code_sum(same_i, quad_q))
+        rows.append({"draw": draw,
+                     "squarer_offset_i_mv": round(offsets[0] * 1000, 4), "squarer_offset_q_mv": round(offsets[1] * 1000, 4),
+                     "comparator_offset_i_mv": round(trips[0] * 1000, 4), "comparator_offset_q_mv": round(trips[1] * 1000, 4),
+                     "code_i": model_bench.worst(same_i), "code_q": model_bench.worst(same_q),
+                     "difference": max(differences, key=abs),
+                     "sum_min": min(sums), "sum_max": max(sums), "sum_spread": max(sums) - min(sums)})
+    return rows
+
+
 def _highest(codes):
     return max(settled_codes(codes))
 
@@ -253,6 +289,13 @@ def main(argv=None):
                             ("max", values.max())):
             summary.append({"figure": f"mismatch_{column}_{stat}", "corner": "tt", "value": float(value), "unit": "",
                             "run": args.run})
+    pair = pair_mismatch_rows(args.build, models["tt"])
+    for column in ("difference", "sum_spread"):
+        values = np.array([row[column] for row in pair])
+        for stat, value in (("mean", values.mean()), ("sigma", values.std(ddof=1)), ("min", values.min()),
+                            ("max", values.max())):
+            summary.append({"figure": f"pair_mismatch_{column}_{stat}", "corner": "tt", "value": float(value),
+                            "unit": "", "run": args.run})
     for row in noise:
         summary.append({"figure": f"noise_code_sigma_{row['range']}_{row['dc_mv']:g}mv", "corner": row["corner"],
                         "value": row["code_sigma"], "unit": "", "run": args.run})
@@ -260,10 +303,11 @@ def main(argv=None):
     write_csv(out / "level.csv", levels)
     write_csv(out / "frequency.csv", frequencies)
     write_csv(out / "mismatch.csv", mismatch)
+    write_csv(out / "pair_mismatch.csv", pair)
     write_csv(out / "noise.csv", noise)
     write_csv(out / "summary.csv", summary)
     print(f"records of the model in {out}: {len(levels)} levels, {len(frequencies)} frequencies, "
-          f"{len(mismatch)} mismatch draws, {len(noise)} noise cases")
+          f"{len(mismatch)} mismatch draws, {len(pair)} pair draws, {len(noise)} noise cases")
 
 
 if __name__ == "__main__":
