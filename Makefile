@@ -3,10 +3,11 @@ CORNER ?= tt
 CONFIG := signoff/twisq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_ms channel_lf channel_zero channel_narrow \
-	comparator_dc ramp_op ramp_ref ramp_startup ramp_ratio squarer_op yflat bias_op xpath loops
+	comparator_dc ramp_op ramp_ref ramp_startup ramp_ratio squarer_op yflat bias_op xpath loops \
+	loops_iq iq_quad power_iq
 VVP := build/rtl/twisq_logic.vvp
 
-.PHONY: all rtl lint flow channel offset test signoff crossings layout model model-blocks model-records $(BENCHES)
+.PHONY: all rtl lint flow channel offset test signoff crossings layout model model-blocks model-records iq-records $(BENCHES)
 
 all: channel
 
@@ -77,6 +78,19 @@ model-records: rtl layout
 	for bench in offset comparator_dc ramp_ratio; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 30 --out $(RECORDS)/$$bench || exit 1; done
 	python3 -m twisq.records $(RECORDS) doc/records --run "$(RUN)"
+
+# The I/Q pair over 30 mismatch seeds at tt, too long for CI: the same DC input on both channels
+# (I - Q is the mismatch) and the quadrature sines. A failed seed stays in the record, so the runs'
+# exit status is not used here, and the summary checks that every run is there.
+IQ_SAMPLES ?= 30
+IQ_BUILD ?= build/records_iq
+IQ_DOC ?= doc/records
+IQ_RUN ?= make iq-records
+iq-records: rtl
+	rm -rf $(IQ_BUILD)
+	for bench in iq_match iq_quad; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples $(IQ_SAMPLES) --out $(IQ_BUILD)/$$bench || true; done
+	python3 -m twisq.iq_records $(IQ_BUILD) $(IQ_DOC) --samples $(IQ_SAMPLES) --run "$(IQ_RUN)"
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges (outside CI)
 crossings: rtl layout

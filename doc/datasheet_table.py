@@ -69,6 +69,11 @@ QUANTITIES = {
     "dc_full_scale": "Code for 100 mV differential DC, wide range",
     "mean_square_match": "70.7 mV DC against a 1 MHz sine of the same mean square, of the DC code",
     "comparator_cm_headroom": "Comparator pair A tail margin under a 50 kHz full-scale tone",
+    "vc_loop_pair_phase_margin": "VC driver loop phase margin, both squarers of the I/Q pair as load",
+    "iq_code_i": "I/Q pair, I's code for quadrature 1 MHz sines of 100 mV peak, worst frame",
+    "iq_code_q": "I/Q pair, Q's code for quadrature 1 MHz sines of 100 mV peak, worst frame",
+    "iq_sum_spread": "I/Q pair, spread of CODE_I + CODE_Q over four frames",
+    "iq_analog_power": "I/Q pair, analog power while converting, VDDA",
 }
 
 WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?:, 3sigma of (?P<samples>\d+) samples| sample (?P<sample>\d+))?")

@@ -24,6 +24,12 @@ CODES_AT_RISE = [90, 12, 58, 63, 66, 61]
 STEADY_AT_RISE = [90, 12, 3, 3]
 VDD = 1.8
 
+# pair-like frames: I and Q on one VALID, the I codes as above
+PAIR_I_AT_RISE = CODES_AT_RISE
+PAIR_Q_AT_RISE = [12, 90, 72, 66, 64, 69]
+PAIR_STEADY_I_AT_RISE = STEADY_AT_RISE
+PAIR_STEADY_Q_AT_RISE = [12, 90, 5, 5]
+
 
 def write_raw(path, plotname, variables, columns, binary=True, flags="real"):
     """variables: (name, type) pairs, the scale first; columns: one array a variable."""
@@ -80,6 +86,18 @@ def counter_waveforms(codes_at_rise, edge=0.2e-9):
     return time, waves
 
 
+def pair_columns(codes_i, codes_q, invert_valid=False):
+    """Variables and columns of a pair record: time, valid, code_i0...code_i6, code_q0...code_q6."""
+    time, waves_i = counter_waveforms(codes_i)
+    time_q, waves_q = counter_waveforms(codes_q)
+    if not np.array_equal(time, time_q):
+        raise RuntimeError("the two channels' waveforms have different time points")
+    valid = VDD - waves_i["valid"] if invert_valid else waves_i["valid"]
+    names = ["valid"] + [f"code_i{bit}" for bit in range(7)] + [f"code_q{bit}" for bit in range(7)]
+    columns = [time, valid] + [waves_i[f"code{bit}"] for bit in range(7)] + [waves_q[f"code{bit}"] for bit in range(7)]
+    return [("time", "time")] + [(f"v({name})", "voltage") for name in names], columns
+
+
 def main(folder):
     folder = Path(folder)
     sweep = [("v-sweep", "voltage"), ("vod", "voltage")]
@@ -103,12 +121,21 @@ def main(folder):
     time, waves = counter_waveforms(STEADY_AT_RISE[:3])
     write_raw(folder / "counter_one_frame.raw", "Transient Analysis", variables, [time] + [waves[name] for name in names])
 
+    write_raw(folder / "pair.raw", "Transient Analysis", *pair_columns(PAIR_I_AT_RISE, PAIR_Q_AT_RISE))
+    write_raw(folder / "pair_swapped.raw", "Transient Analysis", *pair_columns(PAIR_Q_AT_RISE, PAIR_I_AT_RISE))
+    write_raw(folder / "pair_inverted_valid.raw", "Transient Analysis",
+              *pair_columns(PAIR_I_AT_RISE, PAIR_Q_AT_RISE, invert_valid=True))
+    write_raw(folder / "pair_steady.raw", "Transient Analysis",
+              *pair_columns(PAIR_STEADY_I_AT_RISE, PAIR_STEADY_Q_AT_RISE))
+
     # damaged files
     whole = (folder / "sweep_binary.raw").read_bytes()
     (folder / "truncated.raw").write_bytes(whole[:-20])
     (folder / "garbled.raw").write_bytes(whole[:40] + bytes(range(256)) * 2)
     text = (folder / "sweep_ascii.raw").read_text()
     (folder / "unknown_header.raw").write_text(text.replace("Flags: real\n", "Flags: real\nSpeed: fast\n"))
+    pair = (folder / "pair.raw").read_bytes()
+    (folder / "pair_truncated.raw").write_bytes(pair[:-20])
     (folder / "few_values.raw").write_text(text.rsplit("\n 40\t", 1)[0] + "\n\n")
 
 
