@@ -32,10 +32,11 @@ def run_logs(build, bench, samples):
 
 
 def read_run(log, figures):
-    """The figures of one run, and 'ok' or the reason it gave none."""
-    if not log.is_file():
-        return {}, "failed: no run.log"
-    text = log.read_text(errors="replace")
+    """The figures of one run, from its post script's post.log, and 'ok' or the reason it gave none."""
+    post = log.parent / "post.log"
+    if not post.is_file():
+        return {}, "failed: no post.log" + " and no run.log" * (not log.is_file())
+    text = post.read_text(errors="replace")
     values = {}
     for name in figures:
         found = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.MULTILINE)
@@ -43,9 +44,9 @@ def read_run(log, figures):
             values[name] = int(found[0])
     if len(values) == len(figures):
         return values, "ok"
-    errors = [line.strip() for line in text.splitlines() if line.startswith("error:") or "Error" in line]
+    errors = [line.strip() for line in text.splitlines() if line.startswith("error:")]
     reason = errors[-1] if errors else f"printed {len(values)} of {len(figures)} figures"
-    return {}, "failed: " + reason.replace(",", ";")
+    return {}, "failed: " + reason
 
 
 def main(argv=None):

@@ -114,6 +114,54 @@ replica sets every current of the block, and takes the conversion clock (CLK) fo
 | RANGE | in | 0 wide (100 mV peak), 1 narrow (50 mV peak), sampled at frame start |
 | CODE[6:0], VALID, CODE_RANGE | out | code, one-clock valid pulse, range of the code |
 
+## The I/Q pair
+
+twisq_iq (`spice/twisq_iq.spice`) is a matched pair of channels, I and Q, on one ramp. Each channel
+has its own twisq_input, twisq_yshift, twisq_squarer, twisq_filter and twisq_comparator, and one
+twisq_bias, one twisq_ramp and one conversion control (twisq_logic_iq) serve both. The top
+instantiates the channel's blocks and interface cells and copies none of them, so the single
+channel stays the product it is. Both codes come from the same ramp in the same frame, under one
+VALID.
+
+| port | direction | function |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | as the channel |
+| INP_I, INN_I, INP_Q, INN_Q | in | the two differential inputs, each at VCMX through 500 Ohm a leg or less |
+| VOV, VCMX, CLK, RST_N, RANGE | | as the channel, one of each |
+| CODE_I[6:0], CODE_Q[6:0] | out | both codes of the frame |
+| VALID, CODE_RANGE | out | one of each, for both codes |
+
+The VC driver of twisq_bias takes both squarers' common-mode current. The loops_iq bench opens its
+loop with both squarers and filters as load and the same input on both, so that their currents add,
+and the driver keeps 51.7, 46.6 and 57.7 degrees at tt, ss_cold and ff_hot (at the +100 mV end, the
+worst). At -100 mV the sink turns off and the follower alone holds VC, which leaves the squarer's M3
+37 mV of saturation margin at ss_cold against 63 mV in the channel (the VC driver note for the pair).
+The driver therefore stays shared.
+
+With quadrature inputs (iq_quad: I a 1 MHz sine and Q a cosine of 100 mV peak) the 2f ripple of the
+two filters is in antiphase, so CODE_I + CODE_Q, the envelope's power, barely moves from frame to
+frame at tt. The 1 MHz x-path residual of each channel does not cancel, and at ss_cold and ff_hot,
+where R_X no longer matches the FVF path, it spreads the sum. The sum's spread is therefore held at
+tt and printed at the other corners.
+
+| figure, four frames after 6 us | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CODE_I, least to greatest | 66 to 69 | 64 to 67 | 60 to 71 |
+| CODE_Q, least to greatest | 66 to 69 | 64 to 66 | 60 to 70 |
+| spread of CODE_I + CODE_Q | 3 | 4 (printed) | 13 (printed) |
+| VC loop phase margin, both squarers as load | 51.7 deg | 46.6 deg | 57.7 deg |
+
+The pair's analog power while converting the quadrature sines is 1.075 mW at tt (power_iq), against
+0.68 mW for the channel (Results). With the same 70.7 mV DC on both inputs (iq_match) both codes
+read 75 at tt with no mismatch. The codes sit above the channel's (73 for that DC input and 64 to 67
+for the sine in channel_ms, `signoff sim` on 68b4371), as expected while the channel's ramp carries
+one pair B and the pair's two. The pair's figures are from `signoff sim` on 54117a3 (schematic
+blocks with the drawn squarer core), the VC loop's on b95a3c2.
+
+`make iq-records` runs iq_match and iq_quad over 30 mismatch seeds at tt and writes both codes,
+I - Q and the sum of each seed, failed seeds too, to `doc/records/iq_mismatch.csv`. It takes about
+60 pair runs, far too long for CI.
+
 ## Conversion control of the I/Q pair
 
 The I/Q pair shares one ramp, and so one conversion control. twisq_ctrl takes the number of
@@ -325,7 +373,8 @@ make test        # lint, the measurement tests, then the sign-off of every confi
 `make BENCH CORNER=ss_cold` runs one bench at one corner. The benches of the rows are sqlaw,
 offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, ramp_startup,
 power, channel, channel_zero, channel_dc, channel_ms, channel_lf, comparator_dc, ramp_op, ramp_ref,
-ramp_ratio, yflat and loops. The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make lint`
+ramp_ratio, yflat, loops, and for the I/Q pair loops_iq, iq_quad and power_iq. The others record
+the design: squarer_op, bias_op, xpath, channel_narrow and iq_match. `make lint`
 reads the RTL of the channel's and the pair's tops through slang in Yosys and fails on any warning,
 `make flow` takes the conversion control through the OpenROAD flow into `build/flow/`, and `make
 flow-iq` takes the pair's into `build/flow_iq/`. `make layout` draws the squarer core into
@@ -346,12 +395,12 @@ Python 3 with numpy, scipy, pytest and matplotlib, and the SKY130 PDK under `$PD
 
 | path | contents |
 |---|---|
-| `spice/` | one block a file, and `twisq_channel.spice` joining them |
+| `spice/` | one block a file, and `twisq_channel.spice` and `twisq_iq.spice` joining them |
 | `rtl/` | conversion control in SystemVerilog, the pair's top, and the co-simulation tops of the channel and the pair |
 | `flow/` | the conversion control's OpenROAD flow: configuration, constraints, hooks and the script that runs and times it |
 | `layout/` | the Magic Tcl script that draws the squarer core from the kit's device generators |
 | `sim/` | ngspice benches, one a figure |
-| `twisq/` | Python package: the measurements run as post scripts of the benches, the model (`model.py`), its bench (`model_bench.py`) and its records (`records.py`) |
+| `twisq/` | Python package: the measurements run as post scripts of the benches, the model (`model.py`), its bench (`model_bench.py`), its records (`records.py`) and the pair's mismatch record (`iq_records.py`) |
 | `tests/` | pytest tests of the measurements (their inputs are written by the generators in `tests/cases/` at the start of each run, or kept there as small hand-made files), the logic testbench and the planted faults |
 | `signoff/` | sign-off configurations (the channel, and the drawn squarer core alone), the copy of the locked limits, and the pending list |
 | `crossings/` | the configuration and script of `make crossings` |
