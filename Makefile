@@ -96,7 +96,7 @@ IQ_SAMPLES ?= 30
 IQ_BUILD ?= build/records_iq
 IQ_DOC ?= doc/records
 IQ_RUN ?= make iq-records
-iq-records: rtl
+iq-records: rtl layout
 	rm -rf $(IQ_BUILD)
 	for bench in iq_match iq_quad; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples $(IQ_SAMPLES) --out $(IQ_BUILD)/$$bench || true; done
