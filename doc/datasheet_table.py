@@ -75,6 +75,7 @@ QUANTITIES = {
     "mean_square_match": "70.7 mV DC against a 1 MHz sine of the same mean square, of the DC code",
     "comparator_cm_headroom": "Comparator pair A tail margin under a 50 kHz full-scale tone",
     "vc_loop_pair_phase_margin": "VC driver loop phase margin, both squarers of the I/Q pair as load",
+    "model_pair_agreement": "Model against the transistor I/Q pair, largest code difference, both codes in quadrature",
     "iq_code_i": "I/Q pair, I's code for quadrature 1 MHz sines of 100 mV peak, worst frame",
     "iq_code_q": "I/Q pair, Q's code for quadrature 1 MHz sines of 100 mV peak, worst frame",
     "iq_sum_spread": "I/Q pair, spread of CODE_I + CODE_Q over four frames",
