@@ -3,10 +3,10 @@ CORNER ?= tt
 CONFIG := signoff/twisq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sqlaw bw fvf feedthrough range comp_noise startup power channel_dc channel_ms channel_lf channel_zero channel_narrow \
-	comparator_dc ramp_op ramp_ref ramp_startup ramp_ratio squarer_op yflat bias_op xpath loops
+	comparator_dc ramp_op ramp_ref ramp_startup ramp_ratio squarer_op yflat bias_op xpath loops backend
 VVP := build/rtl/twisq_logic.vvp
 
-.PHONY: all rtl lint flow channel offset test signoff crossings layout model model-blocks model-records $(BENCHES)
+.PHONY: all rtl lint flow channel offset test signoff crossings layout model model-blocks model-records backend-wide $(BENCHES)
 
 all: channel
 
@@ -40,6 +40,12 @@ channel: rtl
 # one bench at one corner, e.g. make sqlaw CORNER=ss_cold
 $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the pair's crosstalk on the wide range at three corners, outside CI (doc/records/backend-wide.md)
+# A corner whose row fails still leaves its figures, so the loop goes on.
+backend-wide:
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) backend --corner $$corner --at xtalk_range=0 --out build/backend-wide/$$corner; done
 
 # mismatch run of the offset bench
 offset: rtl

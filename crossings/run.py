@@ -11,7 +11,7 @@ BENCHES = {
     "twisq_input, twisq_yshift": ["yflat"],
     "twisq_squarer, twisq_filter": ["sqlaw", "fvf", "bw"],
     "twisq_ramp": ["ramp_op", "ramp_ref"],
-    "twisq_comparator": ["comparator_dc", "range"],
+    "twisq_comparator, twisq_rampload": ["comparator_dc", "range"],
     "loops of twisq_bias, twisq_ramp, twisq_yshift": ["loops"],
     "start-up of the analog channel": ["startup"],
     "whole channel": ["channel", "channel_dc"],

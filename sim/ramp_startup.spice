@@ -14,6 +14,7 @@ VOV vov 0 pwl(0 0 {tramp} 0.2)
 XBIAS vdd 0 vcmy vc vbp vbn twisq_bias
 XRAMP vdd 0 vov vbp 0 rst_a vcmx vref ramp ck_a twisq_ramp
 XCMP vdd 0 vc vc ramp vref vbp cmp twisq_comparator
+XLOAD vdd 0 ramp vref vbp twisq_rampload
 XCMPINV cmp 0 0 vdd vdd cmp_d sky130_fd_sc_hd__inv_1
 
 * clock from the start, 200 ps edges through 50 Ohm

@@ -29,6 +29,7 @@ CW_CLK clk 0 10f
 * converter
 XRAMP vdda 0 vov vbp sel rst vcmx vref ramp clk twisq_ramp
 XCMP vdda 0 filtp filtn ramp vref vbp cmp twisq_comparator
+XLOAD vdda 0 ramp vref vbp twisq_rampload
 XCMPINV cmp 0 0 vddd vddd cmpd sky130_fd_sc_hd__inv_1
 
 * static copy of the comparator, set to each trip's operating point after the transient

@@ -7,6 +7,7 @@ startup: supply ramps of 1 us and 100 us from all nodes at zero
 XBIAS VDD 0 VCMY VC VBP VBN twisq_bias
 XRAMP VDD 0 VOV VBP 0 0 VCMX VREF RAMP 0 twisq_ramp
 XCMP VDD 0 FILTP FILTN RAMP VREF VBP CMP twisq_comparator
+XLOAD VDD 0 RAMP VREF VBP twisq_rampload
 XIN XP XN YP YN YDCP YDCN 0 twisq_input
 XYSH VDD 0 XP XN YDCP YDCN VCMY VBN twisq_yshift
 XSQ VDD 0 XP XN YP YN VC OUTP OUTN twisq_squarer

@@ -14,6 +14,9 @@ XFILT OUTP OUTN FILTP FILTN VSS twisq_filter
 XRAMP VDDA VSS VOV VBP RANGE_SEL_A RAMP_RST_A VCMX VREF RAMP CLK_A twisq_ramp
 XCMP VDDA VSS FILTP FILTN RAMP VREF VBP CMP_A twisq_comparator
 
+* dummy pair B, so that RAMP and VREF carry the pair's load and one ramp cell serves both tops
+XLOAD VDDA VSS RAMP VREF VBP twisq_rampload
+
 * digital interface, kit cells on the logic supply
 XCMPINV CMP_A VSS VSS VDDD VDDD CMP_D sky130_fd_sc_hd__inv_1
 XRSTBUF RAMP_RST_D VSS VSS VDDD VDDD RAMP_RST_A sky130_fd_sc_hd__buf_2

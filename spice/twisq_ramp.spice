@@ -215,10 +215,13 @@ XSOFF4 YU4 RANGE_SEL VREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.121
 XIWN WIDE RANGE_SEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWP WIDE RANGE_SEL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ramp capacitor, 17 pF, the code follows C_r over C_S
+* ramp capacitor, 16.2 pF, the code follows C_r over C_S
 * C_r sits between RAMP and VREF, so the reset shorts its charge locally and VREF only ever
 * carries the constant unit current. Bottom plate on VREF.
-XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=92 l=92
+* Both tops put two comparator pair Bs on RAMP and VREF (the channel a dummy beside its own), so
+* C_r is centred for two loads. Each adds about 0.73 pF at tt, and the side of 90 um in place of
+* 92 keeps the channel's ramp slope where one load and 92 um had it.
+XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
 * reset switch and half-size dummy
 * L=0.15 keeps the channel charge small, W=2 settles 17 pF to VREF within the 250 ns reset at ss_cold

@@ -31,6 +31,7 @@ XSELBUF sel_d 0 0 vddd vddd sel sky130_fd_sc_hd__buf_2
 * converter
 XRAMP vdda 0 vov vbp sel rst vcmx vref ramp clk_a twisq_ramp
 XCMP vdda 0 filtp filtn ramp vref vbp cmp twisq_comparator
+XLOAD vdda 0 ramp vref vbp twisq_rampload
 XCMPINV cmp 0 0 vddd vddd cmpd sky130_fd_sc_hd__inv_1
 
 * static copy of the comparator, set to the trip's operating point after the transient

@@ -1,0 +1,280 @@
+twisq back end: the pair's shared ramp with I and Q beside the channel's ramp with its dummy pair B
+
+* Frames 1 to 5 run on the crosstalk range (xtalk_range 1 narrow, 0 wide) with Q at a fixed level
+* and I stepped through its cases. Frame 6 runs on the other range for the slopes.
+* The ramp's reference settles for warm_clocks with the ramps held in reset before frame 1. The
+* channel's comparator sits at Q's level on a ramp of its own, so its edge reads that settling
+* alone: with 200 clocks it moved by under 1 ns over frames 1 to 5 at tt, ss_cold and ff_hot.
+.option klu chgtol=1e-13
+.param xtalk_range=1 warm_clocks=320
+.param tclk=31.25n
+.param scale={xtalk_range > 0.5 ? 1 : 4}
+
+* levels at the filter input, differential, narrow range; four times these on the wide one
+* Q sits near mid-scale (its edge about 56 clocks after the release at tt and 73 at ff_hot), and
+* I 0.45 mV below it is about 2.4 to 4 codes, and 26 mV is above the ramp's end at every corner.
+.param level_q={7.5m * scale}
+.param level_below={7.05m * scale}
+.param level_full={26m * scale}
+
+* frame releases, RAMP_RST falling 0.4 ns after a clock edge
+.param release1={warm_clocks * tclk + 10.4n}
+.param frame={136 * tclk}
+.param release6={release1 + 5 * frame}
+
+* I moves to its next case 88 clocks into a frame, after Q's edge, so that its filter settles
+* for 56 clocks and the next frame's trip. Order: Q's level, below, Q's level again, zero, full scale.
+.param change={88 * tclk}
+.param step1={release1 + change}
+.param step2={step1 + frame}
+.param step3={step2 + frame}
+.param step4={step3 + frame}
+
+* range select: the crosstalk range, then the other one from frame 6's reset
+.param sel_x={xtalk_range * vdd}
+.param sel_6={(1 - xtalk_range) * vdd}
+.param sel_step={release6 - 8 * tclk}
+
+.csparam xtalk_range={xtalk_range}
+.csparam tclk={tclk}
+.csparam release1={release1}
+.csparam frame={frame}
+.csparam change={change}
+.csparam tstop={release6 + 114 * tclk}
+.csparam half={vdd / 2}
+
+* supplies, overdrive, one bias for each top
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+VOV vov 0 0.2
+XBIASP vdda 0 vcmyp vcp vbpp vbnp twisq_bias
+XBIASC vdda 0 vcmyc vcc vbpc vbnc twisq_bias
+
+* one 32 MHz clock, 200 ps edges through 50 Ohm
+VCK ck_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 15.425n {tclk})
+RCK ck_src clk 50
+
+* frame pattern from the logic, 8 clocks of reset and 128 of ramp
+VRST rst_d 0 pulse({vdd} 0 {release1} 0.2n 0.2n {128 * tclk - 0.2n} {frame})
+VSEL sel_d 0 pwl(0 {sel_x} {sel_step} {sel_x} {sel_step + 0.2n} {sel_6})
+
+* kit buffers, one set for each top
+XCKBUFP clk 0 0 vddd vddd clkp sky130_fd_sc_hd__buf_2
+XRSTBUFP rst_d 0 0 vddd vddd rstp sky130_fd_sc_hd__buf_2
+XSELBUFP sel_d 0 0 vddd vddd selp sky130_fd_sc_hd__buf_2
+XCKBUFC clk 0 0 vddd vddd clkc sky130_fd_sc_hd__buf_2
+XRSTBUFC rst_d 0 0 vddd vddd rstc sky130_fd_sc_hd__buf_2
+XSELBUFC sel_d 0 0 vddd vddd selc sky130_fd_sc_hd__buf_2
+
+* the pair: one ramp, I and Q
+XRAMPP vdda 0 vov vbpp selp rstp vcmxp vrefp rampp clkp twisq_ramp
+XCMPI vdda 0 filtpi filtni rampp vrefp vbpp cmpi twisq_comparator
+XCMPQ vdda 0 filtpq filtnq rampp vrefp vbpp cmpq twisq_comparator
+XINVI cmpi 0 0 vddd vddd cmpid sky130_fd_sc_hd__inv_1
+XINVQ cmpq 0 0 vddd vddd cmpqd sky130_fd_sc_hd__inv_1
+
+* the channel's back end: one ramp, its comparator and the dummy pair B
+XRAMPC vdda 0 vov vbpc selc rstc vcmxc vrefc rampc clkc twisq_ramp
+XCMPC vdda 0 filtpc filtnc rampc vrefc vbpc cmpc twisq_comparator
+XLOADC vdda 0 rampc vrefc vbpc twisq_rampload
+XINVC cmpc 0 0 vddd vddd cmpcd sky130_fd_sc_hd__inv_1
+
+* filter levels through R_L = 6 kOhm a leg about VC
+VQP lpq vcp {level_q / 2}
+VQN vcp lnq {level_q / 2}
+RQP lpq outpq 6k
+RQN lnq outnq 6k
+XFILTQ outpq outnq filtpq filtnq 0 twisq_filter
+
+VIP lpi vcp pwl(0 {level_q / 2} {step1} {level_q / 2} {step1 + 1n} {level_below / 2}
++ {step2} {level_below / 2} {step2 + 1n} {level_q / 2} {step3} {level_q / 2} {step3 + 1n} 0
++ {step4} 0 {step4 + 1n} {level_full / 2})
+VIN vcp lni pwl(0 {level_q / 2} {step1} {level_q / 2} {step1 + 1n} {level_below / 2}
++ {step2} {level_below / 2} {step2 + 1n} {level_q / 2} {step3} {level_q / 2} {step3 + 1n} 0
++ {step4} 0 {step4 + 1n} {level_full / 2})
+RIP lpi outpi 6k
+RIN lni outni 6k
+XFILTI outpi outni filtpi filtni 0 twisq_filter
+
+VCP lpc vcc {level_q / 2}
+VCN vcc lnc {level_q / 2}
+RCP lpc outpc 6k
+RCN lnc outnc 6k
+XFILTC outpc outnc filtpc filtnc 0 twisq_filter
+
+* wire loads, estimates as in the channel
+CW_FILTPI filtpi 0 20f
+CW_FILTNI filtni 0 20f
+CW_FILTPQ filtpq 0 20f
+CW_FILTNQ filtnq 0 20f
+CW_FILTPC filtpc 0 20f
+CW_FILTNC filtnc 0 20f
+CW_RAMPP rampp 0 20f
+CW_VREFP vrefp 0 20f
+CW_RAMPC rampc 0 20f
+CW_VREFC vrefc 0 20f
+CW_VCMXP vcmxp 0 40f
+CW_VCMXC vcmxc 0 40f
+CW_CMPI cmpi 0 5f
+CW_CMPQ cmpq 0 5f
+CW_CMPC cmpc 0 5f
+CW_RSTP rstp 0 10f
+CW_RSTC rstc 0 10f
+CW_SELP selp 0 10f
+CW_SELC selc 0 10f
+CW_CLKP clkp 0 10f
+CW_CLKC clkc 0 10f
+
+.control
+set half = $&half
+set tclk = $&tclk
+set change = $&change
+set xtalk_range = $&xtalk_range
+save v(cmpi) v(cmpq) v(cmpc) v(rampp) v(vrefp) v(rampc) v(vrefc) v(rstp)
+tran 2n $&tstop 0 10n
+let pair = v(rampp) - v(vrefp)
+let chan = v(rampc) - v(vrefc)
+set fail = 0
+
+* Q's and the channel's edges after each release, frames 1 to 5
+let qedge = vector(5)
+let cedge = vector(5)
+let release = vector(5)
+foreach k 1 2 3 4 5
+  let tr = 0
+  let tq = 0
+  let tc = 0
+  meas tran tr when v(rstp)=$half fall=$k
+  let from = tr + 1n
+  set from = $&from
+  meas tran tq when v(cmpq)=$half fall=1 td=$from
+  meas tran tc when v(cmpc)=$half fall=1 td=$from
+  let index = $k - 1
+  let release[index] = tr
+  let qedge[index] = (tq - tr) * 1e9
+  let cedge[index] = (tc - tr) * 1e9
+
+  * Q's edge must come before I moves to its next case
+  if tq <= tr
+    set fail = 1
+  end
+  if tq - tr >= $change
+    set fail = 1
+  end
+  if tc <= tr
+    set fail = 1
+  end
+end
+
+* I's cases, each checked against Q's edge
+* Frames 1 and 3: I at Q's level, within one clock of Q. Frame 2: I trips 2 to 5 clocks ahead.
+* Frame 4: I at zero, tripped 16 clocks after the release. Frame 5: I high until the frame ends.
+let lead = vector(3)
+foreach k 1 2 3
+  let index = $k - 1
+  let from = release[index] + 1n
+  set from = $&from
+  let ti = 0
+  meas tran ti when v(cmpi)=$half fall=1 td=$from
+  let lead[index] = (release[index] + qedge[index] * 1e-9 - ti) / $tclk
+end
+if abs(lead[0]) > 1
+  set fail = 1
+end
+if abs(lead[2]) > 1
+  set fail = 1
+end
+if lead[1] < 2
+  set fail = 1
+end
+if lead[1] > 5
+  set fail = 1
+end
+let at = release[3] + 16 * $tclk
+set at = $&at
+meas tran izero find v(cmpi) at=$at
+if izero > $half
+  set fail = 1
+end
+let from = release[4] + 1n
+let to = release[4] + 127 * $tclk
+set from = $&from
+set to = $&to
+meas tran ifull min v(cmpi) from=$from to=$to
+if ifull < $half
+  set fail = 1
+end
+
+* ramp slopes over the middle of the ramp, frame 5 on the crosstalk range and frame 6 on the other
+let slope = vector(4)
+foreach k 5 6
+  let tr = 0
+  meas tran tr when v(rstp)=$half fall=$k
+  let t1 = tr + 0.5u
+  let t2 = tr + 3.5u
+  set t1 = $&t1
+  set t2 = $&t2
+  meas tran p1 find pair at=$t1
+  meas tran p2 find pair at=$t2
+  meas tran c1 find chan at=$t1
+  meas tran c2 find chan at=$t2
+  let index = 2 * ($k - 5)
+  let slope[index] = (p2 - p1) / 3
+  let slope[index + 1] = (c2 - c1) / 3
+end
+
+* slope order: pair and channel on the narrow range, then on the wide one
+let narrow = 0
+let wide = 2
+if $xtalk_range = 0
+  let narrow = 2
+  let wide = 0
+end
+let pair_narrow = slope[narrow]
+let chan_narrow = slope[narrow + 1]
+let pair_wide = slope[wide]
+let chan_wide = slope[wide + 1]
+
+if $fail = 0
+  let spread = vecmax(qedge) - vecmin(qedge)
+  let drift = qedge[2] - qedge[0]
+  let cspread = vecmax(cedge) - vecmin(cedge)
+  let match_narrow = (pair_narrow / chan_narrow - 1) * 100
+  let match_wide = (pair_wide / chan_wide - 1) * 100
+  let ratio = pair_wide / pair_narrow
+  echo "xtalk_edge_ns = $&spread"
+  echo "xtalk_drift_ns = $&drift"
+  echo "channel_edge_spread_ns = $&cspread"
+  let q1 = qedge[0]
+  let q2 = qedge[1]
+  let q3 = qedge[2]
+  let q4 = qedge[3]
+  let q5 = qedge[4]
+  let below = lead[1]
+  echo "q_edge_level_ns = $&q1"
+  echo "q_edge_below_ns = $&q2"
+  echo "q_edge_level_again_ns = $&q3"
+  echo "q_edge_zero_ns = $&q4"
+  echo "q_edge_full_ns = $&q5"
+  echo "i_lead_below_clocks = $&below"
+  echo "ramp_match_narrow_pct = $&match_narrow"
+  echo "ramp_match_wide_pct = $&match_wide"
+  echo "range_ratio = $&ratio"
+  echo "slope_pair_narrow_v_per_us = $&pair_narrow"
+  echo "slope_pair_wide_v_per_us = $&pair_wide"
+  echo "slope_channel_narrow_v_per_us = $&chan_narrow"
+  echo "slope_channel_wide_v_per_us = $&chan_wide"
+else
+  echo "backend: a case missed its window, no figures"
+  foreach k 0 1 2 3 4
+    let q = qedge[$k]
+    let c = cedge[$k]
+    echo "frame $k: Q's edge $&q ns, the channel's $&c ns"
+  end
+  foreach k 0 1 2
+    let l = lead[$k]
+    echo "frame $k: I ahead of Q by $&l clocks"
+  end
+end
+.endc
+.end
