@@ -1,26 +1,32 @@
 twisq back end: the pair's shared ramp with I and Q beside the channel's ramp with its dummy pair B
 
 * Frames 1 to 5 run on the crosstalk range (xtalk_range 1 narrow, 0 wide) with Q at a fixed level
-* and I stepped through its cases. Frame 6 runs on the other range for the slopes.
-* The ramp's reference settles for warm_clocks with the ramps held in reset before frame 1. The
-* channel's comparator sits at Q's level on a ramp of its own, so its edge reads that settling
-* alone: with 200 clocks it moved by under 1 ns over frames 1 to 5 at tt, ss_cold and ff_hot.
+* and I stepped through its cases. Frames 6 and 7 run on the other range, and frames 5 and 7 give
+* the slopes, each the second frame or later on its range.
+* Three frames run uncounted before frame 1, with I at Q's level. Each reset dumps RAMP's charge
+* on its gate loads into VREF, so the first frame after a long reset ramps about 2 % slower than
+* the frames that follow. Counting from the fourth frame (13.4 us) also leaves the reference its
+* settling time. The channel's comparator sits at Q's level on a ramp of its own, so the spread
+* of its edge reads the drift that is left.
 .option klu chgtol=1e-13
-.param xtalk_range=1 warm_clocks=320
+.param xtalk_range=1 settle_frames=3
 .param tclk=31.25n
 .param scale={xtalk_range > 0.5 ? 1 : 4}
 
-* levels at the filter input, differential, narrow range; four times these on the wide one
-* Q sits near mid-scale (its edge about 56 clocks after the release at tt and 73 at ff_hot), and
-* I 0.45 mV below it is about 2.4 to 4 codes, and 26 mV is above the ramp's end at every corner.
+* levels at the filter input, differential, for the narrow range (four times these on the wide one)
+* Q sits near mid-scale (its edge about 56 clocks after the release at tt and 73 at ff_hot).
+* I 0.45 mV below it trips about 2.4 to 4 clocks ahead, and 26 mV lies above the ramp's end at
+* every corner.
 .param level_q={7.5m * scale}
 .param level_below={7.05m * scale}
 .param level_full={26m * scale}
 
 * frame releases, RAMP_RST falling 0.4 ns after a clock edge
-.param release1={warm_clocks * tclk + 10.4n}
 .param frame={136 * tclk}
+.param release0={10.4n + 20 * tclk}
+.param release1={settle_frames * frame + release0}
 .param release6={release1 + 5 * frame}
+.param release7={release1 + 6 * frame}
 
 * I moves to its next case 88 clocks into a frame, after Q's edge, so that its filter settles
 * for 56 clocks and the next frame's trip. Order: Q's level, below, Q's level again, zero, full scale.
@@ -40,7 +46,7 @@ twisq back end: the pair's shared ramp with I and Q beside the channel's ramp wi
 .csparam release1={release1}
 .csparam frame={frame}
 .csparam change={change}
-.csparam tstop={release6 + 114 * tclk}
+.csparam tstop={release7 + 114 * tclk}
 .csparam half={vdd / 2}
 
 * supplies, overdrive, one bias for each top
@@ -55,7 +61,7 @@ VCK ck_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 15.425n {tclk})
 RCK ck_src clk 50
 
 * frame pattern from the logic, 8 clocks of reset and 128 of ramp
-VRST rst_d 0 pulse({vdd} 0 {release1} 0.2n 0.2n {128 * tclk - 0.2n} {frame})
+VRST rst_d 0 pulse({vdd} 0 {release0} 0.2n 0.2n {128 * tclk - 0.2n} {frame})
 VSEL sel_d 0 pwl(0 {sel_x} {sel_step} {sel_x} {sel_step + 0.2n} {sel_6})
 
 * kit buffers, one set for each top
@@ -130,8 +136,12 @@ set half = $&half
 set tclk = $&tclk
 set change = $&change
 set xtalk_range = $&xtalk_range
+set release1 = $&release1
+set frame = $&frame
+* The step cap is 2 ns, not the channel decks' 10 ns. At 10 ns the edges read 1.45 ns apart
+* where they read within 0.01 ns at 2 ns, in the same run time.
 save v(cmpi) v(cmpq) v(cmpc) v(rampp) v(vrefp) v(rampc) v(vrefc) v(rstp)
-tran 2n $&tstop 0 10n
+tran 1n $&tstop 0 2n
 let pair = v(rampp) - v(vrefp)
 let chan = v(rampc) - v(vrefc)
 set fail = 0
@@ -144,7 +154,9 @@ foreach k 1 2 3 4 5
   let tr = 0
   let tq = 0
   let tc = 0
-  meas tran tr when v(rstp)=$half fall=$k
+  let near = $release1 + ($k - 1) * $frame - 4 * $tclk
+  set near = $&near
+  meas tran tr when v(rstp)=$half fall=1 td=$near
   let from = tr + 1n
   set from = $&from
   meas tran tq when v(cmpq)=$half fall=1 td=$from
@@ -205,11 +217,15 @@ if ifull < $half
   set fail = 1
 end
 
-* ramp slopes over the middle of the ramp, frame 5 on the crosstalk range and frame 6 on the other
+* ramp slopes over the middle of the ramp, frame 5 on the crosstalk range and frame 7 on the other
+* Each reset kicks VREF by the charge on RAMP's gate loads, so the first frame on a range starts
+* with the kick of the other range's ramp end. Frame 6 lets that pass.
 let slope = vector(4)
-foreach k 5 6
+foreach k 5 7
   let tr = 0
-  meas tran tr when v(rstp)=$half fall=$k
+  let near = $release1 + ($k - 1) * $frame - 4 * $tclk
+  set near = $&near
+  meas tran tr when v(rstp)=$half fall=1 td=$near
   let t1 = tr + 0.5u
   let t2 = tr + 3.5u
   set t1 = $&t1
@@ -218,12 +234,12 @@ foreach k 5 6
   meas tran p2 find pair at=$t2
   meas tran c1 find chan at=$t1
   meas tran c2 find chan at=$t2
-  let index = 2 * ($k - 5)
+  let index = $k - 5
   let slope[index] = (p2 - p1) / 3
   let slope[index + 1] = (c2 - c1) / 3
 end
 
-* slope order: pair and channel on the narrow range, then on the wide one
+* the slopes: pair and channel on the crosstalk range, then on the other
 let narrow = 0
 let wide = 2
 if $xtalk_range = 0
@@ -236,9 +252,9 @@ let pair_wide = slope[wide]
 let chan_wide = slope[wide + 1]
 
 if $fail = 0
-  let spread = vecmax(qedge) - vecmin(qedge)
-  let drift = qedge[2] - qedge[0]
-  let cspread = vecmax(cedge) - vecmin(cedge)
+  let spread = floor((vecmax(qedge) - vecmin(qedge)) * 100 + 0.5) / 100
+  let drift = floor((qedge[2] - qedge[0]) * 100 + 0.5) / 100
+  let cspread = floor((vecmax(cedge) - vecmin(cedge)) * 100 + 0.5) / 100
   let match_narrow = (pair_narrow / chan_narrow - 1) * 100
   let match_wide = (pair_wide / chan_wide - 1) * 100
   let ratio = pair_wide / pair_narrow

@@ -219,9 +219,11 @@ XIWP WIDE RANGE_SEL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436
 * C_r sits between RAMP and VREF, so the reset shorts its charge locally and VREF only ever
 * carries the constant unit current. Bottom plate on VREF.
 * Both tops put two comparator pair Bs on RAMP and VREF (the channel a dummy beside its own), so
-* C_r is centred for two loads. Each adds about 0.73 pF at tt, and the side of 90 um in place of
-* 92 keeps the channel's ramp slope where one load and 92 um had it.
-XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+* C_r is centred for two loads. Each adds about 0.73 pF at tt. A side of 90.25 um in place of 92
+* keeps the channel's ramp slope where one load and 92 um had it. At 90 um the range bench read
+* the slopes 0.6 % steep, because the second load also doubles the charge that each reset dumps
+* from RAMP's gates into VREF.
+XCR RAMP VREF sky130_fd_pr__cap_mim_m3_1 w=90.25 l=90.25
 
 * reset switch and half-size dummy
 * L=0.15 keeps the channel charge small, W=2 settles 17 pF to VREF within the 250 ns reset at ss_cold
