@@ -252,9 +252,9 @@ let pair_wide = slope[wide]
 let chan_wide = slope[wide + 1]
 
 if $fail = 0
-  let spread = floor((vecmax(qedge) - vecmin(qedge)) * 100 + 0.5) / 100
-  let drift = floor((qedge[2] - qedge[0]) * 100 + 0.5) / 100
-  let cspread = floor((vecmax(cedge) - vecmin(cedge)) * 100 + 0.5) / 100
+  let spread = floor((vecmax(qedge) - vecmin(qedge)) * 1000 + 0.5) / 1000
+  let drift = floor((qedge[2] - qedge[0]) * 1000 + 0.5) / 1000
+  let cspread = floor((vecmax(cedge) - vecmin(cedge)) * 1000 + 0.5) / 1000
   let match_narrow = (pair_narrow / chan_narrow - 1) * 100
   let match_wide = (pair_wide / chan_wide - 1) * 100
   let ratio = pair_wide / pair_narrow
