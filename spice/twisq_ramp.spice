@@ -215,7 +215,7 @@ XSOFF4 YU4 RANGE_SEL VREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.121
 XIWN WIDE RANGE_SEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIWP WIDE RANGE_SEL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ramp capacitor, 16.2 pF, the code follows C_r over C_S
+* ramp capacitor, 16.3 pF, the code follows C_r over C_S
 * C_r sits between RAMP and VREF, so the reset shorts its charge locally and VREF only ever
 * carries the constant unit current. Bottom plate on VREF.
 * Both tops put two comparator pair Bs on RAMP and VREF (the channel a dummy beside its own), so

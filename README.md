@@ -69,7 +69,9 @@ The filter has two RC sections a leg (about 190 kHz overall with R_L). The compa
 differential-difference stage of two native nfet_05v0_nvt pairs (1200 um2 a device, for offset):
 pair A on the filtered outputs and pair B on RAMP against VREF, which is also the level the ramp
 resets to. Each pair has its own tail and cascodes and resistor loads, and three resistor-loaded
-gain stages and a mirror stage follow. The conversion control holds
+gain stages and a mirror stage follow. Beside the comparator, RAMP and VREF carry a dummy of its
+pair B with its own tail (twisq_rampload), so that the channel loads its ramp as the I/Q pair's
+two comparators load theirs, and C_r (16.3 pF) is sized for those two loads. The conversion control holds
 the ramp in reset for 8 clocks, lets it run for 128 and latches the first ramp clock at which the
 synchronised comparator output is high, with the synchroniser latency taken off.
 
@@ -292,9 +294,10 @@ make test        # lint, the measurement tests, then the sign-off of every confi
 `make BENCH CORNER=ss_cold` runs one bench at one corner. The benches of the rows are sqlaw,
 offset (30 mismatch seeds), bw, fvf, feedthrough, range, comp_noise, startup, ramp_startup,
 power, channel, channel_zero, channel_dc, channel_ms, channel_lf, comparator_dc, ramp_op, ramp_ref,
-ramp_ratio, yflat and loops. The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make lint`
+ramp_ratio, yflat, loops and backend (the pair's shared ramp beside the channel's). The others record the design: squarer_op, bias_op, xpath and channel_narrow. `make lint`
 reads the RTL through slang in Yosys and fails on any warning, and `make flow` takes the conversion
-control through the OpenROAD flow into `build/flow/`. `make layout` draws the squarer core into
+control through the OpenROAD flow into `build/flow/`. `make backend-wide` runs the backend bench's crosstalk on the wide range at three corners
+(doc/records/backend-wide.md). `make layout` draws the squarer core into
 `build/layout/` (Magic), and `make crossings` runs the shortest bench of each block at the
 crossings of the supply, temperature and process ranges and writes `doc/crossings.md`. `make
 model-blocks` prints the model's figures at one corner, `make model` compares the model with the
