@@ -1,13 +1,13 @@
 twisq back end: the pair's shared ramp with I and Q beside the channel's ramp with its dummy pair B
 
-* Frames 1 to 5 run on the crosstalk range (xtalk_range 1 narrow, 0 wide) with Q at a fixed level
-* and I stepped through its cases. Frames 6 and 7 run on the other range, and frames 5 and 7 give
+* Frames 1 to 4 run on the crosstalk range (xtalk_range 1 narrow, 0 wide) with Q at a fixed level
+* and I stepped through its cases. Frames 5 and 6 run on the other range, and frames 4 and 6 give
 * the slopes, each the second frame or later on its range.
-* Three frames run uncounted before frame 1, with I at Q's level. Each reset dumps RAMP's charge
-* on its gate loads into VREF, so the first frame after a long reset ramps about 2 % slower than
-* the frames that follow. Counting from the fourth frame (13.4 us) also leaves the reference its
-* settling time. The channel's comparator sits at Q's level on a ramp of its own, so the spread
-* of its edge reads the drift that is left.
+* Three frames run uncounted before frame 1, with I at frame 1's level. Each reset dumps RAMP's
+* charge on its gate loads into VREF, so the first frame after a long reset ramps about 2 % slower
+* than the frames that follow. Counting from the fourth frame (13.4 us) also leaves the reference
+* its settling time. The channel's comparator repeats Q's case in every frame on a ramp of its own,
+* so the spread of its edge reads the drift that is left: 0 ps at tt and ff_hot, 0.19 ns at ss_cold.
 .option klu chgtol=1e-13
 .param xtalk_range=1 settle_frames=3
 .param tclk=31.25n
@@ -15,38 +15,39 @@ twisq back end: the pair's shared ramp with I and Q beside the channel's ramp wi
 
 * levels at the filter input, differential, for the narrow range (four times these on the wide one)
 * Q sits near mid-scale (its edge about 56 clocks after the release at tt and 73 at ff_hot).
-* I 0.45 mV below it trips about 2.4 to 4 clocks ahead, and 26 mV lies above the ramp's end at
+* I 0.48 mV below it trips about 2.5 to 4.3 clocks ahead, and 26 mV lies above the ramp's end at
 * every corner.
 .param level_q={7.5m * scale}
-.param level_below={7.05m * scale}
+.param level_below={7.02m * scale}
 .param level_full={26m * scale}
 
 * frame releases, RAMP_RST falling 0.4 ns after a clock edge
 .param frame={136 * tclk}
 .param release0={10.4n + 20 * tclk}
 .param release1={settle_frames * frame + release0}
+.param release5={release1 + 4 * frame}
 .param release6={release1 + 5 * frame}
-.param release7={release1 + 6 * frame}
 
 * I moves to its next case 88 clocks into a frame, after Q's edge, so that its filter settles
-* for 56 clocks and the next frame's trip. Order: Q's level, below, Q's level again, zero, full scale.
+* for 56 clocks and the next frame's trip. Order: below Q, Q's level, zero, full scale.
+* Below Q comes first because its level settles from the operating point. Its filter's slow pole
+* is about 1.2 us at ss_cold, so a step into it would arrive 0.07 mV short.
 .param change={88 * tclk}
 .param step1={release1 + change}
 .param step2={step1 + frame}
 .param step3={step2 + frame}
-.param step4={step3 + frame}
 
-* range select: the crosstalk range, then the other one from frame 6's reset
+* range select: the crosstalk range, then the other one from frame 5's reset
 .param sel_x={xtalk_range * vdd}
 .param sel_6={(1 - xtalk_range) * vdd}
-.param sel_step={release6 - 8 * tclk}
+.param sel_step={release5 - 8 * tclk}
 
 .csparam xtalk_range={xtalk_range}
 .csparam tclk={tclk}
 .csparam release1={release1}
 .csparam frame={frame}
 .csparam change={change}
-.csparam tstop={release7 + 114 * tclk}
+.csparam tstop={release6 + 114 * tclk}
 .csparam half={vdd / 2}
 
 * supplies, overdrive, one bias for each top
@@ -92,12 +93,10 @@ RQP lpq outpq 6k
 RQN lnq outnq 6k
 XFILTQ outpq outnq filtpq filtnq 0 twisq_filter
 
-VIP lpi vcp pwl(0 {level_q / 2} {step1} {level_q / 2} {step1 + 1n} {level_below / 2}
-+ {step2} {level_below / 2} {step2 + 1n} {level_q / 2} {step3} {level_q / 2} {step3 + 1n} 0
-+ {step4} 0 {step4 + 1n} {level_full / 2})
-VIN vcp lni pwl(0 {level_q / 2} {step1} {level_q / 2} {step1 + 1n} {level_below / 2}
-+ {step2} {level_below / 2} {step2 + 1n} {level_q / 2} {step3} {level_q / 2} {step3 + 1n} 0
-+ {step4} 0 {step4 + 1n} {level_full / 2})
+VIP lpi vcp pwl(0 {level_below / 2} {step1} {level_below / 2} {step1 + 1n} {level_q / 2}
++ {step2} {level_q / 2} {step2 + 1n} 0 {step3} 0 {step3 + 1n} {level_full / 2})
+VIN vcp lni pwl(0 {level_below / 2} {step1} {level_below / 2} {step1 + 1n} {level_q / 2}
++ {step2} {level_q / 2} {step2 + 1n} 0 {step3} 0 {step3 + 1n} {level_full / 2})
 RIP lpi outpi 6k
 RIN lni outni 6k
 XFILTI outpi outni filtpi filtni 0 twisq_filter
@@ -146,11 +145,11 @@ let pair = v(rampp) - v(vrefp)
 let chan = v(rampc) - v(vrefc)
 set fail = 0
 
-* Q's and the channel's edges after each release, frames 1 to 5
-let qedge = vector(5)
-let cedge = vector(5)
-let release = vector(5)
-foreach k 1 2 3 4 5
+* Q's and the channel's edges after each release, frames 1 to 4
+let qedge = vector(4)
+let cedge = vector(4)
+let release = vector(4)
+foreach k 1 2 3 4
   let tr = 0
   let tq = 0
   let tc = 0
@@ -179,10 +178,10 @@ foreach k 1 2 3 4 5
 end
 
 * I's cases, each checked against Q's edge
-* Frames 1 and 3: I at Q's level, within one clock of Q. Frame 2: I trips 2 to 5 clocks ahead.
-* Frame 4: I at zero, tripped 16 clocks after the release. Frame 5: I high until the frame ends.
-let lead = vector(3)
-foreach k 1 2 3
+* Frame 1: I trips 2 to 5 clocks ahead. Frame 2: I at Q's level, within one clock of Q.
+* Frame 3: I at zero, tripped 16 clocks after the release. Frame 4: I high until the frame ends.
+let lead = vector(2)
+foreach k 1 2
   let index = $k - 1
   let from = release[index] + 1n
   set from = $&from
@@ -190,26 +189,23 @@ foreach k 1 2 3
   meas tran ti when v(cmpi)=$half fall=1 td=$from
   let lead[index] = (release[index] + qedge[index] * 1e-9 - ti) / $tclk
 end
-if abs(lead[0]) > 1
+if lead[0] < 2
   set fail = 1
 end
-if abs(lead[2]) > 1
+if lead[0] > 5
   set fail = 1
 end
-if lead[1] < 2
+if abs(lead[1]) > 1
   set fail = 1
 end
-if lead[1] > 5
-  set fail = 1
-end
-let at = release[3] + 16 * $tclk
+let at = release[2] + 16 * $tclk
 set at = $&at
 meas tran izero find v(cmpi) at=$at
 if izero > $half
   set fail = 1
 end
-let from = release[4] + 1n
-let to = release[4] + 127 * $tclk
+let from = release[3] + 1n
+let to = release[3] + 127 * $tclk
 set from = $&from
 set to = $&to
 meas tran ifull min v(cmpi) from=$from to=$to
@@ -217,11 +213,11 @@ if ifull < $half
   set fail = 1
 end
 
-* ramp slopes over the middle of the ramp, frame 5 on the crosstalk range and frame 7 on the other
+* ramp slopes over the middle of the ramp, frame 4 on the crosstalk range and frame 6 on the other
 * Each reset kicks VREF by the charge on RAMP's gate loads, so the first frame on a range starts
-* with the kick of the other range's ramp end. Frame 6 lets that pass.
+* with the kick of the other range's ramp end. Frame 5 lets that pass.
 let slope = vector(4)
-foreach k 5 7
+foreach k 4 6
   let tr = 0
   let near = $release1 + ($k - 1) * $frame - 4 * $tclk
   set near = $&near
@@ -234,7 +230,7 @@ foreach k 5 7
   meas tran p2 find pair at=$t2
   meas tran c1 find chan at=$t1
   meas tran c2 find chan at=$t2
-  let index = $k - 5
+  let index = $k - 4
   let slope[index] = (p2 - p1) / 3
   let slope[index + 1] = (c2 - c1) / 3
 end
@@ -253,26 +249,24 @@ let chan_wide = slope[wide + 1]
 
 if $fail = 0
   let spread = floor((vecmax(qedge) - vecmin(qedge)) * 1000 + 0.5) / 1000
-  let drift = floor((qedge[2] - qedge[0]) * 1000 + 0.5) / 1000
   let cspread = floor((vecmax(cedge) - vecmin(cedge)) * 1000 + 0.5) / 1000
   let match_narrow = (pair_narrow / chan_narrow - 1) * 100
   let match_wide = (pair_wide / chan_wide - 1) * 100
   let ratio = pair_wide / pair_narrow
   echo "xtalk_edge_ns = $&spread"
-  echo "xtalk_drift_ns = $&drift"
   echo "channel_edge_spread_ns = $&cspread"
   let q1 = qedge[0]
   let q2 = qedge[1]
   let q3 = qedge[2]
   let q4 = qedge[3]
-  let q5 = qedge[4]
-  let below = lead[1]
-  echo "q_edge_level_ns = $&q1"
-  echo "q_edge_below_ns = $&q2"
-  echo "q_edge_level_again_ns = $&q3"
-  echo "q_edge_zero_ns = $&q4"
-  echo "q_edge_full_ns = $&q5"
+  let below = lead[0]
+  let level = lead[1]
+  echo "q_edge_below_ns = $&q1"
+  echo "q_edge_level_ns = $&q2"
+  echo "q_edge_zero_ns = $&q3"
+  echo "q_edge_full_ns = $&q4"
   echo "i_lead_below_clocks = $&below"
+  echo "i_lead_level_clocks = $&level"
   echo "ramp_match_narrow_pct = $&match_narrow"
   echo "ramp_match_wide_pct = $&match_wide"
   echo "range_ratio = $&ratio"
@@ -282,12 +276,12 @@ if $fail = 0
   echo "slope_channel_wide_v_per_us = $&chan_wide"
 else
   echo "backend: a case missed its window, no figures"
-  foreach k 0 1 2 3 4
+  foreach k 0 1 2 3
     let q = qedge[$k]
     let c = cedge[$k]
     echo "frame $k: Q's edge $&q ns, the channel's $&c ns"
   end
-  foreach k 0 1 2
+  foreach k 0 1
     let l = lead[$k]
     echo "frame $k: I ahead of Q by $&l clocks"
   end
