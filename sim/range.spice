@@ -1,5 +1,9 @@
 twisq converter: narrow-to-wide conversion-gain ratio from two DC levels per range
 
+* KLU, and CHGTOL = 0.1 pC as in the channel decks: the figures at tt moved by 0.05 % and the
+* run took 796 CPU-s against 1171.
+.option klu chgtol=1e-13
+
 * supplies, overdrive, the bias on its own supply
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -29,6 +33,7 @@ CW_CLK clk 0 10f
 * converter
 XRAMP vdda 0 vov vbp sel rst vcmx vref ramp clk twisq_ramp
 XCMP vdda 0 filtp filtn ramp vref vbp cmp twisq_comparator
+XLOAD vdda 0 ramp vref vbp twisq_rampload
 XCMPINV cmp 0 0 vddd vddd cmpd sky130_fd_sc_hd__inv_1
 
 * static copy of the comparator, set to each trip's operating point after the transient
