@@ -102,10 +102,11 @@ IQ_SAMPLES ?= 30
 IQ_BUILD ?= build/records_iq
 IQ_DOC ?= doc/records
 IQ_RUN ?= make iq-records
+IQ_JOBS ?= $(shell nproc)
 iq-records: rtl layout
 	rm -rf $(IQ_BUILD)
 	for bench in iq_match iq_quad; do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples $(IQ_SAMPLES) --out $(IQ_BUILD)/$$bench || true; done
+	  signoff sim $(CONFIG) $$bench --corner tt --samples $(IQ_SAMPLES) -j $(IQ_JOBS) --out $(IQ_BUILD)/$$bench || true; done
 	python3 -m twisq.iq_records $(IQ_BUILD) $(IQ_DOC) --samples $(IQ_SAMPLES) --run "$(IQ_RUN)"
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges (outside CI)
