@@ -7,15 +7,16 @@ twisq back end: the pair's shared ramp with I and Q beside the channel's ramp wi
 * charge on its gate loads into VREF, so the first frame after a long reset ramps about 2 % slower
 * than the frames that follow. Counting from the fourth frame (13.4 us) also leaves the reference
 * its settling time. The channel's comparator repeats Q's case in every frame on a ramp of its own,
-* so the spread of its edge reads the drift that is left: 0 ps at tt and ff_hot, 0.19 ns at ss_cold.
+* so the spread of its edge reads the drift that is left: under 0.01 ns at tt, 0.17 ns at ss_cold
+* and 0.03 ns at ff_hot.
 .option klu chgtol=1e-13
 .param xtalk_range=1 settle_frames=3
 .param tclk=31.25n
 .param scale={xtalk_range > 0.5 ? 1 : 4}
 
 * levels at the filter input, differential, for the narrow range (four times these on the wide one)
-* Q sits near mid-scale (its edge about 56 clocks after the release at tt and 73 at ff_hot).
-* I 0.48 mV below it trips about 2.5 to 4.3 clocks ahead, and 26 mV lies above the ramp's end at
+* Q sits near mid-scale (its edge 41, 54 and 70 clocks after the release at ss_cold, tt and
+* ff_hot). I 0.48 mV below it trips 2.5 to 4.4 clocks ahead, and 26 mV lies above the ramp's end at
 * every corner.
 .param level_q={7.5m * scale}
 .param level_below={7.02m * scale}
