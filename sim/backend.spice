@@ -31,8 +31,8 @@ twisq back end: the pair's shared ramp with I and Q beside the channel's ramp wi
 
 * I moves to its next case 88 clocks into a frame, after Q's edge, so that its filter settles
 * for 56 clocks and the next frame's trip. Order: below Q, Q's level, zero, full scale.
-* Below Q comes first because its level settles from the operating point. Its filter's slow pole
-* is about 1.2 us at ss_cold, so a step into it would arrive 0.07 mV short.
+* Below Q comes first because its level settles from the operating point. A step into it fell
+* 0.07 mV short at ss_cold, where the filter's slow pole is near 1.2 us.
 .param change={88 * tclk}
 .param step1={release1 + change}
 .param step2={step1 + frame}
@@ -248,6 +248,7 @@ let chan_narrow = slope[narrow + 1]
 let pair_wide = slope[wide]
 let chan_wide = slope[wide + 1]
 
+* .meas keeps seven digits, so edges after 10 us are read to 0.01 ns
 if $fail = 0
   let spread = floor((vecmax(qedge) - vecmin(qedge)) * 1000 + 0.5) / 1000
   let cspread = floor((vecmax(cedge) - vecmin(cedge)) * 1000 + 0.5) / 1000

@@ -24,14 +24,14 @@ must come before clock 88, I must trip 2 to 5 clocks ahead of Q in frame 1, with
 Q in frame 2 and within 16 clocks of the release in frame 3, and it must stay high through frame
 4. If any case misses, the deck prints the edges and no figures, so the rows fail.
 
-I moves to its next level 88 clocks into each frame, after Q's edge at every corner (41, 54 and 70
-clocks at ss_cold, tt and ff_hot). The level below Q comes first, because it then settles from the operating
-point. Only the level steps to Q's level, to zero and to full scale follow in the run, and they
+I moves to its next level 88 clocks into each frame, after Q's edge at every corner (41, 54 and
+70 clocks at ss_cold, tt and ff_hot). The level below Q comes first, because it then settles from
+the operating point. Only the level steps to Q's level, to zero and to full scale follow in the run, and they
 need to land within a clock of Q, near the ramp's start and above its end.
 
 ## Frame start and drift
 
-Three frames run before frame 1, uncounted, with I at Q's level, and frame 1 is released at
+Three frames run before frame 1, uncounted, with I at frame 1's level, and frame 1 is released at
 13.4 us. Two effects set that.
 
 - Each reset shorts RAMP, still at the ramp's end, to VREF. The charge on RAMP's gate loads (two
@@ -48,7 +48,9 @@ reads the drift that is left: under 0.01 ns at tt, 0.17 ns at ss_cold and 0.03 n
 
 ## Results
 
-`signoff sim` of backend on commit 0c3a655 (every block on its schematic, no mismatch):
+`signoff sim` of backend on commit 0c3a655 (every block on its schematic, no mismatch). Each
+edge is read to 0.01 ns, because .meas keeps seven digits.
+
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -89,11 +91,11 @@ outside CI, and doc/records/backend-wide.md holds the result.
   the count starts at the fourth.
 - The second cut ran I at Q's level, 0.45 mV below, Q's level again, zero and full scale, with
   the repeat of Q's level for the drift. At ss_cold I tripped only 1.996 clocks ahead of Q in
-  the frame below Q (`signoff sim` at ss_cold, commit 909e103), so the case missed its window and the
-  bench printed no figures. The filter's slow pole there is about 1.2 us, so I's level was still
-  about 0.07 mV above its target at the trip, and 0.06 mV below Q's level in the repeat. The
-  level below Q now comes first, settled from the operating point, 0.48 mV below, and the drift
-  is read from the channel's comparator, which saves the repeated frame.
+  the frame below Q (`signoff sim` at ss_cold, commit 909e103), so the case missed its window
+  and the bench printed no figures. The leads put I's level about 0.07 mV above its target at
+  the trip, and 0.06 mV below Q's level in the repeat, so the filter's slow pole there is near
+  1.2 us. The level below Q now comes first, settled from the operating point, 0.48 mV below,
+  and the drift is read from the channel's comparator, which saves the repeated frame.
 - With the channel decks' 10 ns step cap, one frame's edge read 1.45 ns early on both Q and the
   channel's comparator while the others agreed within 0.1 ns, so the spread was the step's
   interpolation error. A 2 ns cap reads the five edges within 0.01 ns in the same run time (9.9
@@ -102,5 +104,5 @@ outside CI, and doc/records/backend-wide.md holds the result.
 ## Run time
 
 The transient is 38.2 us (three uncounted frames, four counted and two on the other range). The
-runs above took 672, 779 and 714 user seconds at tt, ss_cold
-and ff_hot, on a machine shared with other runs, so the bench adds about 2,200 run-seconds to CI.
+runs above took 672, 779 and 714 user seconds at tt, ss_cold and ff_hot, on a machine shared
+with other runs, so the bench adds about 2,200 run-seconds to CI.
