@@ -18,5 +18,5 @@ schematic and there is no mismatch.
 | range_ratio | 3.84 to 4.16 | 4.020 | 4.020 | 4.015 |
 | run time, user seconds | | 894 | 825 | 723 |
 
-Every row is met at every corner, and no case missed its window. The spreads are printed to the
-picosecond, so "under 0.01" is a printed 0.
+Every row is met at every corner, and no case missed its window. The deck reads each edge to
+0.01 ns (.meas keeps seven digits), so "under 0.01" is a printed 0.
