@@ -7,15 +7,16 @@ twisq back end: the pair's shared ramp with I and Q beside the channel's ramp wi
 * charge on its gate loads into VREF, so the first frame after a long reset ramps about 2 % slower
 * than the frames that follow. Counting from the fourth frame (13.4 us) also leaves the reference
 * its settling time. The channel's comparator repeats Q's case in every frame on a ramp of its own,
-* so the spread of its edge reads the drift that is left: 0 ps at tt and ff_hot, 0.19 ns at ss_cold.
+* so the spread of its edge reads the drift that is left: under 0.01 ns at tt, 0.17 ns at ss_cold
+* and 0.03 ns at ff_hot.
 .option klu chgtol=1e-13
 .param xtalk_range=1 settle_frames=3
 .param tclk=31.25n
 .param scale={xtalk_range > 0.5 ? 1 : 4}
 
 * levels at the filter input, differential, for the narrow range (four times these on the wide one)
-* Q sits near mid-scale (its edge about 56 clocks after the release at tt and 73 at ff_hot).
-* I 0.48 mV below it trips about 2.5 to 4.3 clocks ahead, and 26 mV lies above the ramp's end at
+* Q sits near mid-scale (its edge 41, 54 and 70 clocks after the release at ss_cold, tt and
+* ff_hot). I 0.48 mV below it trips 2.5 to 4.4 clocks ahead, and 26 mV lies above the ramp's end at
 * every corner.
 .param level_q={7.5m * scale}
 .param level_below={7.02m * scale}
@@ -30,8 +31,8 @@ twisq back end: the pair's shared ramp with I and Q beside the channel's ramp wi
 
 * I moves to its next case 88 clocks into a frame, after Q's edge, so that its filter settles
 * for 56 clocks and the next frame's trip. Order: below Q, Q's level, zero, full scale.
-* Below Q comes first because its level settles from the operating point. Its filter's slow pole
-* is about 1.2 us at ss_cold, so a step into it would arrive 0.07 mV short.
+* Below Q comes first because its level settles from the operating point. A step into it fell
+* 0.07 mV short at ss_cold, where the filter's slow pole is near 1.2 us.
 .param change={88 * tclk}
 .param step1={release1 + change}
 .param step2={step1 + frame}
@@ -247,6 +248,7 @@ let chan_narrow = slope[narrow + 1]
 let pair_wide = slope[wide]
 let chan_wide = slope[wide + 1]
 
+* .meas keeps seven digits, so edges after 10 us are read to 0.01 ns
 if $fail = 0
   let spread = floor((vecmax(qedge) - vecmin(qedge)) * 1000 + 0.5) / 1000
   let cspread = floor((vecmax(cedge) - vecmin(cedge)) * 1000 + 0.5) / 1000
