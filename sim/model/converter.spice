@@ -23,7 +23,10 @@ RCK ck_src clk 50
 XCLKBUF clk 0 0 vddd vddd clk_a sky130_fd_sc_hd__buf_2
 
 * RAMP_RST falls 300 ps after clock edge 150 (4.6976 us), as the logic's output would
-VRST rst_d 0 PWL(0 {vdd} 4.6979u {vdd} 4.6981u 0)
+* A full frame (released at edge 14, reset again at edge 142) runs first. Each reset dumps the
+* charge on RAMP's gate loads into VREF, and a ramp that follows a long reset lacks that kick and
+* runs about 2 % slow on the narrow range, unlike every frame of the channel after its first.
+VRST rst_d 0 PWL(0 {vdd} 447.9n {vdd} 448.1n 0 4447.9n 0 4448.1n {vdd} 4.6979u {vdd} 4.6981u 0)
 VSEL sel_d 0 0
 XRSTBUF rst_d 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 XSELBUF sel_d 0 0 vddd vddd sel sky130_fd_sc_hd__buf_2
