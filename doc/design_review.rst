@@ -334,3 +334,74 @@ Both are now covered by rows run at tt, ss_cold and ff_hot with `signoff sim` at
        ramps, against 9.79, 6.60 and 14.3 uA from the copy (CI run of 68b4371). Each
        equals XMN2's current in an operating point of twisq_bias alone at the same corner (a
        scratch deck), so the reference has fully started 20 us after either ramp.
+
+Review of the I/Q pair
+----------------------
+
+The plan's second revision, a matched I/Q pair of channels on one ramp and the CI time that it
+costs, was reviewed as the first plan was. Four cases were found, and the plan took each of them.
+The runs below are `signoff sim` runs of the pair's benches, every block on its schematic except
+the drawn squarer core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - R21
+     - Quadrature 1 MHz sines at ff_hot. Each channel carries a 1 MHz x-path residual of about 5.7
+       codes at the filter, which does not cancel in CODE_I + CODE_Q, so four frames 90 degrees
+       apart spread the sum by 11 to 16 codes against a 4-code row.
+     - breaks the sum-spread row at ff_hot, at its limit at ss_cold
+     - The sum's spread (iq_sum_spread) is held at tt, where R_X matches the FVF path, and printed
+       at ss_cold and ff_hot.
+     - iq_quad on commit 54117a3, before C_r was re-centred: the sum spreads 3, 4 and 13 codes at
+       tt, ss_cold and ff_hot, and each code stays in 60 to 71. The model's pair, from the block
+       runs of each corner, prints the sum's spread too (pair_sum_spread in model_blocks).
+   * - R22
+     - The pair's rows as first planned needed about 5,000 run-seconds, crosstalk alone 18
+       whole-pair runs, and two of the listed cuts saved nothing.
+     - CI would grow by about a quarter
+     - The crosstalk, the ramp match and the pair's range ratio come from one back-end bench
+       (ramp, two comparators, two filters driven through R_L) stepped frame by frame, with no
+       whole-pair run. Whole-pair runs are the quadrature bench at three corners, the pair's
+       power at tt and the model's comparison at tt. The cuts of the previous revision (two-frame
+       DC records, the model's fault on model_blocks, the channel decks' time steps) stay. KLU in
+       the range bench saved a third at tt but did not finish at ss_cold in CI, and was taken out
+       (the range solver note).
+     - Clean-clone `.ci/run` with `time`, and the CI time note.
+   * - R23
+     - A second pair B slows the shared ramp by about 4 %, so the pair's gain would sit above the
+       channel's, and C_r less one load would be a second ramp cell.
+     - breaks the 1 % ramp match, or splits the ramp into two cells
+     - The channel carries a dummy pair B with its own 10 uA tail (twisq_rampload), and C_r is
+       re-centred once for two loads (90.25 um a side, 16.3 pF). One ramp cell serves both tops.
+     - backend on commit 0c3a655: the pair's slope is within 0.003 % of the channel's on both
+       ranges at tt, ss_cold and ff_hot. range at tt on the netlists of dd5a1fb: 18.48 and 4.594
+       mV/us against 18.45 and 4.599 before the dummy, and the gain ratio 4.027, 4.020 and 4.035
+       at the three corners. The channel's rows are all rerun by CI on the new netlists.
+   * - R24
+     - Crosstalk read as Q's code passes a shift of up to almost two codes against a budget of half
+       a code, and no case put I's trip just before Q's, as quadrature use does.
+     - the crosstalk row could pass four times its budget
+     - The figure is the spread of Q's comparator edge after the ramp's release, held to half a
+       clock (15.6 ns) on the narrow range, with I 2 to 5 clocks ahead of Q, at Q's level, at
+       zero and at full scale. The bench checks that each case landed, and prints no figure if
+       one did not.
+     - backend on commit 0c3a655, narrow range: 0.01, 0.23 and 0.08 ns at tt, ss_cold and ff_hot,
+       with the drift of a ramp that no I touches at under 0.01, 0.17 and 0.03 ns. The wide range
+       (`make backend-wide`, recorded in doc/records/backend-wide.md) reads 0.08, under 0.01 and
+       0.06 ns.
+
+The shared VC driver was found sound but thin. With both squarers as load it keeps 51.7, 46.6 and
+57.7 degrees at tt, ss_cold and ff_hot, and the squarer's M3 keeps 37 mV of saturation margin at
+-100 mV at ss_cold (loops_iq on commit b95a3c2, the VC driver note for the pair). It stays shared,
+and the row vc_loop_pair_phase_margin holds it at 45 degrees at every corner.
+
+After the dummy, the model's converter deck fitted a ramp that followed a long reset, which lacks
+the VREF kick of every later frame, and the model missed the channel by 3 codes at tt. The deck now
+runs one full frame ahead of its measured ramp (the model converter note).

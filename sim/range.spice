@@ -1,9 +1,5 @@
 twisq converter: narrow-to-wide conversion-gain ratio from two DC levels per range
 
-* KLU, and CHGTOL = 0.1 pC as in the channel decks: the figures at tt moved by 0.05 % and the
-* run took 796 CPU-s against 1171.
-.option klu chgtol=1e-13
-
 * supplies, overdrive, the bias on its own supply
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}

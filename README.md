@@ -125,6 +125,16 @@ instantiates the channel's blocks and interface cells and copies none of them, s
 channel stays the product it is. Both codes come from the same ramp in the same frame, under one
 VALID.
 
+```
+ INP_I, INN_I ─► twisq_input, twisq_yshift ─► twisq_squarer ─► twisq_filter ─► twisq_comparator ─inv─ CMP_I ─┐
+                                                                                  ▲ RAMP, VREF                │
+ VOV, CLK ─────► twisq_ramp (one, C_r for two pair-B loads) ──────────────────────┤                ┌──────────┴─────────┐
+                 ▲ RAMP_RST, RANGE_SEL (kit buffers)                              ▼ RAMP, VREF     │ twisq_ctrl         │─► CODE_I[6:0], CODE_Q[6:0]
+ INP_Q, INN_Q ─► twisq_input, twisq_yshift ─► twisq_squarer ─► twisq_filter ─► twisq_comparator ─inv─ CMP_Q ─►│ (COMPARATORS = 2) │─► VALID, CODE_RANGE
+                                                                                                   └────────▲───────────┘
+ twisq_bias (one): VBP, VBN, VCMY and VC for both channels                             CLK, RST_N, RANGE ───┘
+```
+
 | port | direction | function |
 |---|---|---|
 | VDDA, VDDD, VSS | supply | as the channel |
@@ -133,36 +143,66 @@ VALID.
 | CODE_I[6:0], CODE_Q[6:0] | out | both codes of the frame |
 | VALID, CODE_RANGE | out | one of each, for both codes |
 
+Both tops put two of the comparator's ramp pairs (pair B) on RAMP and VREF. In the pair they are
+the two comparators', and the channel carries a dummy pair B beside its comparator (twisq_rampload,
+four native units a side with its own 10 uA tail, about 23 uW), because a native gate's charge
+follows its inversion level and a fixed capacitor would not track it over the corners. C_r is
+sized once for the two loads (90.25 um a side, 16.3 pF in place of 17 pF), so one twisq_ramp cell
+serves both tops and the pair's conversion gain is the channel's. The back-end bench (backend) runs
+the pair's ramp with both comparators beside the channel's ramp with its dummy on one clock, each
+comparator on its own filter driven through R_L from DC levels. It gives the ramp match, the pair's
+range ratio and the crosstalk through the shared ramp. For the crosstalk, Q sits near mid-scale on
+the narrow range while I steps, one frame each, to 2 to 5 clocks ahead of Q, to Q's level, to zero
+and to full scale, and the figure is the spread of Q's comparator edge over those frames, held to
+half a clock. A code is too coarse for it: on the narrow range half a code is about 70 uV at the
+comparator. The channel's comparator repeats Q's level on its own ramp, so its spread reads the
+drift that no crosstalk causes (the back-end bench note).
+
+| figure (backend) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| spread of Q's edge with I's level, narrow range, ns | <= 15.6 | 0.01 | 0.23 | 0.08 |
+| the same on the channel's ramp (drift), ns | | 0 | 0.17 | 0.03 |
+| pair's ramp against the channel's, wide / narrow, % | +-1 | -0.0002 / 0.0022 | 0.0003 / 0.0020 | -0.0024 / 0.0013 |
+| pair's range ratio, from its ramp slopes | 3.84 ... 4.16 | 4.019 | 4.022 | 4.019 |
+
+On the wide range (`make backend-wide`, doc/records/backend-wide.md, commit 0c3a655) the spread
+reads 0.08, under 0.01 and 0.06 ns.
+
 The VC driver of twisq_bias takes both squarers' common-mode current. The loops_iq bench opens its
 loop with both squarers and filters as load and the same input on both, so that their currents add,
-and the driver keeps 51.7, 46.6 and 57.7 degrees at tt, ss_cold and ff_hot (at the +100 mV end, the
-worst). At -100 mV the sink turns off and the follower alone holds VC, which leaves the squarer's M3
-37 mV of saturation margin at ss_cold against 63 mV in the channel (the VC driver note for the pair).
-The driver therefore stays shared.
+and the driver keeps 51.7, 46.6 and 57.7 degrees at tt, ss_cold and ff_hot at the +100 mV end, the
+worst (71 to 73 degrees at zero input). At -100 mV the sink turns off and the follower alone holds
+VC, which leaves the squarer's M3 37 mV of saturation margin at ss_cold against 63 mV in the channel
+(the VC driver note for the pair). The driver therefore stays shared, with 1.6 degrees to spare at
+ss_cold on estimated wire loads.
 
-With quadrature inputs (iq_quad: I a 1 MHz sine and Q a cosine of 100 mV peak) the 2f ripple of the
-two filters is in antiphase, so CODE_I + CODE_Q, the envelope's power, barely moves from frame to
-frame at tt. The 1 MHz x-path residual of each channel does not cancel, and at ss_cold and ff_hot,
-where R_X no longer matches the FVF path, it spreads the sum. The sum's spread is therefore held at
-tt and printed at the other corners.
+With quadrature inputs (iq_quad: I a 1 MHz sine and Q the same sine 90 degrees ahead, 100 mV peak)
+the 2f ripple of the two filters is in antiphase, so CODE_I + CODE_Q, the envelope's power, barely
+moves from frame to frame at tt. The 1 MHz x-path residual of each channel does not cancel, and at
+ss_cold and ff_hot, where R_X no longer matches the FVF path, it spreads the sum. The sum's spread
+is therefore held at tt and printed at the other corners.
 
-| figure, four frames after 6 us | tt | ss_cold | ff_hot |
+| figure (iq_quad, four frames after 6 us) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CODE_I, least to greatest | 66 to 69 | 64 to 67 | 60 to 71 |
-| CODE_Q, least to greatest | 66 to 69 | 64 to 66 | 60 to 70 |
-| spread of CODE_I + CODE_Q | 3 | 4 (printed) | 13 (printed) |
-| VC loop phase margin, both squarers as load | 51.7 deg | 46.6 deg | 57.7 deg |
+| CODE_I, least to greatest | 62 to 65 | 62 to 65 | 55 to 70 |
+| CODE_Q, least to greatest | 62 to 65 | 62 to 65 | 58 to 69 |
+| spread of CODE_I + CODE_Q | 3 | 4 (printed) | 17 (printed) |
+
+![Both codes of the pair and their sum over the frames under quadrature](doc/plots/iq_quadrature.png)
+
+The plot is drawn by `doc/plots/iq_quadrature.py` from the iq_quad runs of the same CI run.
 
 The pair's analog power while converting the quadrature sines is 1.075 mW at tt (power_iq), against
-0.68 mW for the channel (Results). With the same 70.7 mV DC on both inputs (iq_match) both codes
-read 75 at tt with no mismatch. The codes sit above the channel's (73 for that DC input and 64 to 67
-for the sine in channel_ms, `signoff sim` on 68b4371), as expected while the channel's ramp carries
-one pair B and the pair's two. The pair's figures are from `signoff sim` on 54117a3 (schematic
-blocks with the drawn squarer core), the VC loop's on b95a3c2.
+0.707 mW for the channel with its dummy. The model holds the pair as two channels on one ramp
+(`twisq.model.Pair`), and the model bench compares both codes of the transistor pair with it at tt,
+frame by frame: the transistors read 65 64 65 62 (I) and 65 65 62 65 (Q) in their four frames and the model 65 65 65 63 and 65 65 63 66, no frame
+more than one code apart. Figures in this section are from the clean-clone CI run of 01b7bff, except
+where a run is named.
 
-`make iq-records` runs iq_match and iq_quad over 30 mismatch seeds at tt and writes both codes,
-I - Q and the sum of each seed, failed seeds too, to `doc/records/iq_mismatch.csv`. It takes about
-60 pair runs, far too long for CI.
+Under mismatch each channel has its own offsets, and the two share only the ramp. `make iq-records`
+runs iq_match (70.7 mV DC on both inputs, two frames) and iq_quad over 30 mismatch seeds at tt and
+writes both codes, I - Q and the sum of each seed, failed seeds too, to
+`doc/records/iq_mismatch.csv`. {IQREC}
 
 ## Conversion control of the I/Q pair
 
@@ -221,9 +261,12 @@ block simulations at each corner through the sign-off tool and prints the model'
 (conversion gain, code for 100 mV DC and for the sine, offset and noise in codes, range ratio).
 `model` does the same block runs at tt, then runs the transistor channel at 100, 75 and 50 mV peak
 and compares the codes frame by frame, with the same input phase and conversion timing. The model's
-planted fault therefore reruns only the block runs. In the CI run of 8c54073 the transistors read
-63, 36 and 17 in their worst frames and the model 63, 36 and 17, and no frame differs by more than
-one code.
+planted fault therefore reruns only the block runs. In the clean-clone CI run of 01b7bff the
+transistors read 62, 36 and 16 in their worst frames and the model 63, 36 and 16, and no frame
+differs by more than one code. With --channel the bench also runs the I/Q pair in quadrature and
+compares both codes (section "The I/Q pair"). The converter's block run releases its measured ramp
+after one full frame, because a ramp after a long reset runs up to 2 % slow (the model converter
+note).
 
 | model figure (CI run of ba52233) | tt | ss_cold | ff_hot |
 |---|---|---|---|

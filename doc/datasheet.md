@@ -112,6 +112,50 @@ DC level of the same mean square, by more than the 3 % that the `mean_square_mat
 filter's two sections put it near one frame, so the first code after a step can lie between the two
 levels.
 
+## I/Q pair
+
+twisq_iq is a matched pair of channels, I and Q, for an AGC loop behind a zero-IF receiver, where
+the power of the envelope is CODE_I + CODE_Q. Each channel has its own input coupling, level
+shifter, squarer, filter and comparator, the channel's own blocks, and the two share one ramp, one
+bias and one conversion control, so both codes are taken from the same ramp in the same frame. The
+block diagram is in the README, section "The I/Q pair".
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | as the channel |
+| INP_I, INN_I | in | I's differential input, DC-coupled, with its common mode at VCMX |
+| INP_Q, INN_Q | in | Q's differential input, likewise |
+| VOV, VCMX, CLK, RST_N, RANGE | | as the channel, one of each for both channels |
+| CODE_I0 to CODE_I6, CODE_Q0 to CODE_Q6 | out | both codes, bit 0 the least significant |
+| VALID, CODE_RANGE | out | one of each, for both codes |
+
+The pair runs the channel's frames, and both codes change together, one clock before the one VALID
+pulse. Overload (127) and idle (0) are decided for each code alone, so I can read 127 in a frame
+where Q reads 40. The operating conditions and the start-up allowance are the channel's. The
+channel carries a dummy of the comparator's ramp input pair, so both tops load the ramp alike and
+the pair's ramp matches the channel's within 0.003 % (the `pair_ramp_match` rows). A code of the
+pair therefore means what the same code of a channel means.
+
+With quadrature inputs, as from a zero-IF mixer, the ripple of the two filters at twice the input
+frequency is in antiphase and cancels in the sum. The 1 MHz residual of each squarer's x path does
+not, so the sum still moves from frame to frame, by 3 codes at tt and 17 at ff_hot, where
+the residual is largest (the `iq_*` rows, and the curve below).
+
+The two channels are the same netlist, so with no mismatch their codes differ only by crosstalk
+through the shared ramp. When one comparator trips, its later stages swing rail to rail. With Q
+near mid-scale on the narrow range and I stepped to four levels around it, Q's decision moves by
+0.23 ns at most (`pair_crosstalk`), against 31.25 ns a code. Under mismatch each channel has its
+own offsets. With the same 70.7 mV DC on both inputs, I - Q over 30 mismatch
+seeds at tt spans -10 to +7 codes (mean -0.9, sigma 5.0, in the 26 seeds whose two frames read
+alike; `make iq-records`, iq_match on commit 01f1c24). That is about twice what the blocks' own
+30-seed spreads predicted, and its cause is not yet known. An AGC loop that compares I with Q must
+allow for it.
+
+![Both codes of the pair and their sum over the frames under quadrature](plots/iq_quadrature.png)
+
+Both codes and their sum in each frame of the quadrature bench at tt, ss_cold and ff_hot, drawn by
+`doc/plots/iq_quadrature.py` from the iq_quad runs of the clean-clone CI run of 01b7bff.
+
 ## Figures
 
 Each row of the table is a row of the sign-off, from the specification or our own. The min and max
@@ -274,8 +318,11 @@ the tones at f and 2f of its output from short transients at four amplitudes, th
 poles, the ramp's pedestal, slope and curvature on each range, the comparator's static offset,
 decision delay and .noise estimate, and the frame of the conversion control. The README's "Model"
 section has the table of its parts. At tt the model bench also runs the transistor channel with the
-1 MHz sine at 100, 75 and 50 mV peak, and the model reads the same worst-frame codes (63, 36 and
-17), with no frame more than one code apart (the `model_agreement` row above). The model's own
+1 MHz sine at 100, 75 and 50 mV peak, and the model reads 63, 36 and 16 in the worst frames where
+the transistors read 62, 36 and 16, with no frame more than one code apart (the `model_agreement`
+row, clean-clone CI run of 01b7bff). The same bench runs the transistor pair with quadrature sines,
+and the model of the pair, two channels on one ramp, reads both codes within one code of it in
+every frame (`model_pair_agreement`). The model's own
 figures at each corner are in the figures table, the records' part of it coming from
 `make model-records`.
 
@@ -311,9 +358,10 @@ fails.
 | `tests/faults/ctrl_latency.patch` | The ramp clock is counted from the frame position instead of the synchronised sample position, so the synchroniser's latency is not taken off the code | `logic_bench` |
 | `tests/faults/vc_sink_fixed.patch` | The VC sink takes its gate from the reference line NBN instead of the local loop node VCD, so it sinks a fixed current and VC rises with the squarer's common-mode current | `square_law_error` |
 | `tests/faults/ramp_unit_width.patch` | The first ramp unit, which feeds RAMP on both ranges, is drawn at W = 1.5 instead of 2, so the narrow range loses about a sixth of its current | `model_range_ratio`, the model's narrow-to-wide ratio from its block runs |
+| `tests/faults/ctrl_pair_sync.patch` | In the pair's control every trip capture reads the first comparator's synchroniser, so CODE_Q repeats CODE_I | `logic_bench` |
 | `tests/faults/quad_gate_swap.patch` | One unit of the M1 quad in the upper row takes its gate from the M2 bus (XD1, behind the x-path resistor) instead of XP, a swapped quad connection in the layout | LVS of the drawn core, after `make layout` |
 
-The first three are planted in the channel's configuration and the fourth in the drawn core's. The
+The first four are planted in the channel's configuration and the last in the drawn core's. The
 ramp unit's slip is the circuit fault that moves a figure of the model. Each fault's row runs at
 every corner of that row, and the sign-off fails unless the row fails.
 
