@@ -202,7 +202,13 @@ where a run is named.
 Under mismatch each channel has its own offsets, and the two share only the ramp. `make iq-records`
 runs iq_match (70.7 mV DC on both inputs, two frames) and iq_quad over 30 mismatch seeds at tt and
 writes both codes, I - Q and the sum of each seed, failed seeds too, to
-`doc/records/iq_mismatch.csv`. {IQREC}
+`doc/records/iq_mismatch.csv`. Its iq_match half ran on commit 01f1c24 (the pair's circuit is that of
+the CI run above): 26 of the 30 seeds read the same code in both frames, and their I - Q spans -10
+to +7 codes (mean -0.9, sigma 5.0). That is about twice the +-7 codes at 3 sigma that the plan
+estimated from the blocks' own 30-seed spreads, and we have not yet found why. In the other 4 seeds
+the two frames differ by one code, and the record keeps them as failed. The quadrature half had
+not finished when this was written, so `doc/records/iq_mismatch.csv` is not yet committed. The
+model draws both channels' offsets 1000 times in `make model-records` (`pair_mismatch.csv`).
 
 ## Conversion control of the I/Q pair
 
@@ -288,9 +294,10 @@ spread that the comparator's noise gives. The datasheet summarises them.
 
 ## Results
 
-The figures below come from the `signoff run` of the clean-clone CI run of commit 8c54073
-(bandwidth at tt and ff_hot, which CI does not run, from `signoff sim` runs of the same circuit at
-commit 68b4371), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
+The figures below come from the `signoff run` of the clean-clone CI run of commit 01b7bff
+(bandwidth at tt and ff_hot, which CI does not run, from `signoff sim` runs at commit 68b4371, whose
+front end is the same, and the range bench at ss_cold, which did not finish in that run, from the
+`signoff sim` run named under the tables), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The squarer core is
 drawn, and every bench that holds it simulates its extracted netlist, with the other blocks on their
 schematics with junction areas and estimated wire loads (signoff prints "met on the schematic" for
@@ -302,15 +309,15 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 | output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.86 ... +2.86 | | | met, extracted core |
 | bandwidth from y, MHz | bw | >= 5 at ss_cold | 10.8 | 21.2 | 7.0 | met, extracted core |
 | FVF phase margin, worst of six, deg | fvf | >= 50 | 61.1 | 62.7 | 57.7 | met, extracted core |
-| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 63 (63 ... 66) | 63 (63 ... 65) | 56 (56 ... 70) | met, extracted core |
-| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.02 | 4.01 | 4.02 | met, schematic |
-| analog power, mW | power | <= 0.8 at tt | 0.68 | | | met, extracted core |
+| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 62 (62 ... 65) | 62 (62 ... 65) | 55 (55 ... 70) | met, extracted core |
+| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.03 | 4.02 (see below) | 4.03 | met, schematic |
+| analog power, mW | power | <= 0.8 at tt | 0.71 | | | met, extracted core |
 | beta-multiplier branch current (XMN2) after start-up, uA | startup | >= 2 | 10.3 | 7.35 | 14.7 | met, extracted core |
 | replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met, extracted core |
 | logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met, RTL in Icarus |
 | model against transistors, largest code difference, 1 MHz sine at 100, 75 and 50 mV peak | model | <= 2 | 1 | | | met, model against the channel with the extracted core |
 | OpenROAD flow: routing violations | flow | 0 | 0 | | | met, OpenROAD |
-| OpenROAD flow: setup / hold slack, slow and fast libraries, 5 % derate, ns | flow | >= 0 | slow 1.280 / 0.219, fast 1.813 / 0.107 | | | met, OpenROAD |
+| OpenROAD flow: setup / hold slack, slow and fast libraries, 5 % derate, ns | flow | >= 0 | slow 1.279 / 0.212, fast 1.813 / 0.105 | | | met, OpenROAD |
 | feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.53 | 1.19 | 3.42 | missed (stretch, gates nothing), extracted core |
 | comparator noise, uV rms, estimate from .noise (stretch) | comp_noise | <= 300 | 152 | 176 | 142 | met, schematic |
 
@@ -326,9 +333,10 @@ flow repairs the slow library (ss, -40 C, 1.60 V) and the fast one (ff, -40 C, 1
 after the clock tree against port budgets counted from the tree's mean arrival. The script then
 extracts the routed layout with the kit's maximum RC rules for the slow library and its minimum
 ones for the fast library, and times it in OpenSTA with a 5 % derate, early and late. The block is
-227 cells on a 76 x 76 um die. In the CI run of 8c54073 the detailed router left no violation, and
-the worst slacks were 1.280 ns setup and 0.219 ns hold at the slow library and 1.813 ns and 0.107
-ns at the fast one. The setup figure is the 2 ns bound that keeps CMP and RST_N close to their
+227 cells on a 76 x 76 um die. In the CI run of 01b7bff the detailed router left no violation, and
+the worst slacks were 1.279 ns setup and 0.212 ns hold at the slow library and 1.813 ns and 0.105
+ns at the fast one (1.280 and 0.219, 1.813 and 0.107 before the control took its comparator count
+as a parameter, with the same logic, whose trip registers the flow now places a little apart). The setup figure is the 2 ns bound that keeps CMP and RST_N close to their
 synchronisers. Paths inside the clock domain keep more than 29 ns, and those through RANGE and the
 outputs about 19 ns, after a third of the period given to the other side. Both worst hold paths are
 the removal of the synchronised reset. These are the kit's libraries nearest to the supply and
@@ -353,7 +361,7 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | code for 100 mV differential DC | channel_dc | >= 120 | 127 | 127 | 127 | met, extracted core |
-| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 9.6 | 5.8 | 8.0 | open, extracted core |
+| 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 9.6 | 7.2 | 8.0 | open, extracted core |
 | y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.19 | 0.45 | 0.75 | met, extracted core |
 | VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met, schematic |
 | ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.5 | 2.25 | 5.25 | met, schematic |
@@ -365,12 +373,21 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | level shifter common mode after start-up, mV from VCMY | startup | +-5 | -0.16 | -1.03 | -0.31 | met, extracted core |
 | comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 228 | 176 | 282 | met, extracted core |
 | comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -1.16 ... +0.91 | | | met, schematic |
-| comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.8 | 5.6 | 2.6 | met, schematic |
-| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.6 ... 73.8 (seeds 59 to 71) | | | met, extracted core |
+| comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.6 | 5.6 (see below) | 2.6 | met, schematic |
+| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.7 ... 72.3 (seeds 59 to 70) | | | met, extracted core |
 | idle code, worst of 30 seeds | channel_zero | <= 6 | 4 | | | met, extracted core |
 | model: code for the 1 MHz sine of 100 mV peak, worst of 4 frames | model_blocks | 40 ... 90 | 63 | 63 | 56 | met, model |
-| model: narrow-to-wide gain ratio from the ramp slopes | model_blocks | 3.84 ... 4.16 | 4.013 | 4.028 | 3.928 | met, model |
+| model: narrow-to-wide gain ratio from the ramp slopes | model_blocks | 3.84 ... 4.16 | 4.060 | 4.117 | 3.948 | met, model |
 | model: square-law error of the front end's DC transfer, % FS | model_blocks | <= 3 | 0.80 | 1.20 | 0.66 | met, model |
+| I/Q pair: each code of quadrature 1 MHz sines of 100 mV peak, worst of 4 frames, I / Q | iq_quad | 40 ... 90 | 62 / 62 | 62 / 62 | 55 / 58 | met, extracted core |
+| I/Q pair: spread of CODE_I + CODE_Q over 4 frames | iq_quad | <= 4 at tt | 3 | 4 (printed) | 17 (printed) | met, extracted core |
+| I/Q pair: spread of Q's comparator edge with I's level, narrow range, ns | backend | <= 15.6 | 0.01 | 0.23 | 0.08 | met, schematic |
+| I/Q pair: ramp slope against the channel's, wide / narrow, % | backend | +-1 | -0.0002 / 0.0022 | 0.0003 / 0.0020 | -0.0024 / 0.0013 | met, schematic |
+| I/Q pair: narrow-to-wide ratio from the ramp slopes | backend | 3.84 ... 4.16 | 4.019 | 4.022 | 4.019 | met, schematic |
+| I/Q pair: VC driver loop phase margin, both squarers as load, worst, deg | loops_iq | >= 45 | 51.7 | 46.6 | 57.7 | met, extracted core |
+| I/Q pair: analog power, mW | power_iq | <= 1.2 at tt | 1.08 | | | met, extracted core |
+| I/Q pair: model against the transistor pair, largest code difference, both codes | model | <= 2 | 1 | | | met, model against the pair with the extracted core |
+| I/Q pair's control: routing violations; setup / hold slack, slow and fast libraries, ns | flow_iq | 0; >= 0 | 0; slow 1.283 / 0.352, fast 1.813 / 0.112 | | | met, OpenROAD |
 
 Other figures: driven from the x input with y at 50 mV DC, the response rises by 3 dB at 2.9, 1.7
 and 1.5 MHz and peaks 10.5, 16.1 and 8.4 dB above its low-frequency level at tt, ss_cold and ff_hot

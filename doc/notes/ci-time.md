@@ -91,3 +91,18 @@ the CI run of 8c54073 every one of the 30 idle samples read one code in both fra
 Together these took CI from 71 minutes to between 37 and 44. Meeting the aim would take fewer
 whole-channel transients, which means fewer mismatch samples or frames in rows that are already
 met, and those gates stay as they are.
+
+## The I/Q pair
+
+The pair's rows add about 4,300 run-seconds, by the `signoff sim` runs of this revision on the
+design machine with other runs beside them: the back-end bench 672, 779 and 714 s at tt, ss_cold and
+ff_hot, the quadrature bench about 420 s a corner, the pair's power 209 s, the model's pair run about
+420 s, flow_iq about 170 s and loops_iq under 25 s a corner. The back-end bench replaces the 18
+whole-pair runs of the first plan. KLU and the channel decks' charge tolerance in the range bench
+cut its tt run from 1171 to 796 CPU-s, but its ss_cold run did not finish within 40 minutes in the
+clean-clone CI run of 01b7bff, and the options were taken out again (the range solver note).
+
+That CI run ran beside the pair's 30-seed records, at the lowest priority, and stopped with that
+error, so its 112 minutes in the spec group measure nothing. With the pair, CI is expected near 100
+minutes and 740 CPU-minutes on this machine, against 91 and 667 for 8c54073. It has not been
+measured.
