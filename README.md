@@ -206,8 +206,9 @@ writes both codes, I - Q and the sum of each seed, failed seeds too, to
 the CI run above): 26 of the 30 seeds read the same code in both frames, and their I - Q spans -10
 to +7 codes (mean -0.9, sigma 5.0). That is about twice the +-7 codes at 3 sigma that the plan
 estimated from the blocks' own 30-seed spreads, and we have not yet found why. In the other 4 seeds
-the two frames differ by one code, and the record keeps them as failed. The quadrature half had
-not finished when this was written, so `doc/records/iq_mismatch.csv` is not yet committed. The
+the two frames differ by one code, and the record keeps them as failed. The quadrature half was
+stopped before its 30 seeds had run, so `doc/records/iq_mismatch.csv` is not committed yet, and
+the item stays in the pending list. The
 model draws both channels' offsets 1000 times in `make model-records` (`pair_mismatch.csv`).
 
 ## Conversion control of the I/Q pair
