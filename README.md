@@ -418,11 +418,13 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   channel decks' new time steps, 9.6 % with them (one frame reads 66 in place of 67). Most of the
   loss is the FVF loops' own response at 1 MHz, and loops fast enough for the row held only 30
   degrees of phase margin (the mean-square match note).
-- CI took 91 minutes and 667 CPU-minutes on this revision's machine (clean-clone run of 8c54073),
-  against the specification's aim of 30 minutes. That machine runs a channel transient about 2.4
-  times slower than the one that ran 68b4371 in 42.5 minutes and 288 CPU-minutes, so the two runs
-  cannot be compared directly. Runs side by side on the same machine put this revision's cuts at
-  about a quarter of the CPU time (the CI time note).
+- CI took 91 minutes and 667 CPU-minutes on this machine (clean-clone run of 8c54073) and 5358 s in
+  the landing run of b1f2b37, against the specification's aim of 30 minutes. The I/Q pair adds about
+  4,300 run-seconds. The clean-clone run of 01b7bff stopped with an error, because the range bench at
+  ss_cold, then with KLU, did not finish in 40 minutes (the option is out again, the range solver
+  note), and it ran beside the pair's records, so CI with the pair has not been timed (the CI time
+  note).
+- The pair's record over 30 mismatch seeds has run its iq_match half only (section "The I/Q pair").
 
 ## Use
 
