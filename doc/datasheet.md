@@ -335,16 +335,20 @@ The records carry what CI cannot run. Every figure in them is the model's.
 - Code against frequency, 100 mV peak on the wide range, over 16 input phases and four frames
   each (second curve). Below about 50 kHz the filter passes the square's ripple, and the code
   follows the instantaneous power, from near 0 to 127. From 500 kHz to 1 MHz the frames stay within
-  63 to 76 at tt (54 to 79 at ff_hot). Above 1 MHz the FVF loops lose the product: at 2 MHz the
-  code falls to about 52 at tt and 45 at ff_hot, and at 5 MHz to 21 (tt), 29 (ss_cold) and 5
+  62 to 75 at tt (54 to 79 at ff_hot). Above 1 MHz the FVF loops lose the product: at 2 MHz the
+  code falls to about 51 at tt and 45 at ff_hot, and at 5 MHz to 21 (tt), 29 (ss_cold) and 4
   (ff_hot).
 - Mismatch, 1000 draws at tt of the squarer's output offset (0.77 mV sigma), the comparator's
   offset (0.34 mV sigma) and the ramp ratio (0.037 sigma), each sigma from 30 mismatch samples of
-  its block bench. The idle code reaches 6 in the worst draw (mean 1.1), the 100 mV sine on the
-  wide range reads 59 to 71 (sigma 3.3), and the 50 mV sine on the narrow range 42 to 86 (sigma
-  8.0), since the narrow range has four times the gain for the same offsets.
-- Comparator noise, drawn at every decision from the .noise estimate: the code's sigma is 0.25 to
-  0.58 on the wide range at tt and 1.1 on the narrow range at 35.4 mV DC. These figures inherit
+  its block bench. The idle code reaches 6 in the worst draw (mean 1.0), the 100 mV sine on the
+  wide range reads 59 to 71 (sigma 3.2), and the 50 mV sine on the narrow range 43 to 86 (sigma
+  8.1), since the narrow range has four times the gain for the same offsets.
+- The pair, 1000 draws at tt of each channel's squarer and comparator offsets on one ramp
+  (`pair_mismatch.csv`): with the same 100 mV sine on both inputs, I - Q in the frame furthest
+  from zero spans -10 to +11 codes (sigma 3.8), and under quadrature the sum spreads 1 to 7 codes
+  over four frames (mean 3.9). The squarers' gain mismatch is not drawn.
+- Comparator noise, drawn at every decision from the .noise estimate: the code's sigma is 0.47 to
+  0.60 on the wide range at tt and 1.1 on the narrow range at 35.4 mV DC. These figures inherit
   the estimate's limits, since ngspice has no periodic noise analysis.
 
 ## Planted faults
@@ -382,7 +386,8 @@ The drawn squarer core, drawn by `doc/plots/twisq_squarer_layout.py` from the la
 
 The code against input level, DC and the 1 MHz sine, on both ranges at the three corners, with the
 band between the least and the greatest of four frames. It comes from the model
-(`doc/records/level.csv` of `make model-records` on commit 9852a74), drawn by
+(`doc/records/level.csv`, written by `twisq.records` from the block runs of the clean-clone CI run
+of 01b7bff), drawn by
 `doc/plots/code_vs_level.py`.
 
 ![Code against input frequency, 100 mV peak, wide range, three corners (model)](plots/code_vs_frequency.png)
