@@ -209,7 +209,10 @@ estimated from the blocks' own 30-seed spreads, and we have not yet found why. I
 the two frames differ by one code, and the record keeps them as failed. The quadrature half was
 stopped before its 30 seeds had run, so `doc/records/iq_mismatch.csv` is not committed yet, and
 the item stays in the pending list. The
-model draws both channels' offsets 1000 times in `make model-records` (`pair_mismatch.csv`).
+model draws both channels' offsets 1000 times in `make model-records` (`pair_mismatch.csv`): with the
+same 100 mV sine on both inputs, I - Q spans -10 to +11 codes (sigma 3.8). The records in
+`doc/records/` are written by `twisq.records` from the block runs of the clean-clone CI run of
+01b7bff, the runs that `make model-records` makes itself.
 
 ## Conversion control of the I/Q pair
 
