@@ -393,6 +393,11 @@ output offset's sigma there is 0.95 % of FS, so its margin is thin.
 | I/Q pair: model against the transistor pair, largest code difference, both codes | model | <= 2 | 1 | | | met, model against the pair with the extracted core |
 | I/Q pair's control: routing violations; setup / hold slack, slow and fast libraries, ns | flow_iq | 0; >= 0 | 0; slow 1.283 / 0.352, fast 1.813 / 0.112 | | | met, OpenROAD |
 
+In that CI run the range bench at ss_cold, then with KLU, did not finish within its 40 minutes (the
+range solver note). Its figures at ss_cold in both tables, a gain ratio of 4.02 and a delay shift of
+5.58 ns, come from `signoff sim` of range at ss_cold on commit 42ab277, with the deck as it now
+stands (schematic).
+
 Other figures: driven from the x input with y at 50 mV DC, the response rises by 3 dB at 2.9, 1.7
 and 1.5 MHz and peaks 10.5, 16.1 and 8.4 dB above its low-frequency level at tt, ss_cold and ff_hot
 (bw, `signoff sim` runs on commit 68b4371, extracted core). That rise is the linear term of the
