@@ -1,7 +1,9 @@
 """Runs each block's shortest bench at the crossing corners and writes doc/crossings.md."""
 
+import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/twisq_crossings.toml"
@@ -17,12 +19,14 @@ BENCHES = {
     "whole channel": ["channel", "channel_dc"],
 }
 REPORT = Path("doc/crossings.md")
+# The corners run side by side, one signoff sim each, with the machine's cores shared among them.
+JOBS = max(1, (os.cpu_count() or 1) // len(CORNERS))
 
 
 def run(corner):
     benches = [bench for group in BENCHES.values() for bench in group]
     folder = Path("build/crossings") / corner
-    done = subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "--out", str(folder), "-j", "6"],
+    done = subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "--out", str(folder), "-j", str(JOBS)],
                           capture_output=True, text=True)
     table = folder / "spec" / "table.md"
     return done, table.read_text() if table.exists() else ""
@@ -41,8 +45,9 @@ def main():
     ]
     lines += [f"| {block} | {', '.join(benches)} |" for block, benches in BENCHES.items()]
     failed = []
-    for corner in CORNERS:
-        done, table = run(corner)
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        results = list(pool.map(run, CORNERS))
+    for corner, (done, table) in zip(CORNERS, results):
         lines += ["", f"## {corner}", "", "```", done.stdout.rstrip(), done.stderr.rstrip(), "```", ""]
         lines += [table.rstrip() if table else "signoff sim wrote no table for this corner."]
         if done.returncode != 0 or not table:

@@ -225,8 +225,8 @@ bus X2 $x2bus 0.5 [dict get $trunk_x X2]
 rect metal3 0.07 127.2 1.07 $vss_n1
 
 # ---------------------------------------------------------------------------
-# right-hand devices: shunt devices M7 and M10, resistors. Their leads run left to the
-# trunks in metal3, each at a height of its own.
+# right-hand devices: shunt devices M7 and M10 with their Miller capacitors, resistors. Their
+# leads run left to the trunks in metal3, each at a height of its own.
 
 set rx0 [expr {$spine1 + 6.0}]
 
@@ -262,14 +262,33 @@ proc shunt_dev {cx cy} {
     }
     return [list $dbus $gbus $sbus]
 }
+# Miller capacitors CM and CM2, Y to X across each shunt device, right of it: 22 x 22 um MIM,
+# 1.6 um below the X bus (capm.11). Its bottom plate rises to metal4 at its right edge and is
+# strapped up to the X bus, and the top plate is strapped in metal4 to the Y bus.
+set cma 22.0
+set cm [device sky130::sky130_fd_pr__cap_mim_m3_1 w $cma l $cma]
+proc miller_cap {x dbus gbus} {
+    global cm cma
+    set y [expr {$dbus - 1.9 - $cma / 2}]
+    place $cm $x $y
+    set xb [expr {$x + $cma / 2 + 0.67}]
+    rect metal4 [expr {$xb - 0.24}] [expr {$y + $cma / 2}] [expr {$xb + 0.24}] [expr {$dbus + 0.3}]
+    via3 $xb $dbus
+    via3 $x $gbus
+    rect metal4 [expr {$x - 0.5}] [expr {$y + $cma / 2 - 2.0}] [expr {$x + 0.5}] [expr {$gbus + 0.3}]
+    return $xb
+}
 set m7x [expr {$rx0 + 10.5}]
+set cmx [expr {$m7x + 31.0}]
 lassign [shunt_dev $m7x $pcy1] d g s
-bus X1 $d [dict get $trunk_x X1] [expr {$m7x + 9.0}]
-bus Y1 $g [dict get $trunk_x Y1] [expr {$m7x + 9.0}]
+set xb [miller_cap $cmx $d $g]
+bus X1 $d [dict get $trunk_x X1] [expr {$xb + 0.3}]
+bus Y1 $g [dict get $trunk_x Y1] [expr {$cmx + 0.5}]
 bus VDD $s [dict get $trunk_x VDD] [expr {$m7x + 9.6}]
 lassign [shunt_dev $m7x $pcy2] d g s
-bus X2 $d [dict get $trunk_x X2] [expr {$m7x + 9.0}]
-bus Y2 $g [dict get $trunk_x Y2] [expr {$m7x + 9.6}]
+set xb [miller_cap $cmx $d $g]
+bus X2 $d [dict get $trunk_x X2] [expr {$xb + 0.3}]
+bus Y2 $g [dict get $trunk_x Y2] [expr {$cmx + 0.5}]
 bus VDD $s [dict get $trunk_x VDD] [expr {$m7x + 9.6}]
 
 # resistors, side by side, each end on a lead of its own

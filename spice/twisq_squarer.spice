@@ -41,7 +41,16 @@ XM7B X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=24
 XM7C X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XM7D X G7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
-* loop compensation, 16 MIM units of 30 x 30 um (29 pF), sized for PM >= 50 degrees at ff and -20 C
+* Miller capacitor across M7, 22 x 22 um MIM (1.0 pF), top plate on Y. The gain from Y to X
+* is gm7 / gm_X, which grows with M7's current, so CM weighs most where the loop is fastest:
+* the high-current end of the sweep with the fast process at -20 C. It also splits the
+* node-X pole from Y. 1.5 pF gave more margin but one code less in the 1 MHz sine's highest
+* frame at ss_cold (mean-square match 8.7 % against 7.2).
+XCM Y X sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* loop compensation, 16 MIM units of 30 x 30 um (29 pF), with CM for PM >= 50 degrees at ff,
+* -20 C, 1.98 V with R and C low. 20 units there without CM slowed the low-current end of the
+* loop, which sets the squarer's response at 1 MHz (mean-square match 13.7 % at tt).
 * RZ, about 1 kOhm, puts a zero near 5.5 MHz. It gives back the phase that the FVF pair's
 * gate capacitance on X takes from the loop. At l=2 the margin read 48.7 degrees at ss, -20 C
 * with resistors and capacitors low, and at l=3.5 it read 46.9 at ff, -20 C and 1.98 V.
