@@ -312,8 +312,8 @@ Both are now covered by rows run at tt, ss_cold and ff_hot with `signoff sim` at
        nodes at zero, G starts at VSS, so the unit pfets stay off while the error amplifier's tail
        charges CG at about 0.1 V/us. The datasheet's 6 us from the first clock edge, which ramp_ref
        supports, does not hold at power-up.
-     - risk to the 20 us start-up allowance
-     - None to the circuit, since the start meets the allowance. A bench of its own (ramp_startup)
+     - risk to the ramp's start-up
+     - None to the circuit, since the reference settles within the row's 20 us. A bench of its own (ramp_startup)
        ramps the supply in 1 us and in 100 us with twisq_bias, twisq_ramp and the comparator, CLK
        and RAMP_RST reaching the block through kit buffers from the start, and the row
        ramp_startup_settling holds the 2 % settling of the unit current to 20 us after the ramp.
@@ -405,3 +405,30 @@ and the row vc_loop_pair_phase_margin holds it at 45 degrees at every corner.
 After the dummy, the model's converter deck fitted a ramp that followed a long reset, which lacks
 the VREF kick of every later frame, and the model missed the channel by 3 codes at tt. The deck now
 runs one full frame ahead of its measured ramp (the model converter note).
+
+Later findings
+--------------
+
+Faults found after the reviews above, each with its fix. The figures are `signoff sim` runs on
+the extracted squarer core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - L1
+     - An FVF loop read 46.5 degrees at ff, -20 C, 1.98 V with R and C low.
+     - breaks fvf_phase_margin
+     - A 1 pF Miller MIM across each shunt device; CI runs that corner.
+     - fvf: 52.1 degrees there.
+   * - L2
+     - The datasheet allowed 20 us after the supplies, but the y coupling settles in milliseconds.
+       Its crossings sentence named cases never run.
+     - documents
+     - Allowance withdrawn; the six crossings named.
+     - None run.

@@ -43,6 +43,10 @@ the shared node VC gives
 
 Both FVF cells take YP on M5 and YN on M6. The cell whose y moves with its own x then swings its
 node X by about 0.24 V and its shunt current by about 5 to 1 over the range, so M7 and M10 are wide.
+Each FVF loop is compensated at its node Y by C_Y (29 pF) in series with R_Z (about 1 kOhm), and by
+a 1 pF Miller capacitor from Y to X across its shunt device. The shunt device's gm follows its
+current, so the loop is fastest at the high-current end of the range, and the Miller capacitor,
+whose weight is the shunt stage's gain, slows that end most.
 
 The y input reaches the squarer two ways. In band, a capacitive divider in twisq_input (C_c into
 the y gate, C_x to VSS) gives y = 7/9 of the input. The two legs are sized apart, because the FVF
@@ -354,7 +358,7 @@ reads its true code.
 
 The drawn core has a configuration of its own, `signoff/twisq_squarer.toml` (kind analog), which
 checks DRC in the kit's KLayout deck and Magic's rules, LVS with netgen, and runs sqlaw, bw, fvf
-and feedthrough on the extracted netlist. The core is 263 x 329 um (86,365 um2) with 5.6 pF of
+and feedthrough on the extracted netlist. The core is 263 x 329 um (86,365 um2) with 5.8 pF of
 extracted wiring capacitance. Its planted fault (one quad unit's gate on the wrong net) fails LVS.
 
 ![The drawn squarer core](doc/plots/twisq_squarer_layout.png)
@@ -398,22 +402,24 @@ range solver note). Its figures at ss_cold in both tables, a gain ratio of 4.02 
 5.58 ns, come from `signoff sim` of range at ss_cold on commit 42ab277, with the deck as it now
 stands (schematic).
 
-Other figures: driven from the x input with y at 50 mV DC, the response rises by 3 dB at 2.9, 1.7
-and 1.5 MHz and peaks 10.5, 16.1 and 8.4 dB above its low-frequency level at tt, ss_cold and ff_hot
-(bw, `signoff sim` runs on commit 68b4371, extracted core). That rise is the linear term of the
+Other figures: driven from the x input with y at 50 mV DC, the response rises by 3 dB at 2.7, 2.3
+and 1.2 MHz and peaks 9.2, 13.5 and 9.2 dB above its low-frequency level at tt, ss_cold and ff_hot
+(bw, `signoff sim` runs on the netlists of commit 2429dc6, extracted core). That rise is the linear term of the
 direct x path that the FVF loop does not cancel at high frequency (the design review's R9), so the
 bandwidth row drives y. The xpath and channel_narrow benches, which have no rows, were not run again
 on this revision.
 
-Crossings (`make crossings`, doc/crossings.md, generated): each block's shortest bench at ss and
-ff with 1.62 V or 1.98 V and -20 C or 85 C, and with the resistors and capacitors low at ss and
-high at ff, extracted core, no mismatch. Every row is met at all six crossings. The thinnest
-margins are the FVF loops, 51.3 degrees at ss, -20 C, 1.62 V with R and C low and 51.8 at ff,
--20 C, 1.98 V, and the ramp reference's settling, 5.5 us against 5.5 at ff, 85 C, 1.98 V with R
-and C high. The sine reads 56 (ff, -20 C, 1.98 V) to 73 (ss, 85 C, 1.62 V) in its worst frame,
-and 100 mV DC reads 127 at every crossing. The first run of this revision read 48.2 degrees in
-one FVF loop at ff, -20 C, 1.98 V, and the YP coupling leg was restored to 100 pF for it (the FVF
-margin note); the report is the run after that change, on the netlists of commit 46c6c81.
+Crossings (`make crossings`, doc/crossings.md, generated): each block's shortest bench, extracted
+core, no mismatch, at six crossings: ss at 1.62 V with -20 C and with 85 C, ff at 1.62 V and 85 C
+and at 1.98 V and -20 C, all four with typical resistors and capacitors, and ss (1.62 V, -20 C)
+with them low and ff (1.98 V, 85 C) with them high. On the netlists of commit 2429dc6 every row is
+met at all six. The thinnest margins are the ramp reference's settling, 5.5 us against 5.5 at ff,
+85 C, 1.98 V with R and C high, and the y bandwidth at 85 C, 5.77 MHz at ss, 1.62 V (the row asks
+for 5 MHz at ss_cold only). The FVF loops read 55.7 degrees at ss, -20 C, 1.62 V with R and C low
+and 58.9 at ff, -20 C, 1.98 V with typical R and C. The sine reads 56 (ff, -20 C, 1.98 V) to 73
+(ss, 85 C, 1.62 V) in its worst frame, and 100 mV DC reads 127 at every crossing. The squarer's
+configuration runs one more case in CI, ff at 1.98 V and -20 C with R and C low, where the FVF
+loops are fastest (the FVF note for that corner).
 
 ## What is open
 

@@ -10,7 +10,7 @@ printed is kept, failed runs too. The blocks and their benches:
 | twisq_input, twisq_yshift | yflat |
 | twisq_squarer, twisq_filter | sqlaw, fvf, bw |
 | twisq_ramp | ramp_op, ramp_ref |
-| twisq_comparator | comparator_dc, range |
+| twisq_comparator, twisq_rampload | comparator_dc, range |
 | loops of twisq_bias, twisq_ramp, twisq_yshift | loops |
 | start-up of the analog channel | startup |
 | whole channel | channel, channel_dc |
@@ -19,117 +19,117 @@ printed is kept, failed runs too. The blocks and their benches:
 
 ```
 sqlaw ss_cold_rc_typ: error_pct=1.2151, fs_mv=88.341
-bw ss_cold_rc_typ: fy=1.6517e+07, f3db_mhz=16.517, peak_y_db=0.48672, fx=1.7561e+06, f3db_x_mhz=1.7561, peak_x_db=14.507
-fvf ss_cold_rc_typ: dfvf1_neg_dc_gain=365.16, dfvf1_neg_pm_deg=65.162, dfvf1_neg_fu_mhz=2.3242, dfvf2_neg_dc_gain=413.65, dfvf2_neg_pm_deg=58.048, dfvf2_neg_fu_mhz=6.9393, dfvf1_zero_dc_gain=434.12, dfvf1_zero_pm_deg=63.538, dfvf1_zero_fu_mhz=4.9833, dfvf2_zero_dc_gain=434.11, dfvf2_zero_pm_deg=59.722, dfvf2_zero_fu_mhz=5.0514, dfvf1_pos_dc_gain=91.026, dfvf1_pos_pm_deg=91.466, dfvf1_pos_fu_mhz=1.5265, dfvf2_pos_dc_gain=423.76, dfvf2_pos_pm_deg=65.698, dfvf2_pos_fu_mhz=3.2542, pm_deg=58.048
-channel ss_cold_rc_typ: code=63, code_min=63, code_max=66
-range ss_cold_rc_typ: tstart=8.7503e-06..8.7503e-06, ttrip=9.4937e-06..1.1132e-05, resid=0.00013971..0.00057926, resid0=0.0001318..0.00053049, va=0.0037416..0.049977, tcross=9.4013e-06..1.1008e-05, fpt=0.57219..0.59532, fnt=0.54531..0.56844, vrt=0.53745..0.54055, vsc=0.54368..0.58758, vsm=0.54357..0.58753, vst=0.54357..0.58753, tstat=9.4053e-06..1.1019e-05, r1=0.0029114..0.011613, r2=0.019232..0.077121, gain_wide_code_per_mv=1.4727, gain_narrow_code_per_mv=5.8994, gain_ratio=4.006, slope_wide_v_per_us=0.021836, slope_narrow_v_per_us=0.0054403, reset_residual_wide_mv=0.57926, reset_residual_narrow_mv=0.13971, reset_settle_err_wide_mv=0.048765, reset_settle_err_narrow_mv=0.0079058, trip_wide_low_clocks=23.788, delay_wide_ns=90.364, delay_wide_high_ns=97.74, delay_narrow_ns=117.89, delay_narrow_high_ns=123.92, static_trip_err_wide_uv=50.4 and 10 more
-startup ss_cold_rc_typ: iref_fast=7.4612e-06, iref_slow=7.4615e-06, irep_fast=1.3146e-05, irep_slow=1.3145e-05, iref_ua=7.4612, irep_ua=13.145, shift_fast=-0.00029015, shift_slow=-0.00010451, shift_cm_err_mv=-0.29015
+bw ss_cold_rc_typ: fy=1.182e+07, f3db_mhz=11.82, peak_y_db=0.62341, fx=2.165e+06, f3db_x_mhz=2.165, peak_x_db=12.548
+fvf ss_cold_rc_typ: dfvf1_neg_dc_gain=365.16, dfvf1_neg_pm_deg=66.676, dfvf1_neg_fu_mhz=2.22, dfvf2_neg_dc_gain=413.65, dfvf2_neg_pm_deg=63.53, dfvf2_neg_fu_mhz=6.0446, dfvf1_zero_dc_gain=434.12, dfvf1_zero_pm_deg=67.389, dfvf1_zero_fu_mhz=4.4877, dfvf2_zero_dc_gain=434.11, dfvf2_zero_pm_deg=63.912, dfvf2_zero_fu_mhz=4.5146, dfvf1_pos_dc_gain=91.026, dfvf1_pos_pm_deg=92.238, dfvf1_pos_fu_mhz=1.4758, dfvf2_pos_dc_gain=423.76, dfvf2_pos_pm_deg=68.959, dfvf2_pos_fu_mhz=3.0254, pm_deg=63.53
+channel ss_cold_rc_typ: code=62, code_min=62, code_max=65
+range ss_cold_rc_typ: tstart=8.7503e-06, ttrip=9.4819e-06..1.1115e-05, resid=0.00014319..0.00060042, resid0=0.00012809..0.00052361, va=0.0037417..0.049976, tcross=9.3887e-06..1.099e-05, fpt=0.57219..0.59532, fnt=0.54531..0.56844, vrt=0.5363..0.54201, vsc=0.54413..0.58643, vsm=0.54401..0.58639, vst=0.54402..0.58639, tstat=9.3924e-06..1.1001e-05, r1=0.0029713..0.011818, r2=0.019302..0.077551, gain_wide_code_per_mv=1.4671, gain_narrow_code_per_mv=5.8862, gain_ratio=4.0121, slope_wide_v_per_us=0.021911, slope_narrow_v_per_us=0.0054436, reset_residual_wide_mv=0.6004, reset_residual_narrow_mv=0.14321, reset_settle_err_wide_mv=0.076788, reset_settle_err_narrow_mv=0.015114, trip_wide_low_clocks=23.409, delay_wide_ns=89.557, delay_wide_high_ns=98.3, delay_narrow_ns=116.72, delay_narrow_high_ns=124.59, static_trip_err_wide_uv=46.4 and 10 more
+startup ss_cold_rc_typ: iref_fast=8.7512e-06, iref_slow=8.7512e-06, irep_fast=1.3146e-05, irep_slow=1.3145e-05, iref_ua=8.7512, irep_ua=13.145, shift_fast=-0.00028974, shift_slow=-0.00010484, shift_cm_err_mv=-0.28974
 ramp_op ss_cold_rc_typ: istart_t=3.8553e-07, iend_t=3.8552e-07, zx1k=30316, zx1meg=21153, irep_ua=12.836, ka_uav2=75.199, irep_ratio=4.2675, vref_v=0.44568, vcmx_v=0.76697, vcmx_err_mv=2.0504, vna_v=0.36384, vnb_v=0.96697, iwide_na=385.53, unit_na=96.382, ramp_err_pct=0.0020751, idd_ua=36.69, zcmx_1khz_kohm=30.316, zcmx_1mhz_kohm=21.153
 ramp_ref ss_cold_rc_typ: ifinal=3.8558e-07, iw=7.4623e-08..4.5036e-07, settle_us=3.5, overshoot_pct=16.801, unit_na=96.394
-loops ss_cold_rc_typ: vc_dc_gain=0.39728..103.6, fu=72028..1.9437e+07, phu=-123.83..-95.258, vc_pm_deg=56.165..73.095, vc_fu_mhz=11.113..19.437, vc_peak_gain=0.39728, replica_dc_gain=-0.46296, replica_peak_gain=0.46328, shift_dm_dc_gain=1024, shift_dm_pm_deg=84.743, shift_dm_fu_mhz=0.072028, shift_cm_dc_gain=3105.1, shift_cm_pm_deg=82.519, shift_cm_fu_mhz=0.085277
-yflat ss_cold_rc_typ: k_dc=0.77687, k_1mhz=0.77596, flat_err_pct=0.11868, dc_err_pct=0.11738
+loops ss_cold_rc_typ: vc_dc_gain=0.39728..103.6, fu=72028..1.9422e+07, phu=-123.79..-95.258, vc_pm_deg=56.209..73.022, vc_fu_mhz=11.126..19.422, vc_peak_gain=0.39728, replica_dc_gain=-0.46296, replica_peak_gain=0.46328, shift_dm_dc_gain=1024, shift_dm_pm_deg=84.743, shift_dm_fu_mhz=0.072028, shift_cm_dc_gain=3105.1, shift_cm_pm_deg=82.519, shift_cm_fu_mhz=0.085277
+yflat ss_cold_rc_typ: k_dc=0.77687, k_1mhz=0.77579, flat_err_pct=0.12755, dc_err_pct=0.13885
 channel_dc ss_cold_rc_typ: code=127, code_min=127, code_max=127
 bias_op ss_cold_rc_typ: iref_ua=7.4453, ivbn_ua=8.3547, bias_idd_ua=111.8, vc_v=0.57032, vcmy_v=0.061163, zvc=317.42, vc_z5mhz_ohm=317.42, vcmax=0.58985, vcmin=0.53478, vc_max_v=0.58985, vc_min_v=0.53478
 comparator_dc ss_cold_rc_typ: vtrip=0.55975..0.65736, trip_err_mv=-0.075, trip_err_max_mv=2.635, trip_slope=0.9737, sat_margin_b_mv=328.56, tail_margin_mv=94.657, tail_margin_035_mv=119.08, sat_margin_a_high_mv=222.81, idd_ua=30.48
 row square_law_error, met on the schematic: 1.2151 % (at most 3) at ss_cold_rc_typ
-row bandwidth, met on the schematic: 16.5167 MHz (at least 5) at ss_cold_rc_typ
-row fvf_phase_margin, met on the schematic: 58.0478 deg (at least 50) at ss_cold_rc_typ
-row channel_code_typical, met on the schematic: 63 (at least 40, at most 90) at ss_cold_rc_typ
-row channel_code, met on the schematic: 63 (at least 40, at most 90) at ss_cold_rc_typ
-row range_ratio, met on the schematic: 4.00599 (at least 3.84, at most 4.16) at ss_cold_rc_typ
-row bias_startup, met on the schematic: 7.46123 uA (at least 2) at ss_cold_rc_typ
+row bandwidth, met on the schematic: 11.8202 MHz (at least 5) at ss_cold_rc_typ
+row fvf_phase_margin, met on the schematic: 63.5296 deg (at least 50) at ss_cold_rc_typ
+row channel_code_typical, met on the schematic: 62 (at least 40, at most 90) at ss_cold_rc_typ
+row channel_code, met on the schematic: 62 (at least 40, at most 90) at ss_cold_rc_typ
+row range_ratio, met on the schematic: 4.01205 (at least 3.84, at most 4.16) at ss_cold_rc_typ
+row bias_startup, met on the schematic: 8.7512 uA (at least 2) at ss_cold_rc_typ
 row replica_startup, met on the schematic: 13.1449 uA (at least 0.2) at ss_cold_rc_typ
-row comparator_delay_shift, met on the schematic: 5.87 ns (at most 10.4) at ss_cold_rc_typ
+row comparator_delay_shift, met on the schematic: 6.511 ns (at most 10.4) at ss_cold_rc_typ
 row x_bias_error, met on the schematic: 2.05042 mV (at least -3, at most 3) at ss_cold_rc_typ
 row ramp_ref_settling, met on the schematic: 3.5 us (at most 5.5) at ss_cold_rc_typ
-row vc_loop_phase_margin, met on the schematic: 56.1652 deg (at least 45) at ss_cold_rc_typ; 2 values from 56.165 to 73.095
+row vc_loop_phase_margin, met on the schematic: 56.2095 deg (at least 45) at ss_cold_rc_typ; 2 values from 56.209 to 73.022
 row replica_loop_gain, met on the schematic: 0.463277 (at most 0.6) at ss_cold_rc_typ
 row shift_dm_phase_margin, met on the schematic: 84.7425 deg (at least 45) at ss_cold_rc_typ
 row shift_cm_phase_margin, met on the schematic: 82.5191 deg (at least 45) at ss_cold_rc_typ
-row y_flatness, met on the schematic: 0.1186763 % (at most 1.5) at ss_cold_rc_typ
-row shift_startup, met on the schematic: -0.29015 mV (at least -5, at most 5) at ss_cold_rc_typ
+row y_flatness, met on the schematic: 0.1275518 % (at most 1.5) at ss_cold_rc_typ
+row shift_startup, met on the schematic: -0.289738 mV (at least -5, at most 5) at ss_cold_rc_typ
 row dc_full_scale, met on the schematic: 127 (at least 120) at ss_cold_rc_typ
-Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ss_cold_rc_typ/spec
+Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 6 more; runs in build/crossings/ss_cold_rc_typ/spec
 
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 1.2151 | % | ss_cold_rc_typ | 1.2151 | 1.2151 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 16.517 | MHz | ss_cold_rc_typ | 16.517 | 16.517 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 58.048 | deg | ss_cold_rc_typ | 58.048 | 58.048 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 63 |  | ss_cold_rc_typ | 63 | 63 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 63 |  | ss_cold_rc_typ | 63 | 63 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.006 |  | ss_cold_rc_typ | 4.006 | 4.006 | met on the schematic |
-| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 7.4612 | uA | ss_cold_rc_typ | 7.4612 | 7.4612 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 11.82 | MHz | ss_cold_rc_typ | 11.82 | 11.82 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 63.53 | deg | ss_cold_rc_typ | 63.53 | 63.53 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 62 |  | ss_cold_rc_typ | 62 | 62 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 62 |  | ss_cold_rc_typ | 62 | 62 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0121 |  | ss_cold_rc_typ | 4.0121 | 4.0121 | met on the schematic |
+| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 8.7512 | uA | ss_cold_rc_typ | 8.7512 | 8.7512 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 13.145 | uA | ss_cold_rc_typ | 13.145 | 13.145 | met on the schematic |
-| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 5.87 | ns | ss_cold_rc_typ | 5.87 | 5.87 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 6.511 | ns | ss_cold_rc_typ | 6.511 | 6.511 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 2.0504 | mV | ss_cold_rc_typ | 2.0504 | 2.0504 | met on the schematic |
 | Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 3.5 | us | ss_cold_rc_typ | 3.5 | 3.5 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 56.165 | deg | ss_cold_rc_typ | 56.165 | 73.095 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 56.209 | deg | ss_cold_rc_typ | 56.209 | 73.022 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.46328 |  | ss_cold_rc_typ | 0.46328 | 0.46328 | met on the schematic |
 | Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 84.743 | deg | ss_cold_rc_typ | 84.743 | 84.743 | met on the schematic |
 | Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 82.519 | deg | ss_cold_rc_typ | 82.519 | 82.519 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.11868 | % | ss_cold_rc_typ | 0.11868 | 0.11868 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.29015 | mV | ss_cold_rc_typ | -0.29015 | -0.29015 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.12755 | % | ss_cold_rc_typ | 0.12755 | 0.12755 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.28974 | mV | ss_cold_rc_typ | -0.28974 | -0.28974 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ss_cold_rc_typ | 127 | 127 | met on the schematic |
 
 ## ff_hot_low_vdd
 
 ```
 sqlaw ff_hot_low_vdd: error_pct=0.5752, fs_mv=71.053
-bw ff_hot_low_vdd: fy=6.8314e+06, f3db_mhz=6.8314, peak_y_db=1.5374, fx=2.019e+06, f3db_x_mhz=2.019, peak_x_db=7.4325
-fvf ff_hot_low_vdd: dfvf1_neg_dc_gain=282.52, dfvf1_neg_pm_deg=67.861, dfvf1_neg_fu_mhz=1.246, dfvf2_neg_dc_gain=414.69, dfvf2_neg_pm_deg=65.286, dfvf2_neg_fu_mhz=3.3295, dfvf1_zero_dc_gain=380.51, dfvf1_zero_pm_deg=69.141, dfvf1_zero_fu_mhz=2.345, dfvf2_zero_dc_gain=380.5, dfvf2_zero_pm_deg=67.623, dfvf2_zero_fu_mhz=2.3547, dfvf1_pos_dc_gain=468.86, dfvf1_pos_pm_deg=68.629, dfvf1_pos_fu_mhz=4.1663, dfvf2_pos_dc_gain=349.47, dfvf2_pos_pm_deg=70.225, dfvf2_pos_fu_mhz=1.5932, pm_deg=65.286
-channel ff_hot_low_vdd: code=70, code_min=62, code_max=70
-range ff_hot_low_vdd: tstart=8.7503e-06, ttrip=9.7806e-06..1.2074e-05, resid=6.8458e-05..0.00027635, resid0=6.2564e-05..0.00026521, va=0.0037418..0.04997, tcross=9.6918e-06..1.1968e-05, fpt=0.50515..0.52828, fnt=0.47827..0.5014, vrt=0.5191..0.52089, vsc=0.52448..0.56898, vsm=0.5246..0.56886, vst=0.5246..0.56886, tstat=9.6918e-06..1.1962e-05, r1=0.0020314..0.0080828, r2=0.013575..0.054374, gain_wide_code_per_mv=2.0663, gain_narrow_code_per_mv=8.3032, gain_ratio=4.0183, slope_wide_v_per_us=0.01543, slope_narrow_v_per_us=0.003848, reset_residual_wide_mv=0.27634, reset_residual_narrow_mv=0.068462, reset_settle_err_wide_mv=0.011134, reset_settle_err_narrow_mv=0.0058971, trip_wide_low_clocks=32.971, delay_wide_ns=85.905, delay_wide_high_ns=76.08, delay_narrow_ns=112.19, delay_narrow_high_ns=106.66, static_trip_err_wide_uv=-42.3 and 10 more
-startup ff_hot_low_vdd: iref_fast=9.8958e-06, iref_slow=9.8958e-06, irep_fast=8.5361e-06, irep_slow=8.536e-06, iref_ua=9.8958, irep_ua=8.536, shift_fast=-0.00024989, shift_slow=-0.00025421, shift_cm_err_mv=-0.25421
+bw ff_hot_low_vdd: fy=5.8762e+06, f3db_mhz=5.8762, peak_y_db=1.5593, fx=1.3951e+06, f3db_x_mhz=1.3951, peak_x_db=6.9978
+fvf ff_hot_low_vdd: dfvf1_neg_dc_gain=282.52, dfvf1_neg_pm_deg=69.061, dfvf1_neg_fu_mhz=1.2065, dfvf2_neg_dc_gain=414.69, dfvf2_neg_pm_deg=67.672, dfvf2_neg_fu_mhz=3.1197, dfvf1_zero_dc_gain=380.51, dfvf1_zero_pm_deg=71.277, dfvf1_zero_fu_mhz=2.2286, dfvf2_zero_dc_gain=380.5, dfvf2_zero_pm_deg=69.817, dfvf2_zero_fu_mhz=2.2332, dfvf1_pos_dc_gain=468.86, dfvf1_pos_pm_deg=72.291, dfvf1_pos_fu_mhz=3.8135, dfvf2_pos_dc_gain=349.47, dfvf2_pos_pm_deg=72.546, dfvf2_pos_fu_mhz=1.5252, pm_deg=67.672
+channel ff_hot_low_vdd: code=58, code_min=58, code_max=69
+range ff_hot_low_vdd: tstart=8.7503e-06, ttrip=9.7718e-06..1.2077e-05, resid=6.9447e-05..0.00028191, resid0=5.4865e-05..0.00025474, va=0.0037422..0.04997, tcross=9.6832e-06..1.197e-05, fpt=0.50515..0.52828, fnt=0.47827..0.5014, vrt=0.51779..0.52141, vsc=0.52456..0.56768, vsm=0.52468..0.56756, vst=0.52468..0.56756, tstat=9.6828e-06..1.1964e-05, r1=0.0020579..0.0081781, r2=0.013558..0.054411, gain_wide_code_per_mv=2.0716, gain_narrow_code_per_mv=8.3465, gain_ratio=4.029, slope_wide_v_per_us=0.015411, slope_narrow_v_per_us=0.0038332, reset_residual_wide_mv=0.2819, reset_residual_narrow_mv=0.069449, reset_settle_err_wide_mv=0.027167, reset_settle_err_narrow_mv=0.014585, trip_wide_low_clocks=32.689, delay_wide_ns=85.565, delay_wide_high_ns=76.64, delay_narrow_ns=111.82, delay_narrow_high_ns=107.29, static_trip_err_wide_uv=-43.4 and 10 more
+startup ff_hot_low_vdd: iref_fast=1.14e-05, iref_slow=1.14e-05, irep_fast=8.5361e-06, irep_slow=8.536e-06, iref_ua=11.4, irep_ua=8.536, shift_fast=-0.00024996, shift_slow=-0.00025421, shift_cm_err_mv=-0.25421
 ramp_op ff_hot_low_vdd: istart_t=2.7386e-07, iend_t=2.7386e-07, zx1k=47565, zx1meg=25133, irep_ua=8.335, ka_uav2=48.85, irep_ratio=4.2656, vref_v=0.44565, vcmx_v=0.6583, vcmx_err_mv=0.30259, vna_v=0.57532, vnb_v=0.85829, iwide_na=273.86, unit_na=68.465, ramp_err_pct=0.0018257, idd_ua=24.378, zcmx_1khz_kohm=47.565, zcmx_1mhz_kohm=25.133
 ramp_ref ff_hot_low_vdd: ifinal=2.7387e-07, iw=4.9586e-08..2.8176e-07, settle_us=5, overshoot_pct=2.8821, unit_na=68.467
-loops ff_hot_low_vdd: vc_dc_gain=4.7982..55.375, fu=77171..1.6813e+07, phu=-119.67..-87.637, vc_pm_deg=60.334..92.363, vc_fu_mhz=6.0956..16.813, replica_dc_gain=-0.4786, replica_peak_gain=0.4786, shift_dm_dc_gain=967.71, shift_dm_pm_deg=79.537, shift_dm_fu_mhz=0.077171, shift_cm_dc_gain=3994, shift_cm_pm_deg=84.316, shift_cm_fu_mhz=0.083651
-yflat ff_hot_low_vdd: k_dc=0.77664, k_1mhz=0.77906, flat_err_pct=0.36642, dc_err_pct=-0.31025
+loops ff_hot_low_vdd: vc_dc_gain=4.7982..55.375, fu=77171..1.6753e+07, phu=-119.67..-87.652, vc_pm_deg=60.33..92.348, vc_fu_mhz=6.0992..16.753, replica_dc_gain=-0.4786, replica_peak_gain=0.4786, shift_dm_dc_gain=967.71, shift_dm_pm_deg=79.537, shift_dm_fu_mhz=0.077171, shift_cm_dc_gain=3994, shift_cm_pm_deg=84.316, shift_cm_fu_mhz=0.083651
+yflat ff_hot_low_vdd: k_dc=0.77664, k_1mhz=0.77851, flat_err_pct=0.43302, dc_err_pct=-0.24036
 channel_dc ff_hot_low_vdd: code=127, code_min=127, code_max=127
 bias_op ff_hot_low_vdd: iref_ua=9.8606, ivbn_ua=11.156, bias_idd_ua=135, vc_v=0.50328, vcmy_v=0.11855, zvc=323.46, vc_z5mhz_ohm=323.45, vcmax=0.51424, vcmin=0.46718, vc_max_v=0.51424, vc_min_v=0.46718
 comparator_dc ff_hot_low_vdd: vtrip=0.55975..0.65892, trip_err_mv=-0.0466, trip_err_max_mv=1.075, trip_slope=0.9893, sat_margin_b_mv=243.41, tail_margin_mv=194.7, tail_margin_035_mv=219.3, sat_margin_a_high_mv=141.34, idd_ua=42.017
 row square_law_error, met on the schematic: 0.5752 % (at most 3) at ff_hot_low_vdd
-row bandwidth, met on the schematic: 6.8314 MHz (at least 5) at ff_hot_low_vdd
-row fvf_phase_margin, met on the schematic: 65.286 deg (at least 50) at ff_hot_low_vdd
-row channel_code_typical, met on the schematic: 70 (at least 40, at most 90) at ff_hot_low_vdd
-row channel_code, met on the schematic: 70 (at least 40, at most 90) at ff_hot_low_vdd
-row range_ratio, met on the schematic: 4.01827 (at least 3.84, at most 4.16) at ff_hot_low_vdd
-row bias_startup, met on the schematic: 9.89582 uA (at least 2) at ff_hot_low_vdd
+row bandwidth, met on the schematic: 5.87624 MHz (at least 5) at ff_hot_low_vdd
+row fvf_phase_margin, met on the schematic: 67.6725 deg (at least 50) at ff_hot_low_vdd
+row channel_code_typical, met on the schematic: 58 (at least 40, at most 90) at ff_hot_low_vdd
+row channel_code, met on the schematic: 58 (at least 40, at most 90) at ff_hot_low_vdd
+row range_ratio, met on the schematic: 4.029 (at least 3.84, at most 4.16) at ff_hot_low_vdd
+row bias_startup, met on the schematic: 11.3997 uA (at least 2) at ff_hot_low_vdd
 row replica_startup, met on the schematic: 8.53603 uA (at least 0.2) at ff_hot_low_vdd
-row comparator_delay_shift, met on the schematic: 2.6 ns (at most 10.4) at ff_hot_low_vdd
+row comparator_delay_shift, met on the schematic: 2.957 ns (at most 10.4) at ff_hot_low_vdd
 row x_bias_error, met on the schematic: 0.302594 mV (at least -3, at most 3) at ff_hot_low_vdd
 row ramp_ref_settling, met on the schematic: 5 us (at most 5.5) at ff_hot_low_vdd
-row vc_loop_phase_margin, met on the schematic: 60.3335 deg (at least 45) at ff_hot_low_vdd; 3 values from 60.334 to 92.363
+row vc_loop_phase_margin, met on the schematic: 60.3298 deg (at least 45) at ff_hot_low_vdd; 3 values from 60.33 to 92.348
 row replica_loop_gain, met on the schematic: 0.478598 (at most 0.6) at ff_hot_low_vdd
 row shift_dm_phase_margin, met on the schematic: 79.5368 deg (at least 45) at ff_hot_low_vdd
 row shift_cm_phase_margin, met on the schematic: 84.3158 deg (at least 45) at ff_hot_low_vdd
-row y_flatness, met on the schematic: 0.3664174 % (at most 1.5) at ff_hot_low_vdd
+row y_flatness, met on the schematic: 0.4330151 % (at most 1.5) at ff_hot_low_vdd
 row shift_startup, met on the schematic: -0.254209 mV (at least -5, at most 5) at ff_hot_low_vdd
 row dc_full_scale, met on the schematic: 127 (at least 120) at ff_hot_low_vdd
-Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ff_hot_low_vdd/spec
+Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 6 more; runs in build/crossings/ff_hot_low_vdd/spec
 
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.5752 | % | ff_hot_low_vdd | 0.5752 | 0.5752 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 6.8314 | MHz | ff_hot_low_vdd | 6.8314 | 6.8314 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 65.286 | deg | ff_hot_low_vdd | 65.286 | 65.286 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 70 |  | ff_hot_low_vdd | 70 | 70 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 70 |  | ff_hot_low_vdd | 70 | 70 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0183 |  | ff_hot_low_vdd | 4.0183 | 4.0183 | met on the schematic |
-| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 9.8958 | uA | ff_hot_low_vdd | 9.8958 | 9.8958 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 5.8762 | MHz | ff_hot_low_vdd | 5.8762 | 5.8762 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 67.672 | deg | ff_hot_low_vdd | 67.672 | 67.672 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 58 |  | ff_hot_low_vdd | 58 | 58 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 58 |  | ff_hot_low_vdd | 58 | 58 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.029 |  | ff_hot_low_vdd | 4.029 | 4.029 | met on the schematic |
+| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 11.4 | uA | ff_hot_low_vdd | 11.4 | 11.4 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 8.536 | uA | ff_hot_low_vdd | 8.536 | 8.536 | met on the schematic |
-| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 2.6 | ns | ff_hot_low_vdd | 2.6 | 2.6 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 2.957 | ns | ff_hot_low_vdd | 2.957 | 2.957 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 0.30259 | mV | ff_hot_low_vdd | 0.30259 | 0.30259 | met on the schematic |
 | Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 5 | us | ff_hot_low_vdd | 5 | 5 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 60.334 | deg | ff_hot_low_vdd | 60.334 | 92.363 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 60.33 | deg | ff_hot_low_vdd | 60.33 | 92.348 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.4786 |  | ff_hot_low_vdd | 0.4786 | 0.4786 | met on the schematic |
 | Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 79.537 | deg | ff_hot_low_vdd | 79.537 | 79.537 | met on the schematic |
 | Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 84.316 | deg | ff_hot_low_vdd | 84.316 | 84.316 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.36642 | % | ff_hot_low_vdd | 0.36642 | 0.36642 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.43302 | % | ff_hot_low_vdd | 0.43302 | 0.43302 | met on the schematic |
 | Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.25421 | mV | ff_hot_low_vdd | -0.25421 | -0.25421 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ff_hot_low_vdd | 127 | 127 | met on the schematic |
 
@@ -137,117 +137,117 @@ Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, 
 
 ```
 sqlaw ff_cold_high_vdd: error_pct=0.6773, fs_mv=95.758
-bw ff_cold_high_vdd: fy=4.1818e+07, f3db_mhz=41.818, peak_y_db=0.98591, fx=1.3738e+06, f3db_x_mhz=1.3738, peak_x_db=15.335
-fvf ff_cold_high_vdd: dfvf1_neg_dc_gain=386.95, dfvf1_neg_pm_deg=65.333, dfvf1_neg_fu_mhz=2.5189, dfvf2_neg_dc_gain=539.43, dfvf2_neg_pm_deg=51.761, dfvf2_neg_fu_mhz=8.3053, dfvf1_zero_dc_gain=495.47, dfvf1_zero_pm_deg=61.328, dfvf1_zero_fu_mhz=5.637, dfvf2_zero_dc_gain=495.45, dfvf2_zero_pm_deg=56.908, dfvf2_zero_fu_mhz=5.7343, dfvf1_pos_dc_gain=565.97, dfvf1_pos_pm_deg=53.455, dfvf1_pos_fu_mhz=10.882, dfvf2_pos_dc_gain=458.6, dfvf2_pos_pm_deg=63.765, dfvf2_pos_fu_mhz=3.6781, pm_deg=51.761
-channel ff_cold_high_vdd: code=56, code_min=56, code_max=63
-range ff_cold_high_vdd: tstart=8.7502e-06, ttrip=9.4097e-06..1.0837e-05, resid=5.5336e-05..0.00022242, resid0=5.3408e-05..0.00021488, va=0.0037378..0.049967, tcross=9.3449e-06..1.078e-05, fpt=0.53888..0.56201, fnt=0.512..0.53513, vrt=0.65496..0.65854, vsc=0.66111..0.70384, vsm=0.66117..0.70375, vst=0.66117..0.70375, tstat=9.336e-06..1.0747e-05, r1=0.0031556..0.012552, r2=0.02142..0.085908, gain_wide_code_per_mv=1.2788, gain_narrow_code_per_mv=5.1627, gain_ratio=4.0371, slope_wide_v_per_us=0.024452, slope_narrow_v_per_us=0.0060881, reset_residual_wide_mv=0.22242, reset_residual_narrow_mv=0.055337, reset_settle_err_wide_mv=0.0075312, reset_settle_err_narrow_mv=0.0019288, trip_wide_low_clocks=21.104, delay_wide_ns=61.237, delay_wide_high_ns=28, delay_narrow_ns=80.653, delay_narrow_high_ns=56.95, static_trip_err_wide_uv=-267.9 and 10 more
-startup ff_cold_high_vdd: iref_fast=8.7459e-06, iref_slow=8.7458e-06, irep_fast=1.4133e-05, irep_slow=1.4133e-05, iref_ua=8.7458, irep_ua=14.133, shift_fast=-0.00011421, shift_slow=-0.000114, shift_cm_err_mv=-0.11421
+bw ff_cold_high_vdd: fy=1.4284e+07, f3db_mhz=14.284, peak_y_db=1.1196, fx=1.6464e+06, f3db_x_mhz=1.6464, peak_x_db=13.056
+fvf ff_cold_high_vdd: dfvf1_neg_dc_gain=386.95, dfvf1_neg_pm_deg=66.899, dfvf1_neg_fu_mhz=2.4001, dfvf2_neg_dc_gain=539.43, dfvf2_neg_pm_deg=58.929, dfvf2_neg_fu_mhz=6.9962, dfvf1_zero_dc_gain=495.47, dfvf1_zero_pm_deg=65.886, dfvf1_zero_fu_mhz=4.9806, dfvf2_zero_dc_gain=495.45, dfvf2_zero_pm_deg=61.97, dfvf2_zero_fu_mhz=5.0136, dfvf1_pos_dc_gain=565.97, dfvf1_pos_pm_deg=64.791, dfvf1_pos_fu_mhz=8.5173, dfvf2_pos_dc_gain=458.6, dfvf2_pos_pm_deg=67.329, dfvf2_pos_fu_mhz=3.3666, pm_deg=58.929
+channel ff_cold_high_vdd: code=56, code_min=56, code_max=61
+range ff_cold_high_vdd: tstart=8.7502e-06, ttrip=9.4016e-06..1.0822e-05, resid=5.6379e-05..0.00022682, resid0=5.1851e-05..0.00021272, va=0.0037379..0.049967, tcross=9.3345e-06..1.0765e-05, fpt=0.53888..0.56201, fnt=0.512..0.53513, vrt=0.65402..0.66017, vsc=0.66164..0.7029, vsm=0.6617..0.70282, vst=0.6617..0.70282, tstat=9.3258e-06..1.0732e-05, r1=0.0032136..0.012733, r2=0.021485..0.086358, gain_wide_code_per_mv=1.2723, gain_narrow_code_per_mv=5.1423, gain_ratio=4.0417, slope_wide_v_per_us=0.024542, slope_narrow_v_per_us=0.0060905, reset_residual_wide_mv=0.22682, reset_residual_narrow_mv=0.056379, reset_settle_err_wide_mv=0.014103, reset_settle_err_narrow_mv=0.0045285, trip_wide_low_clocks=20.845, delay_wide_ns=61.467, delay_wide_high_ns=28.3, delay_narrow_ns=81.216, delay_narrow_high_ns=57.22, static_trip_err_wide_uv=-270.9 and 10 more
+startup ff_cold_high_vdd: iref_fast=8.9833e-06, iref_slow=8.9833e-06, irep_fast=1.4133e-05, irep_slow=1.4133e-05, iref_ua=8.9833, irep_ua=14.133, shift_fast=-0.00011408, shift_slow=-0.000114, shift_cm_err_mv=-0.11408
 ramp_op ff_cold_high_vdd: istart_t=4.3215e-07, iend_t=4.3214e-07, zx1k=29036, zx1meg=20707, irep_ua=13.66, ka_uav2=83.189, irep_ratio=4.1051, vref_v=0.54471, vcmx_v=0.74131, vcmx_err_mv=0.301, vna_v=0.74036, vnb_v=0.9413, iwide_na=432.15, unit_na=108.04, ramp_err_pct=0.0013884, idd_ua=39.785, zcmx_1khz_kohm=29.036, zcmx_1mhz_kohm=20.707
 ramp_ref ff_cold_high_vdd: ifinal=4.3215e-07, iw=7.9238e-08..4.8804e-07, settle_us=2.5, overshoot_pct=12.933, unit_na=108.04
-loops ff_cold_high_vdd: vc_dc_gain=0.78319..94.67, fu=90324..2.1036e+07, phu=-124.5..-95.725, vc_pm_deg=55.497..72.327, vc_fu_mhz=12.383..21.036, vc_peak_gain=0.78319, replica_dc_gain=-0.48868, replica_peak_gain=0.48868, shift_dm_dc_gain=2956.3, shift_dm_pm_deg=81.582, shift_dm_fu_mhz=0.090324, shift_cm_dc_gain=5001, shift_cm_pm_deg=84.275, shift_cm_fu_mhz=0.11321
-yflat ff_cold_high_vdd: k_dc=0.77741, k_1mhz=0.77589, flat_err_pct=0.11614, dc_err_pct=0.19501
+loops ff_cold_high_vdd: vc_dc_gain=0.78319..94.67, fu=90324..2.0765e+07, phu=-124.93..-95.725, vc_pm_deg=55.07..71.732, vc_fu_mhz=12.477..20.765, vc_peak_gain=0.78319, replica_dc_gain=-0.48868, replica_peak_gain=0.48868, shift_dm_dc_gain=2956.3, shift_dm_pm_deg=81.582, shift_dm_fu_mhz=0.090324, shift_cm_dc_gain=5001, shift_cm_pm_deg=84.275, shift_cm_fu_mhz=0.11321
+yflat ff_cold_high_vdd: k_dc=0.77741, k_1mhz=0.77575, flat_err_pct=0.1343, dc_err_pct=0.21318
 channel_dc ff_cold_high_vdd: code=127, code_min=127, code_max=127
 bias_op ff_cold_high_vdd: iref_ua=8.7571, ivbn_ua=9.0041, bias_idd_ua=121.28, vc_v=0.537, vcmy_v=0.31508, zvc=276.23, vc_z5mhz_ohm=276.23, vcmax=0.55373, vcmin=0.50487, vc_max_v=0.55373, vc_min_v=0.50487
 comparator_dc ff_cold_high_vdd: vtrip=0.55975..0.65748, trip_err_mv=-0.065, trip_err_max_mv=2.5151, trip_slope=0.9749, sat_margin_b_mv=629.55, tail_margin_mv=121.69, tail_margin_035_mv=146.21, sat_margin_a_high_mv=479.99, idd_ua=36.746
 row square_law_error, met on the schematic: 0.6773 % (at most 3) at ff_cold_high_vdd
-row bandwidth, met on the schematic: 41.8178 MHz (at least 5) at ff_cold_high_vdd
-row fvf_phase_margin, met on the schematic: 51.7614 deg (at least 50) at ff_cold_high_vdd
+row bandwidth, met on the schematic: 14.284 MHz (at least 5) at ff_cold_high_vdd
+row fvf_phase_margin, met on the schematic: 58.9294 deg (at least 50) at ff_cold_high_vdd
 row channel_code_typical, met on the schematic: 56 (at least 40, at most 90) at ff_cold_high_vdd
 row channel_code, met on the schematic: 56 (at least 40, at most 90) at ff_cold_high_vdd
-row range_ratio, met on the schematic: 4.03706 (at least 3.84, at most 4.16) at ff_cold_high_vdd
-row bias_startup, met on the schematic: 8.7458 uA (at least 2) at ff_cold_high_vdd
+row range_ratio, met on the schematic: 4.04168 (at least 3.84, at most 4.16) at ff_cold_high_vdd
+row bias_startup, met on the schematic: 8.98329 uA (at least 2) at ff_cold_high_vdd
 row replica_startup, met on the schematic: 14.1334 uA (at least 0.2) at ff_cold_high_vdd
-row comparator_delay_shift, met on the schematic: 4.898 ns (at most 10.4) at ff_cold_high_vdd
+row comparator_delay_shift, met on the schematic: 4.44 ns (at most 10.4) at ff_cold_high_vdd
 row x_bias_error, met on the schematic: 0.300997 mV (at least -3, at most 3) at ff_cold_high_vdd
 row ramp_ref_settling, met on the schematic: 2.5 us (at most 5.5) at ff_cold_high_vdd
-row vc_loop_phase_margin, met on the schematic: 55.4972 deg (at least 45) at ff_cold_high_vdd; 2 values from 55.497 to 72.327
+row vc_loop_phase_margin, met on the schematic: 55.0701 deg (at least 45) at ff_cold_high_vdd; 2 values from 55.07 to 71.732
 row replica_loop_gain, met on the schematic: 0.488676 (at most 0.6) at ff_cold_high_vdd
 row shift_dm_phase_margin, met on the schematic: 81.582 deg (at least 45) at ff_cold_high_vdd
 row shift_cm_phase_margin, met on the schematic: 84.275 deg (at least 45) at ff_cold_high_vdd
-row y_flatness, met on the schematic: 0.1161358 % (at most 1.5) at ff_cold_high_vdd
-row shift_startup, met on the schematic: -0.114213 mV (at least -5, at most 5) at ff_cold_high_vdd
+row y_flatness, met on the schematic: 0.1342957 % (at most 1.5) at ff_cold_high_vdd
+row shift_startup, met on the schematic: -0.114077 mV (at least -5, at most 5) at ff_cold_high_vdd
 row dc_full_scale, met on the schematic: 127 (at least 120) at ff_cold_high_vdd
-Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ff_cold_high_vdd/spec
+Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 6 more; runs in build/crossings/ff_cold_high_vdd/spec
 
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.6773 | % | ff_cold_high_vdd | 0.6773 | 0.6773 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 41.818 | MHz | ff_cold_high_vdd | 41.818 | 41.818 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 51.761 | deg | ff_cold_high_vdd | 51.761 | 51.761 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 14.284 | MHz | ff_cold_high_vdd | 14.284 | 14.284 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 58.929 | deg | ff_cold_high_vdd | 58.929 | 58.929 | met on the schematic |
 | Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 56 |  | ff_cold_high_vdd | 56 | 56 | met on the schematic |
 | Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 56 |  | ff_cold_high_vdd | 56 | 56 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0371 |  | ff_cold_high_vdd | 4.0371 | 4.0371 | met on the schematic |
-| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 8.7458 | uA | ff_cold_high_vdd | 8.7458 | 8.7458 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0417 |  | ff_cold_high_vdd | 4.0417 | 4.0417 | met on the schematic |
+| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 8.9833 | uA | ff_cold_high_vdd | 8.9833 | 8.9833 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 14.133 | uA | ff_cold_high_vdd | 14.133 | 14.133 | met on the schematic |
-| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 4.898 | ns | ff_cold_high_vdd | 4.898 | 4.898 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 4.44 | ns | ff_cold_high_vdd | 4.44 | 4.44 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 0.301 | mV | ff_cold_high_vdd | 0.301 | 0.301 | met on the schematic |
 | Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 2.5 | us | ff_cold_high_vdd | 2.5 | 2.5 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 55.497 | deg | ff_cold_high_vdd | 55.497 | 72.327 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 55.07 | deg | ff_cold_high_vdd | 55.07 | 71.732 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.48868 |  | ff_cold_high_vdd | 0.48868 | 0.48868 | met on the schematic |
 | Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 81.582 | deg | ff_cold_high_vdd | 81.582 | 81.582 | met on the schematic |
 | Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 84.275 | deg | ff_cold_high_vdd | 84.275 | 84.275 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.11614 | % | ff_cold_high_vdd | 0.11614 | 0.11614 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.11421 | mV | ff_cold_high_vdd | -0.11421 | -0.11421 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.1343 | % | ff_cold_high_vdd | 0.1343 | 0.1343 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.11408 | mV | ff_cold_high_vdd | -0.11408 | -0.11408 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ff_cold_high_vdd | 127 | 127 | met on the schematic |
 
 ## ss_hot_low_vdd
 
 ```
 sqlaw ss_hot_low_vdd: error_pct=0.6756, fs_mv=68.772
-bw ss_hot_low_vdd: fy=6.6886e+06, f3db_mhz=6.6886, peak_y_db=1.6063, fx=1.7246e+06, f3db_x_mhz=1.7246, peak_x_db=7.2753
-fvf ss_hot_low_vdd: dfvf1_neg_dc_gain=303.24, dfvf1_neg_pm_deg=67.491, dfvf1_neg_fu_mhz=1.2363, dfvf2_neg_dc_gain=421.72, dfvf2_neg_pm_deg=64.837, dfvf2_neg_fu_mhz=3.2804, dfvf1_zero_dc_gain=387.29, dfvf1_zero_pm_deg=68.708, dfvf1_zero_fu_mhz=2.3172, dfvf2_zero_dc_gain=387.28, dfvf2_zero_pm_deg=67.208, dfvf2_zero_fu_mhz=2.3264, dfvf1_pos_dc_gain=468.78, dfvf1_pos_pm_deg=68.203, dfvf1_pos_fu_mhz=4.0833, dfvf2_pos_dc_gain=355.34, dfvf2_pos_pm_deg=69.894, dfvf2_pos_fu_mhz=1.5772, pm_deg=64.837
-channel ss_hot_low_vdd: code=73, code_min=65, code_max=73
-range ss_hot_low_vdd: tstart=8.7503e-06, ttrip=9.8603e-06..1.2345e-05, resid=9.2264e-05..0.00037426, resid0=9.1691e-05..0.00037213, va=0.003744..0.049979, tcross=9.756e-06..1.2202e-05, fpt=0.54569..0.56882, fnt=0.51882..0.54194, vrt=0.50946..0.51099, vsc=0.51487..0.55959, vsm=0.51475..0.55953, vst=0.51476..0.55952, tstat=9.7612e-06..1.2215e-05, r1=0.0019207..0.0076485, r2=0.012666..0.050723, gain_wide_code_per_mv=2.2355, gain_narrow_code_per_mv=8.9747, gain_ratio=4.0147, slope_wide_v_per_us=0.014358, slope_narrow_v_per_us=0.0035818, reset_residual_wide_mv=0.37426, reset_residual_narrow_mv=0.092269, reset_settle_err_wide_mv=0.0021278, reset_settle_err_narrow_mv=0.00057734, trip_wide_low_clocks=35.518, delay_wide_ns=101.87, delay_wide_high_ns=107.19, delay_narrow_ns=135.33, delay_narrow_high_ns=143.54, static_trip_err_wide_uv=44.5 and 10 more
-startup ss_hot_low_vdd: iref_fast=9.3778e-06, iref_slow=9.3778e-06, irep_fast=8.3311e-06, irep_slow=8.3311e-06, iref_ua=9.3778, irep_ua=8.3311, shift_fast=-0.00027884, shift_slow=-0.00027858, shift_cm_err_mv=-0.27883
+bw ss_hot_low_vdd: fy=5.7722e+06, f3db_mhz=5.7722, peak_y_db=1.6197, fx=1.2348e+06, f3db_x_mhz=1.2348, peak_x_db=7.5843
+fvf ss_hot_low_vdd: dfvf1_neg_dc_gain=303.24, dfvf1_neg_pm_deg=68.709, dfvf1_neg_fu_mhz=1.1964, dfvf2_neg_dc_gain=421.72, dfvf2_neg_pm_deg=67.222, dfvf2_neg_fu_mhz=3.0766, dfvf1_zero_dc_gain=387.29, dfvf1_zero_pm_deg=70.853, dfvf1_zero_fu_mhz=2.2037, dfvf2_zero_dc_gain=387.28, dfvf2_zero_pm_deg=69.411, dfvf2_zero_fu_mhz=2.2079, dfvf1_pos_dc_gain=468.78, dfvf1_pos_pm_deg=71.829, dfvf1_pos_fu_mhz=3.7447, dfvf2_pos_dc_gain=355.34, dfvf2_pos_pm_deg=72.231, dfvf2_pos_fu_mhz=1.5099, pm_deg=67.222
+channel ss_hot_low_vdd: code=73, code_min=60, code_max=73
+range ss_hot_low_vdd: tstart=8.7503e-06, ttrip=9.8493e-06..1.2343e-05, resid=9.4098e-05..0.00038357, resid0=8.4376e-05..0.00036126, va=0.0037441..0.049979, tcross=9.7433e-06..1.2199e-05, fpt=0.54569..0.56882, fnt=0.51882..0.54194, vrt=0.50821..0.5113, vsc=0.51499..0.55834, vsm=0.51487..0.55829, vst=0.51487..0.55828, tstat=9.7485e-06..1.2212e-05, r1=0.0019543..0.0077608, r2=0.012674..0.050812, gain_wide_code_per_mv=2.24, gain_narrow_code_per_mv=9.0118, gain_ratio=4.0231, slope_wide_v_per_us=0.01435, slope_narrow_v_per_us=0.0035733, reset_residual_wide_mv=0.38357, reset_residual_narrow_mv=0.0941, reset_settle_err_wide_mv=0.022328, reset_settle_err_narrow_mv=0.0097246, trip_wide_low_clocks=35.166, delay_wide_ns=102.01, delay_wide_high_ns=107.63, delay_narrow_ns=135.84, delay_narrow_high_ns=144.09, static_trip_err_wide_uv=42.4 and 10 more
+startup ss_hot_low_vdd: iref_fast=1.1672e-05, iref_slow=1.1672e-05, irep_fast=8.3311e-06, irep_slow=8.3311e-06, iref_ua=11.672, irep_ua=8.3311, shift_fast=-0.00027883, shift_slow=-0.00027858, shift_cm_err_mv=-0.27883
 ramp_op ss_hot_low_vdd: istart_t=2.537e-07, iend_t=2.537e-07, zx1k=48621, zx1meg=25280, irep_ua=8.1407, ka_uav2=47.634, irep_ratio=4.2725, vref_v=0.44566, vcmx_v=0.68749, vcmx_err_mv=2.0558, vna_v=0.5556, vnb_v=0.88748, iwide_na=253.7, unit_na=63.425, ramp_err_pct=0.002365, idd_ua=23.8, zcmx_1khz_kohm=48.621, zcmx_1mhz_kohm=25.28
 ramp_ref ss_hot_low_vdd: ifinal=2.5464e-07, iw=4.7877e-08..2.7843e-07, settle_us=5, overshoot_pct=9.3414, unit_na=63.66
-loops ss_hot_low_vdd: vc_dc_gain=4.7881..54.601, fu=73615..1.6311e+07, phu=-117.97..-87.841, vc_pm_deg=62.029..92.159, vc_fu_mhz=6.4475..16.311, replica_dc_gain=-0.47732, replica_peak_gain=0.47732, shift_dm_dc_gain=1166.5, shift_dm_pm_deg=81.038, shift_dm_fu_mhz=0.073615, shift_cm_dc_gain=3491.2, shift_cm_pm_deg=81.701, shift_cm_fu_mhz=0.084216
-yflat ss_hot_low_vdd: k_dc=0.77689, k_1mhz=0.77912, flat_err_pct=0.36815, dc_err_pct=-0.28646
+loops ss_hot_low_vdd: vc_dc_gain=4.7881..54.601, fu=73615..1.6274e+07, phu=-118..-87.852, vc_pm_deg=62.004..92.148, vc_fu_mhz=6.4499..16.274, replica_dc_gain=-0.47732, replica_peak_gain=0.47732, shift_dm_dc_gain=1166.5, shift_dm_pm_deg=81.038, shift_dm_fu_mhz=0.073615, shift_cm_dc_gain=3491.2, shift_cm_pm_deg=81.701, shift_cm_fu_mhz=0.084216
+yflat ss_hot_low_vdd: k_dc=0.77689, k_1mhz=0.77857, flat_err_pct=0.43616, dc_err_pct=-0.21509
 channel_dc ss_hot_low_vdd: code=127, code_min=127, code_max=127
 bias_op ss_hot_low_vdd: iref_ua=9.3448, ivbn_ua=11.316, bias_idd_ua=139.3, vc_v=0.54382, vcmy_v=0.097333, zvc=314.67, vc_z5mhz_ohm=314.67, vcmax=0.55361, vcmin=0.50974, vc_max_v=0.55361, vc_min_v=0.50974
 comparator_dc ss_hot_low_vdd: vtrip=0.55975..0.6589, trip_err_mv=-0.055, trip_err_max_mv=1.105, trip_slope=0.989, sat_margin_b_mv=252.65, tail_margin_mv=165.37, tail_margin_035_mv=189.89, sat_margin_a_high_mv=150.03, idd_ua=38.633
 row square_law_error, met on the schematic: 0.6756 % (at most 3) at ss_hot_low_vdd
-row bandwidth, met on the schematic: 6.68864 MHz (at least 5) at ss_hot_low_vdd
-row fvf_phase_margin, met on the schematic: 64.8366 deg (at least 50) at ss_hot_low_vdd
+row bandwidth, met on the schematic: 5.7722 MHz (at least 5) at ss_hot_low_vdd
+row fvf_phase_margin, met on the schematic: 67.2217 deg (at least 50) at ss_hot_low_vdd
 row channel_code_typical, met on the schematic: 73 (at least 40, at most 90) at ss_hot_low_vdd
 row channel_code, met on the schematic: 73 (at least 40, at most 90) at ss_hot_low_vdd
-row range_ratio, met on the schematic: 4.0147 (at least 3.84, at most 4.16) at ss_hot_low_vdd
-row bias_startup, met on the schematic: 9.37776 uA (at least 2) at ss_hot_low_vdd
-row replica_startup, met on the schematic: 8.33108 uA (at least 0.2) at ss_hot_low_vdd
-row comparator_delay_shift, met on the schematic: 3.737 ns (at most 10.4) at ss_hot_low_vdd
+row range_ratio, met on the schematic: 4.02308 (at least 3.84, at most 4.16) at ss_hot_low_vdd
+row bias_startup, met on the schematic: 11.6721 uA (at least 2) at ss_hot_low_vdd
+row replica_startup, met on the schematic: 8.33109 uA (at least 0.2) at ss_hot_low_vdd
+row comparator_delay_shift, met on the schematic: 3.339 ns (at most 10.4) at ss_hot_low_vdd
 row x_bias_error, met on the schematic: 2.0558 mV (at least -3, at most 3) at ss_hot_low_vdd
 row ramp_ref_settling, met on the schematic: 5 us (at most 5.5) at ss_hot_low_vdd
-row vc_loop_phase_margin, met on the schematic: 62.0295 deg (at least 45) at ss_hot_low_vdd; 3 values from 62.029 to 92.159
+row vc_loop_phase_margin, met on the schematic: 62.0038 deg (at least 45) at ss_hot_low_vdd; 3 values from 62.004 to 92.148
 row replica_loop_gain, met on the schematic: 0.477322 (at most 0.6) at ss_hot_low_vdd
 row shift_dm_phase_margin, met on the schematic: 81.0381 deg (at least 45) at ss_hot_low_vdd
 row shift_cm_phase_margin, met on the schematic: 81.701 deg (at least 45) at ss_hot_low_vdd
-row y_flatness, met on the schematic: 0.3681535 % (at most 1.5) at ss_hot_low_vdd
-row shift_startup, met on the schematic: -0.278835 mV (at least -5, at most 5) at ss_hot_low_vdd
+row y_flatness, met on the schematic: 0.436157 % (at most 1.5) at ss_hot_low_vdd
+row shift_startup, met on the schematic: -0.278834 mV (at least -5, at most 5) at ss_hot_low_vdd
 row dc_full_scale, met on the schematic: 127 (at least 120) at ss_hot_low_vdd
-Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ss_hot_low_vdd/spec
+Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 6 more; runs in build/crossings/ss_hot_low_vdd/spec
 
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.6756 | % | ss_hot_low_vdd | 0.6756 | 0.6756 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 6.6886 | MHz | ss_hot_low_vdd | 6.6886 | 6.6886 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 64.837 | deg | ss_hot_low_vdd | 64.837 | 64.837 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 5.7722 | MHz | ss_hot_low_vdd | 5.7722 | 5.7722 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 67.222 | deg | ss_hot_low_vdd | 67.222 | 67.222 | met on the schematic |
 | Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 73 |  | ss_hot_low_vdd | 73 | 73 | met on the schematic |
 | Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 73 |  | ss_hot_low_vdd | 73 | 73 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0147 |  | ss_hot_low_vdd | 4.0147 | 4.0147 | met on the schematic |
-| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 9.3778 | uA | ss_hot_low_vdd | 9.3778 | 9.3778 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0231 |  | ss_hot_low_vdd | 4.0231 | 4.0231 | met on the schematic |
+| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 11.672 | uA | ss_hot_low_vdd | 11.672 | 11.672 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 8.3311 | uA | ss_hot_low_vdd | 8.3311 | 8.3311 | met on the schematic |
-| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 3.737 | ns | ss_hot_low_vdd | 3.737 | 3.737 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 3.339 | ns | ss_hot_low_vdd | 3.339 | 3.339 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 2.0558 | mV | ss_hot_low_vdd | 2.0558 | 2.0558 | met on the schematic |
 | Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 5 | us | ss_hot_low_vdd | 5 | 5 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 62.029 | deg | ss_hot_low_vdd | 62.029 | 92.159 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 62.004 | deg | ss_hot_low_vdd | 62.004 | 92.148 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.47732 |  | ss_hot_low_vdd | 0.47732 | 0.47732 | met on the schematic |
 | Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 81.038 | deg | ss_hot_low_vdd | 81.038 | 81.038 | met on the schematic |
 | Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 81.701 | deg | ss_hot_low_vdd | 81.701 | 81.701 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.36815 | % | ss_hot_low_vdd | 0.36815 | 0.36815 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.43616 | % | ss_hot_low_vdd | 0.43616 | 0.43616 | met on the schematic |
 | Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.27883 | mV | ss_hot_low_vdd | -0.27883 | -0.27883 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ss_hot_low_vdd | 127 | 127 | met on the schematic |
 
@@ -255,116 +255,116 @@ Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, 
 
 ```
 sqlaw ss_rc_low: error_pct=1.1986, fs_mv=75.763
-bw ss_rc_low: fy=1.489e+07, f3db_mhz=14.89, peak_y_db=1.572, fx=1.8037e+06, f3db_x_mhz=1.8037, peak_x_db=12.804
-fvf ss_rc_low: dfvf1_neg_dc_gain=365.06, dfvf1_neg_pm_deg=58.513, dfvf1_neg_fu_mhz=2.5014, dfvf2_neg_dc_gain=419.38, dfvf2_neg_pm_deg=51.257, dfvf2_neg_fu_mhz=6.806, dfvf1_zero_dc_gain=435.4, dfvf1_zero_pm_deg=55.378, dfvf1_zero_fu_mhz=5.085, dfvf2_zero_dc_gain=435.39, dfvf2_zero_pm_deg=51.655, dfvf2_zero_fu_mhz=5.1385, dfvf1_pos_dc_gain=110.92, dfvf1_pos_pm_deg=86.884, dfvf1_pos_fu_mhz=2.0271, dfvf2_pos_dc_gain=423.92, dfvf2_pos_pm_deg=57.967, dfvf2_pos_fu_mhz=3.4526, pm_deg=51.257
-channel ss_rc_low: code=61, code_min=61, code_max=65
-range ss_rc_low: tstart=8.7503e-06, ttrip=9.5868e-06..1.1443e-05, resid=9.5434e-05..0.00038972, resid0=8.9383e-05..0.0003642, va=0.0037428..0.049979, tcross=9.4887e-06..1.1299e-05, fpt=0.58539..0.60852, fnt=0.55851..0.58164, vrt=0.50746..0.50928, vsc=0.5131..0.55784, vsm=0.51302..0.55793, vst=0.51302..0.55793, tstat=9.4985e-06..1.1328e-05, r1=0.002578..0.010254, r2=0.01708..0.06847, gain_wide_code_per_mv=1.6721, gain_narrow_code_per_mv=6.6925, gain_ratio=4.0024, slope_wide_v_per_us=0.019405, slope_narrow_v_per_us=0.0048339, reset_residual_wide_mv=0.38972, reset_residual_narrow_mv=0.095436, reset_settle_err_wide_mv=0.025522, reset_settle_err_narrow_mv=0.0060533, trip_wide_low_clocks=26.768, delay_wide_ns=94.64, delay_wide_high_ns=118.39, delay_narrow_ns=124.35, delay_narrow_high_ns=143.96, static_trip_err_wide_uv=150 and 10 more
-startup ss_rc_low: iref_fast=8.2385e-06, iref_slow=8.2384e-06, irep_fast=1.3144e-05, irep_slow=1.3144e-05, iref_ua=8.2384, irep_ua=13.144, shift_fast=-0.00010491, shift_slow=-9.2333e-05, shift_cm_err_mv=-0.10491
+bw ss_rc_low: fy=1.1751e+07, f3db_mhz=11.751, peak_y_db=1.5874, fx=2.0157e+06, f3db_x_mhz=2.0157, peak_x_db=11.501
+fvf ss_rc_low: dfvf1_neg_dc_gain=365.06, dfvf1_neg_pm_deg=60.22, dfvf1_neg_fu_mhz=2.3913, dfvf2_neg_dc_gain=419.38, dfvf2_neg_pm_deg=55.846, dfvf2_neg_fu_mhz=6.0937, dfvf1_zero_dc_gain=435.4, dfvf1_zero_pm_deg=59.152, dfvf1_zero_fu_mhz=4.6394, dfvf2_zero_dc_gain=435.39, dfvf2_zero_pm_deg=55.685, dfvf2_zero_fu_mhz=4.6595, dfvf1_pos_dc_gain=110.92, dfvf1_pos_pm_deg=87.985, dfvf1_pos_fu_mhz=1.9558, dfvf2_pos_dc_gain=423.92, dfvf2_pos_pm_deg=61.425, dfvf2_pos_fu_mhz=3.2225, pm_deg=55.685
+channel ss_rc_low: code=60, code_min=60, code_max=64
+range ss_rc_low: tstart=8.7503e-06, ttrip=9.5742e-06..1.1434e-05, resid=9.8681e-05..0.00040565, resid0=8.8084e-05..0.00036261, va=0.0037429..0.049979, tcross=9.4733e-06..1.129e-05, fpt=0.58539..0.60852, fnt=0.55851..0.58164, vrt=0.5062..0.51039, vsc=0.51346..0.55658, vsm=0.51337..0.55669, vst=0.51337..0.55669, tstat=9.4828e-06..1.1319e-05, r1=0.0026405..0.010453, r2=0.017075..0.068559, gain_wide_code_per_mv=1.6755, gain_narrow_code_per_mv=6.7173, gain_ratio=4.009, slope_wide_v_per_us=0.019369, slope_narrow_v_per_us=0.0048114, reset_residual_wide_mv=0.40565, reset_residual_narrow_mv=0.098683, reset_settle_err_wide_mv=0.043042, reset_settle_err_narrow_mv=0.010598, trip_wide_low_clocks=26.362, delay_wide_ns=94.342, delay_wide_high_ns=119.09, delay_narrow_ns=124.04, delay_narrow_high_ns=144.45, static_trip_err_wide_uv=148 and 10 more
+startup ss_rc_low: iref_fast=1.0947e-05, iref_slow=1.0947e-05, irep_fast=1.3144e-05, irep_slow=1.3144e-05, iref_ua=10.947, irep_ua=13.144, shift_fast=-0.00010423, shift_slow=-9.2334e-05, shift_cm_err_mv=-0.10423
 ramp_op ss_rc_low: istart_t=3.0589e-07, iend_t=3.0588e-07, zx1k=30316, zx1meg=22333, irep_ua=12.836, ka_uav2=75.199, irep_ratio=4.2675, vref_v=0.44569, vcmx_v=0.76697, vcmx_err_mv=2.0504, vna_v=0.36384, vnb_v=0.96697, iwide_na=305.89, unit_na=76.472, ramp_err_pct=0.0026153, idd_ua=36.932, zcmx_1khz_kohm=30.316, zcmx_1mhz_kohm=22.332
 ramp_ref ss_rc_low: ifinal=3.0645e-07, iw=7.5034e-08..3.9932e-07, settle_us=4, overshoot_pct=30.305, unit_na=76.613
-loops ss_rc_low: vc_dc_gain=1.9807..85.8, fu=90314..2.3569e+07, phu=-121.38..-62.824, vc_pm_deg=58.621..117.18, vc_fu_mhz=3.3232..23.569, replica_dc_gain=-0.46296, replica_peak_gain=0.46296, shift_dm_dc_gain=834.57, shift_dm_pm_deg=83.197, shift_dm_fu_mhz=0.090314, shift_cm_dc_gain=2650.7, shift_cm_pm_deg=81.211, shift_cm_fu_mhz=0.10592
-yflat ss_rc_low: k_dc=0.77669, k_1mhz=0.7668, flat_err_pct=0.94504, dc_err_pct=1.2894
+loops ss_rc_low: vc_dc_gain=1.9807..85.8, fu=90314..2.3562e+07, phu=-121.34..-62.823, vc_pm_deg=58.656..117.18, vc_fu_mhz=3.3233..23.562, replica_dc_gain=-0.46296, replica_peak_gain=0.46296, shift_dm_dc_gain=834.57, shift_dm_pm_deg=83.197, shift_dm_fu_mhz=0.090314, shift_cm_dc_gain=2650.7, shift_cm_pm_deg=81.211, shift_cm_fu_mhz=0.10592
+yflat ss_rc_low: k_dc=0.77669, k_1mhz=0.76667, flat_err_pct=0.96176, dc_err_pct=1.3062
 channel_dc ss_rc_low: code=127, code_min=127, code_max=127
 bias_op ss_rc_low: iref_ua=8.2195, ivbn_ua=10.405, bias_idd_ua=135.7, vc_v=0.58352, vcmy_v=0.055974, zvc=205.11, vc_z5mhz_ohm=205.11, vcmax=0.59275, vcmin=0.55676, vc_max_v=0.59275, vc_min_v=0.55676
 comparator_dc ss_rc_low: vtrip=0.55975..0.65741, trip_err_mv=-0.075, trip_err_max_mv=2.585, trip_slope=0.9742, sat_margin_b_mv=326.22, tail_margin_mv=91.262, tail_margin_035_mv=115.68, sat_margin_a_high_mv=221.26, idd_ua=33.421
 row square_law_error, met on the schematic: 1.1986 % (at most 3) at ss_rc_low
-row bandwidth, met on the schematic: 14.8902 MHz (at least 5) at ss_rc_low
-row fvf_phase_margin, met on the schematic: 51.2565 deg (at least 50) at ss_rc_low
-row channel_code_typical, met on the schematic: 61 (at least 40, at most 90) at ss_rc_low
-row channel_code, met on the schematic: 61 (at least 40, at most 90) at ss_rc_low
-row range_ratio, met on the schematic: 4.00238 (at least 3.84, at most 4.16) at ss_rc_low
-row bias_startup, met on the schematic: 8.23843 uA (at least 2) at ss_rc_low
+row bandwidth, met on the schematic: 11.7511 MHz (at least 5) at ss_rc_low
+row fvf_phase_margin, met on the schematic: 55.6853 deg (at least 50) at ss_rc_low
+row channel_code_typical, met on the schematic: 60 (at least 40, at most 90) at ss_rc_low
+row channel_code, met on the schematic: 60 (at least 40, at most 90) at ss_rc_low
+row range_ratio, met on the schematic: 4.00902 (at least 3.84, at most 4.16) at ss_rc_low
+row bias_startup, met on the schematic: 10.9469 uA (at least 2) at ss_rc_low
 row replica_startup, met on the schematic: 13.1441 uA (at least 0.2) at ss_rc_low
-row comparator_delay_shift, met on the schematic: 6.837 ns (at most 10.4) at ss_rc_low
+row comparator_delay_shift, met on the schematic: 6.96 ns (at most 10.4) at ss_rc_low
 row x_bias_error, met on the schematic: 2.05042 mV (at least -3, at most 3) at ss_rc_low
 row ramp_ref_settling, met on the schematic: 4 us (at most 5.5) at ss_rc_low
-row vc_loop_phase_margin, met on the schematic: 58.621 deg (at least 45) at ss_rc_low; 3 values from 58.621 to 117.18
+row vc_loop_phase_margin, met on the schematic: 58.6555 deg (at least 45) at ss_rc_low; 3 values from 58.656 to 117.18
 row replica_loop_gain, met on the schematic: 0.462955 (at most 0.6) at ss_rc_low
 row shift_dm_phase_margin, met on the schematic: 83.1974 deg (at least 45) at ss_rc_low
 row shift_cm_phase_margin, met on the schematic: 81.2109 deg (at least 45) at ss_rc_low
-row y_flatness, met on the schematic: 0.9450421 % (at most 1.5) at ss_rc_low
-row shift_startup, met on the schematic: -0.104911 mV (at least -5, at most 5) at ss_rc_low
+row y_flatness, met on the schematic: 0.9617646 % (at most 1.5) at ss_rc_low
+row shift_startup, met on the schematic: -0.104226 mV (at least -5, at most 5) at ss_rc_low
 row dc_full_scale, met on the schematic: 127 (at least 120) at ss_rc_low
-Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ss_rc_low/spec
+Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 6 more; runs in build/crossings/ss_rc_low/spec
 
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 1.1986 | % | ss_rc_low | 1.1986 | 1.1986 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 14.89 | MHz | ss_rc_low | 14.89 | 14.89 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 51.257 | deg | ss_rc_low | 51.257 | 51.257 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 61 |  | ss_rc_low | 61 | 61 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 61 |  | ss_rc_low | 61 | 61 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0024 |  | ss_rc_low | 4.0024 | 4.0024 | met on the schematic |
-| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 8.2384 | uA | ss_rc_low | 8.2384 | 8.2384 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 11.751 | MHz | ss_rc_low | 11.751 | 11.751 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 55.685 | deg | ss_rc_low | 55.685 | 55.685 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 60 |  | ss_rc_low | 60 | 60 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 60 |  | ss_rc_low | 60 | 60 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.009 |  | ss_rc_low | 4.009 | 4.009 | met on the schematic |
+| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 10.947 | uA | ss_rc_low | 10.947 | 10.947 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 13.144 | uA | ss_rc_low | 13.144 | 13.144 | met on the schematic |
-| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 6.837 | ns | ss_rc_low | 6.837 | 6.837 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 6.96 | ns | ss_rc_low | 6.96 | 6.96 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 2.0504 | mV | ss_rc_low | 2.0504 | 2.0504 | met on the schematic |
 | Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 4 | us | ss_rc_low | 4 | 4 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 58.621 | deg | ss_rc_low | 58.621 | 117.18 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 58.656 | deg | ss_rc_low | 58.656 | 117.18 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.46296 |  | ss_rc_low | 0.46296 | 0.46296 | met on the schematic |
 | Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 83.197 | deg | ss_rc_low | 83.197 | 83.197 | met on the schematic |
 | Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 81.211 | deg | ss_rc_low | 81.211 | 81.211 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.94504 | % | ss_rc_low | 0.94504 | 0.94504 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.10491 | mV | ss_rc_low | -0.10491 | -0.10491 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.96176 | % | ss_rc_low | 0.96176 | 0.96176 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.10423 | mV | ss_rc_low | -0.10423 | -0.10423 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ss_rc_low | 127 | 127 | met on the schematic |
 
 ## ff_rc_high
 
 ```
 sqlaw ff_rc_high: error_pct=0.488, fs_mv=83.175
-bw ff_rc_high: fy=7.2133e+06, f3db_mhz=7.2133, peak_y_db=0.96628, fx=5.6554e+06, f3db_x_mhz=5.6554, peak_x_db=8.177
-fvf ff_rc_high: dfvf1_neg_dc_gain=256.5, dfvf1_neg_pm_deg=72.671, dfvf1_neg_fu_mhz=1.1733, dfvf2_neg_dc_gain=418.73, dfvf2_neg_pm_deg=71.947, dfvf2_neg_fu_mhz=3.2994, dfvf1_zero_dc_gain=381.19, dfvf1_zero_pm_deg=75.345, dfvf1_zero_fu_mhz=2.2564, dfvf2_zero_dc_gain=381.17, dfvf2_zero_pm_deg=73.886, dfvf2_zero_fu_mhz=2.2682, dfvf1_pos_dc_gain=492.58, dfvf1_pos_pm_deg=74.633, dfvf1_pos_fu_mhz=4.3022, dfvf2_pos_dc_gain=349.63, dfvf2_pos_pm_deg=75.388, dfvf2_pos_fu_mhz=1.5095, pm_deg=71.947
-channel ff_rc_high: code=62, code_min=62, code_max=65
-range ff_rc_high: tstart=8.7502e-06, ttrip=9.6634e-06..1.1664e-05, resid=5.6711e-05..0.00022839, resid0=4.7077e-05..0.00020452, va=0.003741..0.049967, tcross=9.5913e-06..1.1605e-05, fpt=0.49716..0.52029, fnt=0.47028..0.49341, vrt=0.65023..0.65239, vsc=0.6556..0.69911, vsm=0.65567..0.69918, vst=0.65567..0.69918, tstat=9.5782e-06..1.1558e-05, r1=0.0022543..0.008996, r2=0.015291..0.061326, gain_wide_code_per_mv=1.7973, gain_narrow_code_per_mv=7.2374, gain_ratio=4.0269, slope_wide_v_per_us=0.017443, slope_narrow_v_per_us=0.0043456, reset_residual_wide_mv=0.22838, reset_residual_narrow_mv=0.056715, reset_settle_err_wide_mv=0.023894, reset_settle_err_narrow_mv=0.0096351, trip_wide_low_clocks=29.222, delay_wide_ns=71.496, delay_wide_high_ns=29.86, delay_narrow_ns=94.153, delay_narrow_high_ns=59.2, static_trip_err_wide_uv=-266.5 and 10 more
-startup ff_rc_high: iref_fast=9.757e-06, iref_slow=9.757e-06, irep_fast=8.7239e-06, irep_slow=8.7238e-06, iref_ua=9.757, irep_ua=8.7238, shift_fast=-0.00028697, shift_slow=-0.00028642, shift_cm_err_mv=-0.28697
+bw ff_rc_high: fy=5.9928e+06, f3db_mhz=5.9928, peak_y_db=1.0487, fx=3.4183e+06, f3db_x_mhz=3.4183, peak_x_db=7.0282
+fvf ff_rc_high: dfvf1_neg_dc_gain=256.5, dfvf1_neg_pm_deg=73.76, dfvf1_neg_fu_mhz=1.1364, dfvf2_neg_dc_gain=418.73, dfvf2_neg_pm_deg=74.347, dfvf2_neg_fu_mhz=3.0632, dfvf1_zero_dc_gain=381.19, dfvf1_zero_pm_deg=77.328, dfvf1_zero_fu_mhz=2.1396, dfvf2_zero_dc_gain=381.17, dfvf2_zero_pm_deg=75.928, dfvf2_zero_fu_mhz=2.1456, dfvf1_pos_dc_gain=492.58, dfvf1_pos_pm_deg=78.742, dfvf1_pos_fu_mhz=3.8555, dfvf2_pos_dc_gain=349.63, dfvf2_pos_pm_deg=77.564, dfvf2_pos_fu_mhz=1.4443, pm_deg=73.76
+channel ff_rc_high: code=59, code_min=59, code_max=64
+range ff_rc_high: tstart=8.7502e-06, ttrip=9.6564e-06..1.1668e-05, resid=5.6575e-05..0.00023029, resid0=4.0388e-05..0.00019623, va=0.0037415..0.049967, tcross=9.5851e-06..1.1609e-05, fpt=0.49716..0.52029, fnt=0.47028..0.49341, vrt=0.64879..0.65246, vsc=0.65517..0.69767, vsm=0.65523..0.69775, vst=0.65523..0.69775, tstat=9.5715e-06..1.1562e-05, r1=0.0022638..0.0090807, r2=0.015265..0.061548, gain_wide_code_per_mv=1.7934, gain_narrow_code_per_mv=7.2594, gain_ratio=4.0479, slope_wide_v_per_us=0.017489, slope_narrow_v_per_us=0.0043336, reset_residual_wide_mv=0.23028, reset_residual_narrow_mv=0.056577, reset_settle_err_wide_mv=0.034051, reset_settle_err_narrow_mv=0.016189, trip_wide_low_clocks=28.998, delay_wide_ns=71.346, delay_wide_high_ns=30.33, delay_narrow_ns=94.063, delay_narrow_high_ns=59.52, static_trip_err_wide_uv=-264.6 and 10 more
+startup ff_rc_high: iref_fast=9.9147e-06, iref_slow=9.9147e-06, irep_fast=8.7239e-06, irep_slow=8.7238e-06, iref_ua=9.9147, irep_ua=8.7238, shift_fast=-0.00028704, shift_slow=-0.00028642, shift_cm_err_mv=-0.28704
 ramp_op ff_rc_high: istart_t=3.4127e-07, iend_t=3.4126e-07, zx1k=47223, zx1meg=23199, irep_ua=8.4428, ka_uav2=49.165, irep_ratio=4.2931, vref_v=0.54468, vcmx_v=0.65957, vcmx_err_mv=0.29795, vna_v=0.93421, vnb_v=0.85957, iwide_na=341.26, unit_na=85.316, ramp_err_pct=0.0014651, idd_ua=25.191, zcmx_1khz_kohm=47.223, zcmx_1mhz_kohm=23.199
 ramp_ref ff_rc_high: ifinal=3.4413e-07, iw=4.9618e-08..3.4389e-07, settle_us=5.5, overshoot_pct=0, unit_na=86.033
-loops ff_rc_high: vc_dc_gain=4.8289..62.617, fu=66386..1.4512e+07, phu=-119.74..-86.773, vc_pm_deg=60.26..93.227, vc_fu_mhz=4.7092..14.511, replica_dc_gain=-0.48038, replica_peak_gain=0.48038, shift_dm_dc_gain=1951.9, shift_dm_pm_deg=79.843, shift_dm_fu_mhz=0.066386, shift_cm_dc_gain=3984.2, shift_cm_pm_deg=83.631, shift_cm_fu_mhz=0.081389
-yflat ff_rc_high: k_dc=0.77719, k_1mhz=0.78597, flat_err_pct=0.45153, dc_err_pct=-1.1161
+loops ff_rc_high: vc_dc_gain=4.8289..62.617, fu=66386..1.4449e+07, phu=-120.18..-86.765, vc_pm_deg=59.825..93.234, vc_fu_mhz=4.7131..14.449, replica_dc_gain=-0.48038, replica_peak_gain=0.48038, shift_dm_dc_gain=1951.9, shift_dm_pm_deg=79.843, shift_dm_fu_mhz=0.066386, shift_cm_dc_gain=3984.2, shift_cm_pm_deg=83.631, shift_cm_fu_mhz=0.081389
+yflat ff_rc_high: k_dc=0.77719, k_1mhz=0.78539, flat_err_pct=0.52219, dc_err_pct=-1.0436
 channel_dc ff_rc_high: code=127, code_min=127, code_max=127
 bias_op ff_rc_high: iref_ua=9.7721, ivbn_ua=10.048, bias_idd_ua=125.65, vc_v=0.49528, vcmy_v=0.44592, zvc=409.09, vc_z5mhz_ohm=409.09, vcmax=0.5119, vcmin=0.45614, vc_max_v=0.5119, vc_min_v=0.45614
 comparator_dc ff_rc_high: vtrip=0.55975..0.65891, trip_err_mv=-0.055, trip_err_max_mv=1.0947, trip_slope=0.9891, sat_margin_b_mv=555.61, tail_margin_mv=195.76, tail_margin_035_mv=220.35, sat_margin_a_high_mv=297.17, idd_ua=41.553
 row square_law_error, met on the schematic: 0.488 % (at most 3) at ff_rc_high
-row bandwidth, met on the schematic: 7.2133 MHz (at least 5) at ff_rc_high
-row fvf_phase_margin, met on the schematic: 71.9472 deg (at least 50) at ff_rc_high
-row channel_code_typical, met on the schematic: 62 (at least 40, at most 90) at ff_rc_high
-row channel_code, met on the schematic: 62 (at least 40, at most 90) at ff_rc_high
-row range_ratio, met on the schematic: 4.02694 (at least 3.84, at most 4.16) at ff_rc_high
-row bias_startup, met on the schematic: 9.75697 uA (at least 2) at ff_rc_high
+row bandwidth, met on the schematic: 5.99282 MHz (at least 5) at ff_rc_high
+row fvf_phase_margin, met on the schematic: 73.7602 deg (at least 50) at ff_rc_high
+row channel_code_typical, met on the schematic: 59 (at least 40, at most 90) at ff_rc_high
+row channel_code, met on the schematic: 59 (at least 40, at most 90) at ff_rc_high
+row range_ratio, met on the schematic: 4.04787 (at least 3.84, at most 4.16) at ff_rc_high
+row bias_startup, met on the schematic: 9.9147 uA (at least 2) at ff_rc_high
 row replica_startup, met on the schematic: 8.72384 uA (at least 0.2) at ff_rc_high
-row comparator_delay_shift, met on the schematic: 2.641 ns (at most 10.4) at ff_rc_high
+row comparator_delay_shift, met on the schematic: 2.84 ns (at most 10.4) at ff_rc_high
 row x_bias_error, met on the schematic: 0.29795 mV (at least -3, at most 3) at ff_rc_high
 row ramp_ref_settling, met on the schematic: 5.5 us (at most 5.5) at ff_rc_high
-row vc_loop_phase_margin, met on the schematic: 60.2597 deg (at least 45) at ff_rc_high; 3 values from 60.26 to 93.227
+row vc_loop_phase_margin, met on the schematic: 59.8248 deg (at least 45) at ff_rc_high; 3 values from 59.825 to 93.234
 row replica_loop_gain, met on the schematic: 0.480381 (at most 0.6) at ff_rc_high
 row shift_dm_phase_margin, met on the schematic: 79.8431 deg (at least 45) at ff_rc_high
 row shift_cm_phase_margin, met on the schematic: 83.6313 deg (at least 45) at ff_rc_high
-row y_flatness, met on the schematic: 0.4515333 % (at most 1.5) at ff_rc_high
-row shift_startup, met on the schematic: -0.28697 mV (at least -5, at most 5) at ff_rc_high
+row y_flatness, met on the schematic: 0.5221897 % (at most 1.5) at ff_rc_high
+row shift_startup, met on the schematic: -0.287042 mV (at least -5, at most 5) at ff_rc_high
 row dc_full_scale, met on the schematic: 127 (at least 120) at ff_rc_high
-Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 5 more; runs in build/crossings/ff_rc_high/spec
+Not a sign-off. Schematic of twisq_bias, twisq_ramp, twisq_input, twisq_yshift, twisq_filter and 6 more; runs in build/crossings/ff_rc_high/spec
 
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Square-law conformity, DC sweep of the full wide range: worst deviation from the best-fit parabola, % of full-scale output (extracted core) | at most 3 | 0.488 | % | ff_rc_high | 0.488 | 0.488 | met on the schematic |
-| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 7.2133 | MHz | ff_rc_high | 7.2133 | 7.2133 | met on the schematic |
-| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 71.947 | deg | ff_rc_high | 71.947 | 71.947 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 62 |  | ff_rc_high | 62 | 62 | met on the schematic |
-| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 62 |  | ff_rc_high | 62 | 62 | met on the schematic |
-| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0269 |  | ff_rc_high | 4.0269 | 4.0269 | met on the schematic |
-| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 9.757 | uA | ff_rc_high | 9.757 | 9.757 | met on the schematic |
+| -3 dB bandwidth from one input, the other held at 50 mV DC, at the filter input with the filter as load (extracted core) | at least 5 | 5.9928 | MHz | ff_rc_high | 5.9928 | 5.9928 | met on the schematic |
+| Phase margin of every FVF loop, worst over the input range (extracted core) | at least 50 | 73.76 | deg | ff_rc_high | 73.76 | 73.76 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (typical) | at least 40, at most 90 | 59 |  | ff_rc_high | 59 | 59 | met on the schematic |
+| Whole channel on transistors, 1 MHz sine of 100 mV peak through 1 kOhm differential, wide range: output code (every corner) | at least 40, at most 90 | 59 |  | ff_rc_high | 59 | 59 | met on the schematic |
+| Narrow-to-wide conversion-gain ratio, 4.0 within 4% (transistors) | at least 3.84, at most 4.16 | 4.0479 |  | ff_rc_high | 4.0479 | 4.0479 | met on the schematic |
+| Beta-multiplier reference current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 2 | 9.9147 | uA | ff_rc_high | 9.9147 | 9.9147 | met on the schematic |
 | Overdrive-replica current 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the lower of the two | at least 0.2 | 8.7238 | uA | ff_rc_high | 8.7238 | 8.7238 | met on the schematic |
-| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 2.641 | ns | ff_rc_high | 2.641 | 2.641 | met on the schematic |
+| Change of the comparator's decision delay between the two DC levels of a range, the worse range (a third of the 31.25 ns clock) | at most 10.4 | 2.84 | ns | ff_rc_high | 2.84 | 2.84 | met on the schematic |
 | VCMX from the overdrive replica less the gate voltage of a bench copy of the squarer's 27 um input unit at the replica's current density | at least -3, at most 3 | 0.29795 | mV | ff_rc_high | 0.29795 | 0.29795 | met on the schematic |
 | Ramp unit current, in 8-clock averages from the clock's first edge: time after which it stays within 2 % of its final value | at most 5.5 | 5.5 | us | ff_rc_high | 5.5 | 5.5 | met on the schematic |
-| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 60.26 | deg | ff_rc_high | 60.26 | 93.227 | met on the schematic |
+| Phase margin of the VC driver's local loop (sink XMCS), squarer and filter as load, at zero input and at both ends of the wide range | at least 45 | 59.825 | deg | ff_rc_high | 59.825 | 93.234 | met on the schematic |
 | Peak loop-gain magnitude of the overdrive replica loop (MA, MB and the pfet mirror, positive feedback), ramp units as load | at most 0.6 | 0.48038 |  | ff_rc_high | 0.48038 | 0.48038 | met on the schematic |
 | Phase margin of the y level shifter's differential loop, opened at the pair gates, with twisq_input, R_b, the squarer's y gates and the filter as load, zero input | at least 45 | 79.843 | deg | ff_rc_high | 79.843 | 79.843 | met on the schematic |
 | Phase margin of the y level shifter's common-mode loop, opened at the sense gate, same load, zero input | at least 45 | 83.631 | deg | ff_rc_high | 83.631 | 83.631 | met on the schematic |
-| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.45153 | % | ff_rc_high | 0.45153 | 0.45153 | met on the schematic |
-| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.28697 | mV | ff_rc_high | -0.28697 | -0.28697 | met on the schematic |
+| y gain through the coupling and the level shifter, 1 kOhm differential source, squarer and filter as load: worst deviation from its 1 MHz value over 100 Hz to 1 MHz | at most 1.5 | 0.52219 | % | ff_rc_high | 0.52219 | 0.52219 | met on the schematic |
+| Level shifter output common mode less VCMY, 20 us after supply ramps of 1 us and 100 us from all nodes at zero, the larger of the two | at least -5, at most 5 | -0.28704 | mV | ff_rc_high | -0.28704 | -0.28704 | met on the schematic |
 | Whole channel, 100 mV differential DC through 1 kOhm on the wide range: output code (the input that defines full scale) | at least 120 | 127 |  | ff_rc_high | 127 | 127 | met on the schematic |

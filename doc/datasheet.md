@@ -57,16 +57,20 @@ The figures below are taken at three corners of process, supply and temperature:
 | ff_hot | ff | 1.98 V | 85 C | low |
 
 In the verification benches the source is 500 Ohm a leg, and its common mode is a unity copy of
-VCMX. Each block's shortest bench was also run outside CI at the crossings of these ranges (ss and
-ff with either supply end and either temperature end, and the resistors and capacitors at the other
-extreme), and the crossings report (doc/crossings.md) keeps what they printed.
+VCMX. Each block's shortest bench was also run outside CI at six crossings: ss at 1.62 V with
+-20 C and with 85 C, ff at 1.62 V and 85 C and at 1.98 V and -20 C, all four with typical
+resistors and capacitors, and ss with them low and ff with them high. The crossings report
+(doc/crossings.md) keeps what they printed. The squarer core's own rows also run in CI at ff,
+1.98 V, -20 C with the resistors and capacitors low, where the FVF loops are fastest.
 
 ## Operation
 
-We allow 20 us after the supplies are up before the codes are used. With CLK running and the ramp
-reset cycling as the supplies come up, the ramp current settles within 2 % in 9.7, 7.2 and 13.2 us
-after the end of a 1 us supply ramp at tt, ss_cold and ff_hot, and by the end of a 100 us ramp (the
-`ramp_startup_settling` row, clean-clone CI run of 8c54073). The bias reference, the
+The codes are valid only once the y coupling has settled, which takes milliseconds (several time
+constants of R_b, about 6 MOhm, with twisq_input's coupling capacitors C_c and C_x) after the
+supplies and the input common mode come up. A start-up from zero reads code 0 meanwhile. With CLK running and the ramp reset cycling as the supplies come
+up, the ramp current settles within 2 % in 9.7, 7.2 and 13.2 us after the end of a 1 us supply ramp
+at tt, ss_cold and ff_hot, and by the end of a 100 us ramp (the `ramp_startup_settling` row,
+clean-clone CI run of 8c54073). The bias reference, the
 overdrive replica and the level shifter are measured 20 us after the same ramps (the start-up rows
 below). CLK must run whenever the block is in use, because the ramp reference holds its loop only
 with the clock switching. With the clock stopped, the ramp current falls to about a fifth of its
@@ -131,7 +135,7 @@ block diagram is in the README, section "The I/Q pair".
 
 The pair runs the channel's frames, and both codes change together, one clock before the one VALID
 pulse. Overload (127) and idle (0) are decided for each code alone, so I can read 127 in a frame
-where Q reads 40. The operating conditions and the start-up allowance are the channel's. The
+where Q reads 40. The operating conditions and the start-up are the channel's. The
 channel carries a dummy of the comparator's ramp input pair, so both tops load the ramp alike and
 the pair's ramp matches the channel's within 0.003 % (the `pair_ramp_match` rows, clean-clone CI run of 01b7bff). A code of the
 pair therefore means what the same code of a channel means.

@@ -54,4 +54,6 @@ corners, on the netlists of this revision):
 The cost is y bandwidth: it was 10.8, 21.2 and 7.0 MHz before, and the row asks for at
 least 5 at ss_cold. The mean-square match row keeps its figures. The sine's lowest frame falls,
 though: 61 against 63 at tt and 55 against 59 at ff_hot, while its highest frame stays the same.
-The crossings report was run again on this revision.
+`make crossings` was run on this revision, and every row is met at the six crossings. The FVF
+loops read 55.7 to 73.8 degrees there, and the y bandwidth falls to 5.77 MHz at ss, 85 C,
+1.62 V (the bandwidth row is set at ss_cold).
