@@ -12,8 +12,8 @@ the code depends on ratios of like resistors and capacitors.
 The datasheet for designers who use the block is [doc/datasheet.md](doc/datasheet.md).
 
 A 100 mV differential DC input reads full scale (127, clamped from about 142 at tt by the model),
-and a 100 mV peak sine at 1 MHz reads 63 to 66 on the wide range at the typical corner (channel
-bench, clean-clone CI run of 8c54073, extracted core). The narrow range has four times the
+and a 100 mV peak sine at 1 MHz reads 61 to 65 on the wide range at the typical corner (channel
+bench, clean-clone CI run of bdd794e, extracted core). The narrow range has four times the
 conversion gain.
 
 ## Block diagram
@@ -174,10 +174,10 @@ reads 0.08, under 0.01 and 0.06 ns.
 
 The VC driver of twisq_bias takes both squarers' common-mode current. The loops_iq bench opens its
 loop with both squarers and filters as load and the same input on both, so that their currents add,
-and the driver keeps 51.7, 46.6 and 57.7 degrees at tt, ss_cold and ff_hot at the +100 mV end, the
+and the driver keeps 52.2, 46.8 and 58.1 degrees at tt, ss_cold and ff_hot at the +100 mV end, the
 worst (71 to 73 degrees at zero input). At -100 mV the sink turns off and the follower alone holds
 VC, which leaves the squarer's M3 37 mV of saturation margin at ss_cold against 63 mV in the channel
-(the VC driver note for the pair). The driver therefore stays shared, with 1.6 degrees to spare at
+(the VC driver note for the pair). The driver therefore stays shared, with 1.8 degrees to spare at
 ss_cold on estimated wire loads.
 
 With quadrature inputs (iq_quad: I a 1 MHz sine and Q the same sine 90 degrees ahead, 100 mV peak)
@@ -188,9 +188,9 @@ is therefore held at tt and printed at the other corners.
 
 | figure (iq_quad, four frames after 6 us) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CODE_I, least to greatest | 62 to 65 | 62 to 65 | 55 to 70 |
-| CODE_Q, least to greatest | 62 to 65 | 62 to 65 | 58 to 69 |
-| spread of CODE_I + CODE_Q | 3 | 4 (printed) | 17 (printed) |
+| CODE_I, least to greatest | 61 to 65 | 62 to 64 | 54 to 70 |
+| CODE_Q, least to greatest | 61 to 65 | 62 to 64 | 55 to 69 |
+| spread of CODE_I + CODE_Q | 4 | 2 (printed) | 21 (printed) |
 
 ![Both codes of the pair and their sum over the frames under quadrature](doc/plots/iq_quadrature.png)
 
@@ -199,9 +199,9 @@ The plot is drawn by `doc/plots/iq_quadrature.py` from the iq_quad runs of the s
 The pair's analog power while converting the quadrature sines is 1.075 mW at tt (power_iq), against
 0.707 mW for the channel with its dummy. The model holds the pair as two channels on one ramp
 (`twisq.model.Pair`), and the model bench compares both codes of the transistor pair with it at tt,
-frame by frame: the transistors read 65 64 65 62 (I) and 65 65 62 65 (Q) in their four frames and the model 65 65 65 63 and 65 65 63 66, no frame
-more than one code apart. Figures in this section are from the clean-clone CI run of 01b7bff, except
-where a run is named.
+frame by frame: both codes of the transistors read 61 in their worst frames and the model's 62, and
+no frame is more than two codes apart for I or one code for Q. Figures in this section are from the
+clean-clone CI run of bdd794e, except where a run is named.
 
 Under mismatch each channel has its own offsets, and the two share only the ramp. `make iq-records`
 runs iq_match (70.7 mV DC on both inputs, two frames) and iq_quad over 30 mismatch seeds at tt and
@@ -216,7 +216,8 @@ the item stays in the pending list. The
 model draws both channels' offsets 1000 times in `make model-records` (`pair_mismatch.csv`): with the
 same 100 mV sine on both inputs, I - Q spans -10 to +11 codes (sigma 3.8). The records in
 `doc/records/` are written by `twisq.records` from the block runs of the clean-clone CI run of
-01b7bff, the runs that `make model-records` makes itself.
+01b7bff, the runs that `make model-records` makes itself. That run predates the Miller capacitors
+of 2429dc6, and the records have not been made again since.
 
 ## Conversion control of the I/Q pair
 
@@ -275,9 +276,9 @@ block simulations at each corner through the sign-off tool and prints the model'
 (conversion gain, code for 100 mV DC and for the sine, offset and noise in codes, range ratio).
 `model` does the same block runs at tt, then runs the transistor channel at 100, 75 and 50 mV peak
 and compares the codes frame by frame, with the same input phase and conversion timing. The model's
-planted fault therefore reruns only the block runs. In the clean-clone CI run of 01b7bff the
-transistors read 62, 36 and 16 in their worst frames and the model 63, 36 and 16, and no frame
-differs by more than one code. With --channel the bench also runs the I/Q pair in quadrature and
+planted fault therefore reruns only the block runs. In the clean-clone CI run of bdd794e the
+transistors read 61, 36 and 16 in their worst frames and the model 62, 36 and 16, and no frame
+differs by more than two codes. With --channel the bench also runs the I/Q pair in quadrature and
 compares both codes (section "The I/Q pair"). The converter's block run releases its measured ramp
 after one full frame, because a ramp after a long reset runs up to 2 % slow (the model converter
 note).
@@ -302,10 +303,9 @@ spread that the comparator's noise gives. The datasheet summarises them.
 
 ## Results
 
-The figures below come from the `signoff run` of the clean-clone CI run of commit 01b7bff
-(bandwidth at tt and ff_hot, which CI does not run, from `signoff sim` runs at commit 68b4371, whose
-front end is the same, and the range bench at ss_cold, which did not finish in that run, from the
-`signoff sim` run named under the tables), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
+The figures below come from the `signoff run` of the clean-clone CI run of commit bdd794e
+(bandwidth at tt and ff_hot, which CI does not judge, from `signoff sim` runs on the netlists of
+commit 2429dc6, the same core), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The squarer core is
 drawn, and every bench that holds it simulates its extracted netlist, with the other blocks on their
 schematics with junction areas and estimated wire loads (signoff prints "met on the schematic" for
@@ -314,16 +314,16 @@ such runs, because the other blocks are schematics). Rows marked open are in `si
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | square-law error, % FS | sqlaw | <= 3 | 0.80 | 1.20 | 0.66 | met, extracted core |
-| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -2.86 ... +2.86 | | | met, extracted core |
-| bandwidth from y, MHz | bw | >= 5 at ss_cold | 10.8 | 21.2 | 7.0 | met, extracted core |
-| FVF phase margin, worst of six, deg | fvf | >= 50 | 61.1 | 62.7 | 57.7 | met, extracted core |
-| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 62 (62 ... 65) | 62 (62 ... 65) | 55 (55 ... 70) | met, extracted core |
-| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.03 | 4.02 (see below) | 4.03 | met, schematic |
+| output offset, mean +- 3 sigma of 30 seeds, % FS | offset | +-3 | -3.09 ... +2.96 | | | open, extracted core |
+| bandwidth from y, MHz | bw | >= 5 at ss_cold | 8.7 | 11.8 | 6.2 | met, extracted core |
+| FVF phase margin, worst of six, deg | fvf | >= 50 | 64.6 | 69.8 | 60.3 | met, extracted core |
+| channel code, 1 MHz 100 mV peak, worst of 4 frames | channel | 40 ... 90 | 61 (61 ... 65) | 62 (62 ... 64) | 54 (54 ... 70) | met, extracted core |
+| narrow-to-wide gain ratio | range | 3.84 ... 4.16 | 4.03 | 4.02 | 4.03 | met, schematic |
 | analog power, mW | power | <= 0.8 at tt | 0.71 | | | met, extracted core |
 | beta-multiplier branch current (XMN2) after start-up, uA | startup | >= 2 | 10.3 | 7.35 | 14.7 | met, extracted core |
 | replica current after start-up, uA | startup | >= 0.2 | 10.8 | 13.1 | 8.7 | met, extracted core |
 | logic bench failures / unknown outputs | ctrl_tb | 0 / 0 | 0 / 0 | | | met, RTL in Icarus |
-| model against transistors, largest code difference, 1 MHz sine at 100, 75 and 50 mV peak | model | <= 2 | 1 | | | met, model against the channel with the extracted core |
+| model against transistors, largest code difference, 1 MHz sine at 100, 75 and 50 mV peak | model | <= 2 | 2 | | | met, model against the channel with the extracted core |
 | OpenROAD flow: routing violations | flow | 0 | 0 | | | met, OpenROAD |
 | OpenROAD flow: setup / hold slack, slow and fast libraries, 5 % derate, ns | flow | >= 0 | slow 1.279 / 0.212, fast 1.813 / 0.105 | | | met, OpenROAD |
 | feedthrough, % FS (stretch) | feedthrough | <= 1 | 1.53 | 1.19 | 3.42 | missed (stretch, gates nothing), extracted core |
@@ -363,44 +363,45 @@ extracted wiring capacitance. Its planted fault (one quad unit's gate on the wro
 
 ![The drawn squarer core](doc/plots/twisq_squarer_layout.png)
 
-The project adds rows of its own, from the design reviews, with figures from the same CI run. The
-output offset's sigma there is 0.95 % of FS, so its margin is thin.
+The squarer's configuration also runs its rows at ff, 1.98 V, -20 C with the resistors and
+capacitors low, where the FVF loops read 52.1 degrees, the y bandwidth 13.8 MHz and the square-law
+error 0.77 % (`signoff sim` on the netlists of 2429dc6, the FVF note for that corner).
+
+The output offset's sigma in that CI run is 1.01 % of FS (0.95 % in the runs before, with other
+mismatch draws), so 3 sigma sits at the row's limit, and the row is open.
+
+The project adds rows of its own, from the design reviews, with figures from the same CI run.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | code for 100 mV differential DC | channel_dc | >= 120 | 127 | 127 | 127 | met, extracted core |
 | 70.7 mV DC against the 1 MHz sine of the same mean square, % | channel_ms | <= 3 | 9.6 | 7.2 | 8.0 | open, extracted core |
-| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.19 | 0.45 | 0.75 | met, extracted core |
+| y gain flatness, 100 Hz to 1 MHz, % | yflat | <= 1.5 | 0.22 | 0.42 | 0.81 | met, extracted core |
 | VCMX against the squarer's input unit, mV | ramp_op | +-3 | 1.18 | 2.05 | 0.30 | met, schematic |
 | ramp reference settling to 2 %, us | ramp_ref | <= 5.5 | 3.5 | 2.25 | 5.25 | met, schematic |
 | ramp reference settling to 2 % after a 1 us or 100 us supply ramp, clock running, us | ramp_startup | <= 20 | 9.73 | 7.23 | 13.2 | met, schematic |
 | ramp current ratio, wide over narrow, mean +- 3 sigma of 30 seeds | ramp_ratio | 3.84 ... 4.16 | 3.888 ... 4.111 | | | met, schematic |
-| VC driver loop phase margin, worst, deg | loops | >= 45 | 59.1 | 54.3 | 63.8 | met, extracted core |
+| VC driver loop phase margin, worst, deg | loops | >= 45 | 58.9 | 54.3 | 63.9 | met, extracted core |
 | overdrive replica peak loop gain | loops | <= 0.6 | 0.48 | 0.46 | 0.48 | met, extracted core |
 | level shifter phase margin, differential / common mode, deg | loops | >= 45 | 81 / 83 | 86 / 84 | 75 / 82 | met, extracted core |
 | level shifter common mode after start-up, mV from VCMY | startup | +-5 | -0.16 | -1.03 | -0.31 | met, extracted core |
 | comparator tail margin with a 50 kHz full-scale tone, mV | channel_lf | >= 100 | 228 | 176 | 282 | met, extracted core |
 | comparator trip offset, mean +- 3 sigma of 30 seeds, mV | comparator_dc | +-2 | -1.16 ... +0.91 | | | met, schematic |
-| comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 3.6 | 5.6 (see below) | 2.6 | met, schematic |
-| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 53.7 ... 72.3 (seeds 59 to 70) | | | met, extracted core |
-| idle code, worst of 30 seeds | channel_zero | <= 6 | 4 | | | met, extracted core |
-| model: code for the 1 MHz sine of 100 mV peak, worst of 4 frames | model_blocks | 40 ... 90 | 63 | 63 | 56 | met, model |
+| comparator decision delay shift between two levels of a range, ns | range | <= 10.4 | 4.3 | 5.6 | 2.6 | met, schematic |
+| channel code under mismatch, worst frame, mean +- 3 sigma of 30 seeds | channel | 40 ... 90 | 50.5 ... 77.4 (seeds 58 to 71) | | | met, extracted core |
+| idle code, worst of 30 seeds | channel_zero | <= 6 | 5 (seed 16 reads frames 0, 3, 0 and gives no value) | | | open, extracted core |
+| model: code for the 1 MHz sine of 100 mV peak, worst of 4 frames | model_blocks | 40 ... 90 | 62 | 63 | 55 | met, model |
 | model: narrow-to-wide gain ratio from the ramp slopes | model_blocks | 3.84 ... 4.16 | 4.060 | 4.117 | 3.948 | met, model |
 | model: square-law error of the front end's DC transfer, % FS | model_blocks | <= 3 | 0.80 | 1.20 | 0.66 | met, model |
-| I/Q pair: each code of quadrature 1 MHz sines of 100 mV peak, worst of 4 frames, I / Q | iq_quad | 40 ... 90 | 62 / 62 | 62 / 62 | 55 / 58 | met, extracted core |
-| I/Q pair: spread of CODE_I + CODE_Q over 4 frames | iq_quad | <= 4 at tt | 3 | 4 (printed) | 17 (printed) | met, extracted core |
+| I/Q pair: each code of quadrature 1 MHz sines of 100 mV peak, worst of 4 frames, I / Q | iq_quad | 40 ... 90 | 61 / 61 | 62 / 62 | 54 / 55 | met, extracted core |
+| I/Q pair: spread of CODE_I + CODE_Q over 4 frames | iq_quad | <= 4 at tt | 4 | 2 (printed) | 21 (printed) | met, extracted core |
 | I/Q pair: spread of Q's comparator edge with I's level, narrow range, ns | backend | <= 15.6 | 0.01 | 0.23 | 0.08 | met, schematic |
 | I/Q pair: ramp slope against the channel's, wide / narrow, % | backend | +-1 | -0.0002 / 0.0022 | 0.0003 / 0.0020 | -0.0024 / 0.0013 | met, schematic |
 | I/Q pair: narrow-to-wide ratio from the ramp slopes | backend | 3.84 ... 4.16 | 4.019 | 4.022 | 4.019 | met, schematic |
-| I/Q pair: VC driver loop phase margin, both squarers as load, worst, deg | loops_iq | >= 45 | 51.7 | 46.6 | 57.7 | met, extracted core |
+| I/Q pair: VC driver loop phase margin, both squarers as load, worst, deg | loops_iq | >= 45 | 52.2 | 46.8 | 58.1 | met, extracted core |
 | I/Q pair: analog power, mW | power_iq | <= 1.2 at tt | 1.08 | | | met, extracted core |
-| I/Q pair: model against the transistor pair, largest code difference, both codes | model | <= 2 | 1 | | | met, model against the pair with the extracted core |
+| I/Q pair: model against the transistor pair, largest code difference, both codes | model | <= 2 | 2 | | | met, model against the pair with the extracted core |
 | I/Q pair's control: routing violations; setup / hold slack, slow and fast libraries, ns | flow_iq | 0; >= 0 | 0; slow 1.283 / 0.352, fast 1.813 / 0.112 | | | met, OpenROAD |
-
-In that CI run the range bench at ss_cold, then with KLU, did not finish within its 40 minutes (the
-range solver note). Its figures at ss_cold in both tables, a gain ratio of 4.02 and a delay shift of
-5.58 ns, come from `signoff sim` of range at ss_cold on commit 42ab277, with the deck as it now
-stands (schematic).
 
 Other figures: driven from the x input with y at 50 mV DC, the response rises by 3 dB at 2.7, 2.3
 and 1.2 MHz and peaks 9.2, 13.5 and 9.2 dB above its low-frequency level at tt, ss_cold and ff_hot
@@ -432,13 +433,19 @@ Everything still open is a row of `signoff/pending`, which CI prints. In short:
   channel decks' new time steps, 9.6 % with them (one frame reads 66 in place of 67). Most of the
   loss is the FVF loops' own response at 1 MHz, and loops fast enough for the row held only 30
   degrees of phase margin (the mean-square match note).
-- CI took 91 minutes and 667 CPU-minutes on this machine (clean-clone run of 8c54073) and 5358 s in
-  the landing run of b1f2b37, against the specification's aim of 30 minutes. The I/Q pair adds about
-  4,300 run-seconds. The clean-clone run of 01b7bff stopped with an error, because the range bench at
-  ss_cold, then with KLU, did not finish in 40 minutes (the option is out again, the range solver
-  note), and it ran beside the pair's records, so CI with the pair has not been timed (the CI time
-  note).
+- CI took 55 minutes and 406 CPU-minutes on this machine in the clean-clone run of bdd794e, the first
+  timed run with the I/Q pair, and 5663 s in the landing run of c09b4b5, against the specification's
+  aim of 30 minutes. The clean-clone run of 8c54073, without the pair, took 91 minutes and 667
+  CPU-minutes, so the machine's speed varies by more than the pair's about 4,300 run-seconds (the CI
+  time note).
 - The pair's record over 30 mismatch seeds has run its iq_match half only (section "The I/Q pair").
+- The output offset reads -3.09 ... +2.96 % of FS at 3 sigma of 30 seeds, against +-3, in the
+  clean-clone CI run of bdd794e. The Miller capacitors carry no DC, but their mismatch draws gave
+  every later device new numbers, and sigma reads 1.01 % of FS against 0.95 % before: the row sits
+  at its limit with either set of draws.
+- In the same run the idle bench's seed 16 reads frames 0, 3 and 0 with no input. The bench asks one
+  code of every frame of a DC input, so that seed gives no value, and the idle row is open; its
+  highest frame, 3, is within the row's 6.
 
 ## Use
 

@@ -103,6 +103,8 @@ cut its tt run from 1171 to 796 CPU-s, but its ss_cold run did not finish within
 clean-clone CI run of 01b7bff, and the options were taken out again (the range solver note).
 
 That CI run ran beside the pair's 30-seed records, at the lowest priority, and stopped with that
-error, so its 112 minutes in the spec group measure nothing. With the pair, CI is expected near 100
-minutes and 740 CPU-minutes on this machine, against 91 and 667 for 8c54073. It has not been
-measured.
+error, so its 112 minutes in the spec group measure nothing. The landing run of c09b4b5 passed in
+5663 s. The clean-clone run of bdd794e, with nothing else on the machine, took 55 minutes and 406
+CPU-minutes (2844 s in the channel's spec group), against 91 minutes and 667 CPU-minutes for
+8c54073 without the pair. The same benches ran faster in that run than in earlier ones on this
+machine, so the time that the pair adds is not read from these totals.
