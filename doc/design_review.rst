@@ -410,7 +410,7 @@ Later findings
 --------------
 
 Faults found after the reviews above, each with its fix. The figures are `signoff sim` runs on
-the extracted squarer core.
+the extracted squarer core of commit 2429dc6.
 
 .. list-table::
    :header-rows: 1

@@ -262,7 +262,7 @@ proc shunt_dev {cx cy} {
     }
     return [list $dbus $gbus $sbus]
 }
-# Miller capacitors CM and CM2, Y to X across each shunt device, right of it: 22 x 22 um MIM,
+# Miller capacitors CM of both halves, Y to X across each shunt device, right of it: 22 x 22 um MIM,
 # 1.6 um below the X bus (capm.11). Its bottom plate rises to metal4 at its right edge and is
 # strapped up to the X bus, and the top plate is strapped in metal4 to the Y bus.
 set cma 22.0

@@ -19,7 +19,7 @@ further. R_Z is not the knob: l = 2.25 and 2.5 um read 45.6 and 46.2 degrees the
 
 ## Attempts
 
-Each was run on the extracted core. The mean-square match is the pending row, and before any
+Each was run on the extracted core, in scratch copies of 61250e9 with the change. The mean-square match is the pending row, and before any
 change it read 9.6, 7.2 and 8.0 % at tt, ss_cold and ff_hot.
 
 1. C_Y of 20 units (36 pF), the trial that the issue named. The margin read 56.3 degrees at the
@@ -42,7 +42,7 @@ change it read 9.6, 7.2 and 8.0 % at tt, ss_cold and ff_hot.
 Each half now has a 22 x 22 um MIM (1.0 pF) from Y (top plate) to X, drawn right of its shunt
 device. The layout script draws it, and LVS matches 80 devices. On the extracted core
 (`signoff sim` of the squarer's benches at each corner, and of channel_ms at the three
-corners, on the netlists of this revision):
+corners, on the netlists of commit 2429dc6):
 
 | figure | tt | ss_cold | ff_hot | ff_cold_rc_low |
 |---|---|---|---|---|
@@ -54,6 +54,6 @@ corners, on the netlists of this revision):
 The cost is y bandwidth: it was 10.8, 21.2 and 7.0 MHz before, and the row asks for at
 least 5 at ss_cold. The mean-square match row keeps its figures. The sine's lowest frame falls,
 though: 61 against 63 at tt and 55 against 59 at ff_hot, while its highest frame stays the same.
-`make crossings` was run on this revision, and every row is met at the six crossings. The FVF
+`make crossings` was run on 2429dc6, and every row is met at the six crossings. The FVF
 loops read 55.7 to 73.8 degrees there, and the y bandwidth falls to 5.77 MHz at ss, 85 C,
 1.62 V (the bandwidth row is set at ss_cold).
